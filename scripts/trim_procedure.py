@@ -1,0 +1,114 @@
+"""Production trim of the DAC gain: estimate a code from three readings, then keep the best neighbour.
+
+A reading is the differential residue of one conversion at a given trim code, with the
+stage's own digit. The model of the stage is res = offset + input_gain * vin - dac_gain * D * VDAC,
+so three inputs that fall in the three codes give all three terms. Their spacing is
+uneven so that a linear error in the input path cannot hide as a DAC error.
+"""
+
+import math
+
+CODES = range(8)
+PROBE_INPUTS = (-0.31, 0.06, 0.33)  # one in each code, gaps of 0.37 V and 0.27 V
+START_CODES = (3, 4)
+STEP_RANGE = (2e-4, 1e-2)  # plausible DAC-gain change per code
+RAMP = tuple(-0.48 + 0.12 * index for index in range(9))
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def check_reading(vin, digit, res, vdac):
+    for name, value in (("input", vin), ("residue", res)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"{name} reading {value!r} is not a number")
+    if digit not in (-1, 0, 1):
+        raise TrimError(f"digit {digit!r} is not -1, 0 or +1")
+    if abs(res) > 2 * vdac:
+        raise TrimError(f"residue {res:+.4f} V is beyond any valid output")
+
+
+def fit(readings, vdac):
+    """Offset, input gain and DAC gain from three readings in three different codes."""
+    if len(readings) != 3:
+        raise TrimError(f"the fit takes three readings, got {len(readings)}")
+    for vin, digit, res in readings:
+        check_reading(vin, digit, res, vdac)
+    if sorted(digit for _, digit, _ in readings) != [-1, 0, 1]:
+        raise TrimError("the three readings do not cover the codes -1, 0 and +1")
+    rows = [(1.0, vin, -digit * vdac, res) for vin, digit, res in readings]
+    determinant = _det3([row[:3] for row in rows])
+    if abs(determinant) < 1e-6 * vdac:
+        raise TrimError("the readings do not separate offset, input gain and DAC gain")
+    solution = []
+    for column in range(3):
+        matrix = [list(row[:3]) for row in rows]
+        for row, source in zip(matrix, rows):
+            row[column] = source[3]
+        solution.append(_det3(matrix) / determinant)
+    return tuple(solution)
+
+
+def _det3(m):
+    return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+            - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+            + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+
+
+def predicted_error(terms, vdac, ramp=RAMP):
+    """Largest residue error on the ramp after offset removal, in volts, from fitted terms."""
+    _, input_gain, dac_gain = terms
+    errors = []
+    for vin in ramp:
+        digit = 1 if vin > vdac / 4 else -1 if vin < -vdac / 4 else 0
+        errors.append((input_gain - 2) * vin - (dac_gain - 1) * digit * vdac)
+    return (max(errors) - min(errors)) / 2
+
+
+def choose(read, vdac):
+    """Trim code for one part.
+
+    read(code, inputs) returns one (vin, digit, residue) reading for each input.
+    """
+    terms = {}
+
+    def measure(code):
+        if code not in terms:
+            readings = read(code, PROBE_INPUTS)
+            if readings is None or len(readings) != len(PROBE_INPUTS):
+                raise TrimError(f"code {code}: expected {len(PROBE_INPUTS)} readings")
+            terms[code] = fit(list(readings), vdac)
+        return terms[code]
+
+    low, high = START_CODES
+    step = (measure(high)[2] - measure(low)[2]) / (high - low)
+    if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
+        raise TrimError(f"DAC gain moves {step:+.2e} a code, outside {STEP_RANGE}")
+    estimate = round(low + (1 - measure(low)[2]) / step)
+    estimate = min(max(estimate, min(CODES)), max(CODES))
+    candidates = [code for code in (estimate - 1, estimate, estimate + 1) if code in CODES]
+    scored = [(predicted_error(measure(code), vdac), code) for code in candidates]
+    return min(scored)[1], {code: terms[code] for code in sorted(terms)}
+
+
+def residue_error(readings, vdac):
+    """Largest error of (vin, digit, residue) readings against 2 Vin - D VDAC after offset removal."""
+    if not readings:
+        raise TrimError("no readings")
+    errors = []
+    for vin, digit, res in readings:
+        check_reading(vin, digit, res, vdac)
+        errors.append(res - (2 * vin - digit * vdac))
+    return (max(errors) - min(errors)) / 2
+
+
+def best_code(errors):
+    """The code with the smallest error; errors maps each code to its figure."""
+    missing = [code for code in CODES if code not in errors]
+    if missing:
+        raise TrimError(f"no figure for code {missing[0]}")
+    for code, value in errors.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise TrimError(f"code {code}: error {value!r} is not a figure")
+    return min(CODES, key=lambda code: (errors[code], code))

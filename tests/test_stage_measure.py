@@ -1,0 +1,131 @@
+import numpy as np
+import pytest
+
+import stage_measure as measure
+from stage_wave import MeasureError, conversions, crossings, read_wrdata
+
+VDD = 1.2
+VDAC = 0.5
+VFS = 1.0
+PERIOD = 100e-9
+
+
+def write_run(path, points, glitch=None):
+    """A stage's waveforms: each conversion samples vin as p1 falls and shows res and code in p2."""
+    time = np.arange(0, PERIOD * len(points), 0.1e-9)
+    phase = (time % PERIOD) / PERIOD
+    index = np.minimum((time // PERIOD).astype(int), len(points) - 1)
+    vin = np.array([points[k][0] for k in index])
+    res = np.where(phase > 0.5, [points[k][2] for k in index], 0.0)
+    code = np.array([points[k][1] for k in index])
+    columns = {
+        "time": time,
+        "vin": vin,
+        "res": res,
+        "p1": np.where(phase < 0.375, VDD, 0.0),
+        "p2": np.where((phase > 0.5) & (phase < 0.99), VDD, 0.0),
+        "code0": np.where(code % 2 == 1, VDD, 0.0),
+        "code1": np.where(code >= 2, VDD, 0.0),
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        if glitch:
+            handle.write(glitch + "\n")
+
+
+def ideal(vin):
+    digit = 1 if vin > 0.125 else -1 if vin < -0.125 else 0
+    return (vin, digit + 1, 2 * vin - digit * VDAC)
+
+
+def readings_of(tmp_path, points, **kwargs):
+    path = tmp_path / "run.dat"
+    write_run(path, points, **kwargs)
+    time, waves = read_wrdata(str(path), measure.COLUMNS)
+    return conversions(time, waves, VDD)
+
+
+def test_conversions_read_back(tmp_path):
+    points = [ideal(v) for v in (-0.4, 0.0, 0.3)]
+    readings = readings_of(tmp_path, points)
+    assert [r["code"] for r in readings] == [0, 1, 2]
+    assert [r["res"] for r in readings] == pytest.approx([p[2] for p in points])
+    assert [r["vin"] for r in readings] == pytest.approx([-0.4, 0.0, 0.3])
+
+
+def test_crossings_edge_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 1.0, 0.0])
+    assert crossings(time, wave, 0.5, rising=True) == pytest.approx([0.5])
+    assert crossings(time, wave, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_bad_points_clean_ramp():
+    readings = [dict(vin=v, code=ideal(v)[1], res=ideal(v)[2]) for v in np.linspace(-0.5, 0.5, 17)]
+    assert measure.bad_points(readings, VDAC, VFS) == 0
+
+
+def test_bad_points_residue_limit():
+    near = [dict(vin=0.0, code=1, res=0.009)]
+    far = [dict(vin=0.0, code=1, res=-0.011)]
+    assert measure.bad_points(near, VDAC, VFS) == 0
+    assert measure.bad_points(far, VDAC, VFS) == 1
+
+
+def test_bad_points_wrong_code_only_away_from_threshold():
+    close = dict(vin=0.150, code=1, res=0.300)  # 25 mV above the threshold, held to its own code
+    away = dict(vin=0.200, code=1, res=0.400)
+    swapped = dict(vin=-0.300, code=2, res=-1.100)  # sign swapped digit
+    assert measure.bad_points([close], VDAC, VFS) == 0
+    assert measure.bad_points([away], VDAC, VFS) == 1
+    assert measure.bad_points([swapped], VDAC, VFS) == 1
+    assert measure.bad_points([dict(vin=0.0, code=3, res=0.0)], VDAC, VFS) == 1
+
+
+def test_gain_known_answer_and_sign():
+    first = dict(vin=-0.05, code=1, res=-0.0999)
+    second = dict(vin=0.05, code=1, res=0.0999)
+    assert measure.gain([first, second], VDAC) == pytest.approx(1.998)
+    assert measure.gain([second, first], VDAC) == pytest.approx(1.998)
+
+
+def test_gain_refuses_two_codes():
+    with pytest.raises(MeasureError):
+        measure.gain([dict(vin=0.0, code=1, res=0.0), dict(vin=0.2, code=2, res=-0.1)], VDAC)
+
+
+def test_settle_worst_in_both_orders():
+    fast = [dict(code=1, res=0.1000), dict(code=2, res=0.4000)]
+    slow = [dict(code=1, res=0.1003), dict(code=2, res=0.4001)]
+    assert measure.settle_error(fast, slow, VFS) == pytest.approx(0.03)
+    assert measure.settle_error(fast[::-1], slow[::-1], VFS) == pytest.approx(0.03)
+
+
+def test_startup_counts_conversions():
+    values = [0.0, 0.2, 0.39, 0.3999, 0.4, 0.4, 0.4, 0.4]
+    readings = [dict(res=value) for value in values]
+    assert measure.startup_cycles(readings, VFS) == 3
+
+
+def test_startup_waits_for_common_mode():
+    readings = [dict(res=0.4, cm=cm) for cm in (0.3, 0.5, 0.59, 0.6, 0.6, 0.6, 0.6)]
+    assert measure.startup_cycles(readings, VFS) == 3
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform"):
+        read_wrdata(str(tmp_path / "absent.dat"), measure.COLUMNS)
+
+
+def test_garbled_line_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        readings_of(tmp_path, [ideal(0.1)], glitch="1e-9 0.1 nan")
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time vin\n0 0\n1e-9 0\n")
+    with pytest.raises(MeasureError, match="no column"):
+        read_wrdata(str(path), measure.COLUMNS)
