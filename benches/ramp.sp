@@ -2,7 +2,8 @@
 .include ../circuits/basim_mdac.sp
 .include ../build/logic/basim_logic.sp
 
-.param tck={1/(8*fsample)} trst={0.8*tck} vc=0.6
+.param tck={1/(8*fsample)} trst={0.8*tck} supply_start=1 supply_ramp=1n
+.param trim2=1 trim1=0 trim0=0 vc=0.6
 .csparam tstop={153*tck}
 .include stage_fixture.sp
 
@@ -46,14 +47,6 @@ vinn inn_s 0 pwl(0 {vc-v0/2}
 + {126.5*tck} {vc-v15/2} {126.5*tck+100p} {vc-v16/2}
 + {134.5*tck} {vc-v16/2} {134.5*tck+100p} {vc-v17/2}
 + {142.5*tck} {vc-v17/2} {142.5*tck+100p} {vc-v18/2})
-rinp inp_s inp 50
-rinn inn_s inn 50
-
-* stage, trim code 4
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-xdut inp inn outp outn vrefp vcm vrefn ibias ck rst_n trim0 trim1 trim2 code0 code1 vdd 0 basim_mdac
 
 .options reltol=1e-4 vntol=1e-7 method=gear
 .control
@@ -68,6 +61,6 @@ let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let code0 = v(code0)
 let code1 = v(code1)
-wrdata ramp.dat vin res p1 p2 code0 code1
+wrdata ramp_0 vin res p1 p2 code0 code1
 .endc
 .end

@@ -105,29 +105,29 @@ def main(argv=None):
 
     try:
         if args.bench == "ramp":
-            readings = run("ramp.dat", 17)
+            readings = run("ramp_0", 17)
             for reading in readings:
                 print(f"# vin {reading['vin']:+.4f} code {reading['code']} res {reading['res']:+.5f}")
             print(f"bad_points = {bad_points(readings, vdac, vfs)}")
         elif args.bench == "gain":
-            value = gain(run("gain.dat", 2), vdac)
+            value = gain(run("gain_0", 2), vdac)
             print(f"gain = {value:.6f}")
             print(f"error_pct = {100 * (value / 2 - 1):.5f}")
         elif args.bench == "skew":
-            plain = gain(run("plain.dat", 2), vdac)
-            skewed = gain(run("skewed.dat", 2), vdac)
+            plain = gain(run("skew_0", 2), vdac)
+            skewed = gain(run("skew_1", 2), vdac)
             print(f"gain_plain = {plain:.6f}")
             print(f"gain_skewed = {skewed:.6f}")
             print(f"gain_shift_pct = {abs(100 * (skewed / plain - 1)):.5f}")
-            for node in ("o1", "x1"):
-                loaded = gain(run(f"{node}.dat", 2), vdac)
+            for index, node in ((2, "o1"), (3, "x1")):
+                loaded = gain(run(f"skew_{index}", 2), vdac)
                 print(f"{node}_gain_slope_pct_per_ff = {100 * (loaded / plain - 1) / MIN_MIM_FF:.5f}")
         elif args.bench == "settle":
-            fast = run("fast.dat")
-            slow = run("slow.dat")
+            fast = run("settle_0")
+            slow = run("settle_1")
             print(f"error_pct_fs = {settle_error(fast, slow, vfs):.5f}")
         elif args.bench == "startup":
-            time, waves = read_wrdata(os.path.join(args.folder, "startup.dat"), COLUMNS + ["cm"])
+            time, waves = read_wrdata(os.path.join(args.folder, "startup_0"), COLUMNS + ["cm"])
             readings = conversions(time, waves, vdd)
             print(f"cycles = {startup_cycles(readings, vfs)}")
     except MeasureError as error:

@@ -124,3 +124,25 @@ def test_garbled_digit_fails():
 def test_flat_trim_fails():
     with pytest.raises(trim.TrimError, match="moves"):
         trim.choose(stage(step=0.0), VDAC)
+
+
+def test_dac_levels_known_answer():
+    import trim_bench
+
+    errors = {-1: 0.0010, 0: -0.0002, 1: 0.0004}
+    readings = []
+    for vin in trim.RAMP:
+        digit = 1 if vin > VDAC / 4 else -1 if vin < -VDAC / 4 else 0
+        readings.append((vin, digit, 1.998 * vin - digit * VDAC + errors[digit]))
+    found, nonlinear = trim_bench.dac_levels(readings, VDAC)
+    assert found == pytest.approx(errors, abs=1e-9)
+    # line through the three levels: residual at D = 0 carries 2/3 of the bow
+    bow = (errors[1] + errors[-1]) / 2 - errors[0]
+    assert nonlinear == pytest.approx(2 * abs(bow) / 3, abs=1e-9)
+
+
+def test_dac_levels_needs_three_digits():
+    import trim_bench
+
+    with pytest.raises(trim_bench.MeasureError):
+        trim_bench.dac_levels([(0.0, 0, 0.0), (0.3, 1, 0.1)], VDAC)

@@ -1,0 +1,64 @@
+* The stage frozen in p2 for small-signal decks: sampler, core, sub-ADC and amplifier at code 4, D = 0.
+* The amplifier drives outp_a/outn_a; the including deck joins them to outp/outn through its probe.
+
+* supply, bias and references
+vvdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vrefp_src vrefp_s 0 0.85
+vcm_src vcm_s 0 0.6
+vrefn_src vrefn_s 0 0.35
+rrefp vrefp_s vrefp 10
+rvcm vcm_s vcm 10
+rrefn vrefn_s vrefn 10
+cdrefp vrefp 0 20p
+cdvcm vcm 0 20p
+cdrefn vrefn 0 20p
+
+* inputs at the common mode through 50 ohm
+vin_src in_s 0 0.6
+rinp in_s inp 50
+rinn in_s inn 50
+
+* phases frozen in p2, no DAC select, trim code 4
+vp1 p1 0 0
+vp1_b p1_b 0 {vdd}
+vp1d p1d 0 0
+vp1d_b p1d_b 0 {vdd}
+vpd pd 0 0
+vpd_b pd_b 0 {vdd}
+vpdd pdd 0 0
+vpdd_b pdd_b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2_b p2_b 0 0
+vsel sel_off 0 0
+vtrim2 trim2 0 {vdd}
+vstrobe strobe 0 0
+
+* stage
+xsampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd 0 basim_sampler
+xsubadc inp inn vrefp vrefn strobe hi_n lo_n vtrp vtrn vdd 0 basim_subadc
+xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sel_off sel_off sel_off sel_off sel_off trim2
++ p1 p1_b pd pd_b pdd pdd_b p2 p2_b vdd 0 basim_core
+xota gp gn outp_a outn_a vcm ibias p2 p2_b vdd 0 basim_ota
+
+* next stage sampling in this p2
+.include next_stage.sp
+xnext1 outp outn vdd 0 vdd 0 next_sampler
+xnext3 outn outp vdd 0 vdd 0 next_sampler
+cwire_p outp 0 20f
+cwire_n outn 0 20f
+
+* Charge-held nodes get DC ties that are open at the frequencies of interest.
+* Inductors are used, not 10 Gohm resistors, because junction leakage into the CMFB
+* node (about 0.2 nA) would pull it 2 V off through 10 Gohm. The stack nodes sit at
+* vcm for D = 0 and Vin = 0. The CMFB node is tied to a DC servo that holds the output
+* common mode at vcm, which is where the switched-capacitor loop settles in transient.
+* The servo starts from the refresh level cmsense and is clamped to the rails, so the
+* operating point cannot settle with both output devices off.
+ltie_x1 x1 vcm_tie 1e9
+ltie_x3 x3 vcm_tie 1e9
+ltie_gn gn vcm_tie 1e9
+ltie_gp gp vcm_tie 1e9
+vcm_tie vcm_tie 0 0.6
+ltie_cmfb xota.cmfb cmfb_servo 1e9
+eservo cmfb_servo 0 vol='min(max(v(xota.cmsense) + 10*((v(outp)+v(outn))/2 - 0.6), 0), vdd)'

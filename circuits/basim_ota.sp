@@ -1,0 +1,138 @@
+* basim_ota: two-stage fully differential Miller OTA
+
+.subckt basim_ota gp gn outp outn vcm ibias p2 p2_b vdd vss
+
+* bias from ibias
+xmn_bias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2.5 uA/um, weak inversion so every mirror runs near 0.1 V Vdsat
+xmn_tail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; 6 x 10 uA, only 0.19 V Vds at slow and cold
+xmn_leg_pbias pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 10 uA
+xmn_leg_pcasc pcasc ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 10 uA
+xmp_pbias pbias pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; one finger of mp_fold
+xmp_leg_ncasc ncasc pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 10 uA
+
+* cascode gates
+* Each gate is a replica of its cascode at half the current plus 10 uA in an rppd,
+* so the fold source and the sink keep about 0.25 V across corners.
+xr_pcasc vdd pcasc_source vss rppd w=0.5u l=60u  ; 31 kohm
+xmp_pcasc pcasc pcasc pcasc_source vdd sg13_lv_pmos w=7u l=0.7u ng=1
++ ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; half of mp_casc
+xmn_ncasc ncasc ncasc ncasc_source vss sg13_lv_nmos w=5u l=1u ng=1
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; half of mn_casc
+xr_ncasc ncasc_source vss vss rppd w=0.5u l=38u  ; 20 kohm
+
+* input pair
+xmn_in_p fold_p gp tail vss sg13_lv_nmos w=12u l=0.5u ng=2
++ ad=2.28p as=4.08p pd=12.76u ps=25.36u  ; weak inversion, gm 0.42 mS at 28 uA sets GBW with Cc
+xmn_in_n fold_n gn tail vss sg13_lv_nmos w=12u l=0.5u ng=2
++ ad=2.28p as=4.08p pd=12.76u ps=25.36u  ; same as mn_in_p
+
+* folded cascode
+xmp_fold_p fold_p pbias vdd vdd sg13_lv_pmos w=25u l=1u ng=5
++ ad=5.5p as=5.5p pd=32.2u ps=32.2u  ; 5 x 10 uA, just above the tail so slewing keeps the cascode on
+xmp_casc_p stage1_p pcasc fold_p vdd sg13_lv_pmos w=14u l=0.7u ng=2
++ ad=2.66p as=4.76p pd=14.76u ps=29.36u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
+xmn_casc_p stage1_p ncasc casc_p vss sg13_lv_nmos w=10u l=1u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; weak inversion, saturates with 0.2 V at fast and hot
+xmn_sink_p casc_p cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
++ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; L = 2 um for output resistance
+xmp_fold_n fold_n pbias vdd vdd sg13_lv_pmos w=25u l=1u ng=5
++ ad=5.5p as=5.5p pd=32.2u ps=32.2u  ; 5 x 10 uA, just above the tail so slewing keeps the cascode on
+xmp_casc_n stage1_n pcasc fold_n vdd sg13_lv_pmos w=14u l=0.7u ng=2
++ ad=2.66p as=4.76p pd=14.76u ps=29.36u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
+xmn_casc_n stage1_n ncasc casc_n vss sg13_lv_nmos w=10u l=1u ng=1
++ ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; weak inversion, saturates with 0.2 V at fast and hot
+xmn_sink_n casc_n cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
++ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; L = 2 um for output resistance
+
+* first-stage common mode
+* The sense devices copy the second-stage current at 1/23, and the sinks take
+* whatever the fold leaves, so stage1_p and stage1_n settle where the second stage
+* draws 23 times the sink current.
+xmn_sense_p cmsense stage1_p vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
++ ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; 1/20 of mn_out_p by width, 1/23 in current
+xmn_sense_n cmsense stage1_n vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
++ ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; same as mn_sense_p
+xmp_cmsense cmsense cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
++ ad=2.312p as=2.312p pd=14.28u ps=14.28u  ; replica of the loads at their density, cmsense is their gate voltage
+xmp_cmmirror cmctl cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
++ ad=2.312p as=2.312p pd=14.28u ps=14.28u  ; 1:1
+xmn_cmctl cmctl cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
++ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; same as the sinks
+xc_cmsense cmsense vdd cap_cmim w=12u l=12u  ; 220 fF against the refresh kick
+
+* second stage
+xmn_out_p outp stage1_p vss vss sg13_lv_nmos w=28u l=0.7u ng=8
++ ad=5.32p as=6.37p pd=31.04u ps=38.64u  ; 300 uA, gm 2.6 mS puts the second pole near 250 MHz
+xmp_load_p outp cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
++ ad=15.2p as=16.7p pd=86.08u ps=96.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.5 um for gain
+xmn_out_n outn stage1_n vss vss sg13_lv_nmos w=28u l=0.7u ng=8
++ ad=5.32p as=6.37p pd=31.04u ps=38.64u  ; 300 uA, gm 2.6 mS puts the second pole near 250 MHz
+xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
++ ad=15.2p as=16.7p pd=86.08u ps=96.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.5 um for gain
+
+* Miller compensation
+xr_zero_p stage1_p comp_p vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
+xc_comp_p comp_p outp cap_cmim w=16u l=16u  ; 390 fF
+xr_zero_n stage1_n comp_n vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
+xc_comp_n comp_n outn cap_cmim w=16u l=16u  ; 390 fF
+
+* switched-capacitor CMFB
+* The sense node drives the load gates through a kit resistor. It filters the refresh
+* kick and is the break point where testbenches open the CM loop.
+xr_cmfb cmfb cmfb_gate vss rppd w=1u l=1.5u  ; 455 ohm, pole with the gates near 400 MHz
+* The refresh capacitors take vcm - cmsense outside p2 and sit across the sense
+* capacitors in p2, so they are off the outputs when the core shorts them.
+xc_sense_p outp cmfb cap_cmim w=10u l=10u  ; 150 fF, larger than both load gates
+xc_refresh_p top_p bottom_p cap_cmim w=10u l=10u  ; 150 fF, halves the CM error each cycle
+xc_sense_n outn cmfb cap_cmim w=10u l=10u  ; 150 fF, larger than both load gates
+xc_refresh_n top_n bottom_n cap_cmim w=10u l=10u  ; 150 fF, halves the CM error each cycle
+
+* refresh switches
+xmn_top_p_on outp p2 top_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum, 150 fF settles in 1 ns
+xmp_top_p_on outp p2_b top_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_top_p_off vcm p2_b top_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum
+xmp_top_p_off vcm p2 top_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_bottom_p_on cmfb p2 bottom_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum, 150 fF settles in 1 ns
+xmp_bottom_p_on cmfb p2_b bottom_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_bottom_p_off cmsense p2_b bottom_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum
+xmp_bottom_p_off cmsense p2 bottom_p vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_top_n_on outn p2 top_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum, 150 fF settles in 1 ns
+xmp_top_n_on outn p2_b top_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_top_n_off vcm p2_b top_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum
+xmp_top_n_off vcm p2 top_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_bottom_n_on cmfb p2 bottom_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum, 150 fF settles in 1 ns
+xmp_bottom_n_on cmfb p2_b bottom_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+xmn_bottom_n_off cmsense p2_b bottom_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; minimum
+xmp_bottom_n_off cmsense p2 bottom_n vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2x for the PMOS mobility
+
+* wiring
+cw_outp outp vss 10f  ; 200 um * 0.05 fF/um
+cw_outn outn vss 10f  ; 200 um * 0.05 fF/um
+cw_stage1_p stage1_p vss 3f  ; 60 um * 0.05 fF/um
+cw_stage1_n stage1_n vss 3f  ; 60 um * 0.05 fF/um
+cw_cmfb cmfb vss 3f  ; 60 um * 0.05 fF/um
+cw_cmfb_gate cmfb_gate vss 2f  ; 40 um * 0.05 fF/um
+
+.ends basim_ota
