@@ -17,7 +17,7 @@ logic: build/logic/basim_logic.sp
 build/logic/basim_logic.sp: logic/basim_logic.sv logic/synth.ys scripts/logic_spice.py
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys
-	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp
+	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp --cells build/logic/cells.txt
 
 # main job: the typical ramp with its plot
 ramp: setup logic

@@ -40,3 +40,10 @@ xnext1 outp outn p2l p2l_b vdd 0 next_sampler
 xnext3 outn outp p2l p2l_b vdd 0 next_sampler
 cwire_p outp 0 20f
 cwire_n outn 0 20f
+
+* The CMFB node holds only charge, so an operating point would leave it where leakage
+* puts it, and the first conversions would start far from the steady common mode.
+* For the operating point only, a servo sets its charge for an output common mode of
+* vcm; its current fades to zero in the first nanosecond of the run.
+bservo xdut.xota.cmfb cmfb_servo i='v(xdut.xota.cmfb, cmfb_servo) / 1k * max(0, 1 - time / 1n)'
+eservo cmfb_servo 0 vol='v(xdut.xota.cmsense) + 3*((v(outp)+v(outn))/2 - 0.6)'

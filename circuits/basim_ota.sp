@@ -76,6 +76,15 @@ xmn_out_n outn stage1_n vss vss sg13_lv_nmos w=28u l=0.7u ng=8
 xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 + ad=15.2p as=16.7p pd=86.08u ps=96.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.5 um for gain
 
+* first-stage equalizer
+* Outside p2 the inputs are held at vcm and the loop is open, so the first stage
+* would keep the last residue on its Miller capacitors and fight the output short.
+* Joining stage1_p and stage1_n there lets every p2 start from zero.
+xmn_eq stage1_p p2_b stage1_n vss sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2 kohm is ample for 12.5 ns of pd
+xmp_eq stage1_p p2 stage1_n vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; covers stage1 near the top of its range
+
 * Miller compensation
 xr_zero_p stage1_p comp_p vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
 xc_comp_p comp_p outp cap_cmim w=16u l=16u  ; 390 fF

@@ -90,7 +90,7 @@ def startup_cycles(readings, vfs, tolerance=0.001, cm_tolerance=0.005):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["ramp", "gain", "skew", "settle", "startup"])
-    parser.add_argument("--skip", type=int, default=2, help="warm-up conversions")
+    parser.add_argument("--skip", type=int, default=1, help="warm-up conversions")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     vdd = corner_param("vdd")

@@ -2,7 +2,8 @@
 """Trim testbench: every code over the ramp, the production procedure, and the residue at the corner.
 
 Production trim runs at the corner's process with 27 C and 1.2 V. The code it picks is then
-kept while the residue is measured at the corner's own supply and temperature.
+kept while the residue is measured at the corner's own supply and temperature. Each run is
+the core testbench (sampler, core and amplifier with bench-made phases and forced digits).
 """
 
 import concurrent.futures
@@ -12,64 +13,22 @@ import sys
 
 import numpy as np
 
+import stage_decks
 import trim_procedure as trim
 from stage_wave import MeasureError, conversions, corner_param, read_wrdata, stage_digit
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WARM_UP = (0.3, -0.3)
+WARM_UP = (0.1,)
 PRODUCTION = {"temp": 27.0, "vdd": 1.2}
 COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
-
-
-def pwl(values, sign):
-    level = lambda value: f"{{vc{'+' if sign > 0 else '-'}{value}/2}}"
-    points = [f"0 {level(values[0])}"]
-    for index in range(1, len(values)):
-        start = 8 * index - 1.5
-        points.append(f"{{{start}*tck}} {level(values[index - 1])} {{{start}*tck+100p}} {level(values[index])}")
-    return "pwl(" + "\n+ ".join(points) + ")"
-
-
-def deck(code, inputs, temp, vdd, name):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    count = len(inputs)
-    return f"""* BASIM trim run, code {code}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/circuits/basim_mdac.sp
-.include {ROOT}/build/logic/basim_logic.sp
-.temp {temp}
-.param vdd={vdd}
-.param tck={{1/(8*fsample)}} trst={{0.8*tck}} supply_start=1 supply_ramp=1n
-.param trim0={bits[0]} trim1={bits[1]} trim2={bits[2]} vc=0.6
-.csparam tstop={{{8 * count + 1}*tck}}
-.include {ROOT}/benches/stage_fixture.sp
-vinp inp_s 0 {pwl(inputs, +1)}
-vinn inn_s 0 {pwl(inputs, -1)}
-.options reltol=1e-4 vntol=1e-7 method=gear
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(code0) v(code1)
-tran 20p $&tstop 0 50p
-let vin = v(inp) - v(inn)
-let res = v(outp) - v(outn)
-let p1 = v(xdut.p1)
-let p2 = v(xdut.p2)
-let code0 = v(code0)
-let code1 = v(code1)
-wrdata {name} vin res p1 p2 code0 code1
-.endc
-.end
-"""
 
 
 def simulate(folder, code, inputs, temp, vdd, tag):
     name = f"{tag}_code{code}"
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
-        handle.write(deck(code, inputs, temp, vdd, name + ".dat"))
+        handle.write(stage_decks.trim_deck(inputs, code, name + ".dat", temp=temp, vdd=vdd,
+                                          header=os.environ["SIGNOFF_HEADER"],
+                                          netlist=os.environ["SIGNOFF_NETLIST"]))
     with open(os.path.join(folder, name + ".log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:

@@ -1,0 +1,54 @@
+* basim_sampler: input sampling switches
+
+* Boosted-gate switch, out <- in while p1
+* The boost capacitor hangs on bb, which follows in, so nothing of it loads out.
+* The main device sees Vgs = vdd and Vgb up to vdd + in, which is usual for this circuit.
+.subckt basim_sampler_boost in out p1 p1_b vdd vss
+
+* main switch
+* drain is the shared middle diffusion on out to halve the junction there
+xmain out g in vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; Ron < 0.46k tt, < 0.88k slow (1.08 V, -40 C), sample tau < 1.4 ns with the TG
+
+* boost capacitor and its charging
+xboost bt bb cap_cmim w=8u l=8u ; 98.6 fF, gives Vgs 0.97 V tt, 0.87 V slow
+xcharge vdd g bt bt sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; recharges 99 fF within the 12 ns hold
+xbottom bb p1_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; grounds bb in hold
+
+* track path
+xinput bb g in vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; lifts bb to in, small load on in
+xtop g h bt bt sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; connects bt to g, g rises in about 0.1 ns
+
+* top device gate
+* h is pulled to bb rather than to vss, so xtop never sees more than vdd across its oxide.
+xhold h g bt bt sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, loses to xstart at the p1 edge
+xstart h p1 bb vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x xhold drive
+
+* gate discharge in hold
+xguard g vdd gk vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascode, keeps vss device below vdd
+xoff gk p1_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; g to 0 in about 0.1 ns
+
+* estimated loads
+cbb bb vss 0.64f ; boost bottom plate 64 um2 * 5 aF/um2 + 32 um * 10 aF/um
+cbt bt vss 0.16f ; boost top plate fringe 32 um * 5 aF/um
+cg g vss 0.5f ; gate wire 10 um * 0.05 fF/um
+.ends basim_sampler_boost
+
+.subckt basim_sampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd vss
+
+* plate switches
+xboost1 inp o1 p1 p1_b vdd vss basim_sampler_boost
+xboost3 inn o3 p1 p1_b vdd vss basim_sampler_boost
+
+* dummies, opposite phase
+xdummy1 o1 p1_b o1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of the main switch
+xdummy3 o3 p1_b o3 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of the main switch
+
+* bottom-plate switches on p1d
+* Mid-rail the NMOS at minimum length has a raised threshold, so it is drawn at 0.35 um.
+* The PMOS wells stay on vdd. A well on the input pin would couple the input into
+* x1 while x1 floats in p2.
+xn1 x1 p1d inn vss sg13_lv_nmos w=10u l=0.35u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; with xp1, TG Ron < 0.35k tt, < 1.8k slow at 0.6 V
+xp1 x1 p1d_b inn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; carries 0.6..0.85 V at slow
+xn3 x3 p1d inp vss sg13_lv_nmos w=10u l=0.35u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; as xn1
+xp3 x3 p1d_b inp vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; as xp1
+.ends basim_sampler

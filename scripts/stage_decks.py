@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Writes the testbench decks that step the input once a conversion, and the trim testbench's runs.
+
+Whole-stage decks (ramp, power, startup) run basim_mdac with its own phase generator and logic.
+Core decks (gain, skew, settle, and every trim run) drive the sampler, core and amplifier
+with bench-made phases whose edges follow the phase generator's timing at the typical
+corner, and force the digit D of each conversion. Run it after a change here; the decks
+say that they are generated.
+"""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+EDGE = "100p"
+
+# phase edges in clock periods (tck) from the start of a conversion
+P1_FALL = 2.904
+P1D_RISE, P1D_FALL = 0.04, 2.952
+PD_RISE, PD_FALL = 3.024, 3.904
+PDD_RISE, PDD_FALL = 3.064, 3.944
+SELECT_RISE, SELECT_FALL = 3.088, 3.968
+P2_RISE, P2_FALL = 4.064, 7.88
+PERIOD = 8
+INPUT_CHANGE = -1.5  # mid p2 of the conversion before
+
+
+def digit(vin, vdac=0.5):
+    return 1 if vin > vdac / 4 else -1 if vin < -vdac / 4 else 0
+
+
+def pulse(name, rise, fall, inverted=False):
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    width = f"{{({fall}-{rise})*tck-{EDGE}}}"
+    return f"v{name} {name}_s 0 pulse({low} {high} {{{rise}*tck}} {EDGE} {EDGE} {width} {{{PERIOD}*tck}})"
+
+
+def phases():
+    lines = ["* phases, repeating every conversion",
+             pulse("p1", 0, P1_FALL), pulse("p1_b", 0, P1_FALL, inverted=True),
+             pulse("p1d", P1D_RISE, P1D_FALL), pulse("p1d_b", P1D_RISE, P1D_FALL, inverted=True),
+             pulse("pd", PD_RISE, PD_FALL), pulse("pd_b", PD_RISE, PD_FALL, inverted=True),
+             pulse("pdd", PDD_RISE, PDD_FALL), pulse("pdd_b", PDD_RISE, PDD_FALL, inverted=True),
+             pulse("p2", P2_RISE, P2_FALL), pulse("p2_b", P2_RISE, P2_FALL, inverted=True)]
+    return "\n".join(lines)
+
+
+def staircase(name, levels, change):
+    """PWL that holds levels[k] from conversion k's change time until the next one."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        start = round(PERIOD * index + change, 6)
+        points.append(f"{{{start}*tck}} {levels[index - 1]} {{{start}*tck+{EDGE}}} {levels[index]}")
+    return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def selects(digits):
+    """One select line for each digit value, high in pd of the conversions that use it."""
+    lines = ["* DAC selects, gated with pdd as the logic does"]
+    for line, value in (("sp", 1), ("sz", 0), ("sn", -1)):
+        points = ["0 0"]
+        for index, each in enumerate(digits):
+            if each != value:
+                continue
+            rise = round(PERIOD * index + SELECT_RISE, 6)
+            fall = round(PERIOD * index + SELECT_FALL, 6)
+            points.append(f"{{{rise}*tck}} 0 {{{rise}*tck+{EDGE}}} {{vdd}} "
+                          f"{{{fall}*tck}} {{vdd}} {{{fall}*tck+{EDGE}}} 0")
+        lines.append(f"v{line} {line}_s 0 pwl(" + "\n+ ".join(points) + ")")
+    return "\n".join(lines)
+
+
+def code_record(digits):
+    """Bench-only record of the forced code (D + 1) for the measurements, valid in p2."""
+    bits = {0: [], 1: []}
+    for each in digits:
+        code = each + 1
+        bits[0].append("{vdd}" if code & 1 else "0")
+        bits[1].append("{vdd}" if code & 2 else "0")
+    return "\n".join([
+        "* record of the forced code, read by the measurements only",
+        staircase("code0", bits[0], P2_RISE).replace("vcode0 code0_s", "vcode0 code0"),
+        staircase("code1", bits[1], P2_RISE).replace("vcode1 code1_s", "vcode1 code1"),
+        "rcode0 code0 0 1meg",
+        "rcode1 code1 0 1meg",
+    ])
+
+
+def inputs(values):
+    return "\n".join([
+        "* inputs, one value a conversion, changed in the p2 before",
+        staircase("inp", [f"{{vc+({value:g})/2}}" for value in values], INPUT_CHANGE),
+        staircase("inn", [f"{{vc-({value:g})/2}}" for value in values], INPUT_CHANGE),
+    ])
+
+
+CONTROL_HEAD = """.options reltol=1e-4 vntol=1e-7 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn) v(p1) v(p2) v(code0) v(code1)"""
+
+RECORD = """let vin = v(inp) - v(inn)
+let res = v(outp) - v(outn)
+let p1 = v(p1)
+let p2 = v(p2)
+let code0 = v(code0)
+let code1 = v(code1)"""
+
+
+def body(values, trim_code=4, extra_params="", fixture="core_fixture.sp"):
+    digits = [digit(value) for value in values]
+    bits = [(trim_code >> bit) & 1 for bit in range(3)]
+    return f""".param tck={{1/(8*fsample)}} vc=0.6 trim0={bits[0]} trim1={bits[1]} trim2={bits[2]}{extra_params}
+.csparam tstop={{{PERIOD * len(values) + 0.5}*tck}} tck_nominal={{1/(8*fsample)}}
+.include {fixture}
+
+{inputs(values)}
+
+{phases()}
+
+{selects(digits)}
+
+{code_record(digits)}
+"""
+
+
+def indent(text):
+    return "\n".join("  " + line for line in text.splitlines())
+
+
+GENERATED = "* Generated by scripts/stage_decks.py; edit that script, not this file."
+
+STAGE_INCLUDES = """.include ../circuits/basim_mdac.sp
+.include ../build/logic/basim_logic.sp"""
+
+STAGE_CONTROL_HEAD = """.options reltol=1e-4 vntol=1e-7 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(code0) v(code1)"""
+
+STAGE_RECORD = """let vin = v(inp) - v(inn)
+let res = v(outp) - v(outn)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let code0 = v(code0)
+let code1 = v(code1)"""
+
+
+def stage_params(trst="{0.8*tck}", supply_start=1, supply_ramp="1n", extra=""):
+    return f""".param tck={{1/(8*fsample)}} trst={trst} supply_start={supply_start} supply_ramp={supply_ramp}
+.param trim2=1 trim1=0 trim0=0 vc=0.6{extra}"""
+
+
+def ramp_deck():
+    values = [0.1] + [round(-0.5 + index / 16, 6) for index in range(17)]
+    return f"""* BASIM ramp: 17 points over the full scale after one warm-up conversion
+{GENERATED}
+{STAGE_INCLUDES}
+
+{stage_params()}
+.csparam tstop={{{PERIOD * len(values) + 1}*tck}}
+.include stage_fixture.sp
+
+{inputs(values)}
+
+{STAGE_CONTROL_HEAD}
+tran 20p $&tstop 0 200p
+{STAGE_RECORD}
+wrdata ramp_0 vin res p1 p2 code0 code1
+.endc
+.end
+"""
+
+
+def power_deck():
+    values = [0.1, -0.45, -0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3, 0.45, 0.2]
+    start, stop = PERIOD + 0.5, PERIOD * len(values) + 0.5
+    return f"""* BASIM power: supply, references and bias over ten conversions at the corner's rate
+{GENERATED}
+{STAGE_INCLUDES}
+
+{stage_params()}
+.csparam tstop={{{PERIOD * len(values) + 1}*tck}} t_from={{{start}*tck}} t_to={{{stop}*tck}}
+.include stage_fixture.sp
+
+{inputs(values)}
+
+.options reltol=1e-4 vntol=1e-7 method=gear
+.control
+set num_threads=1
+save v(vdd) i(vvdd) v(vrefp_s) v(vcm_s) v(vrefn_s) i(vrefp_src) i(vcm_src) i(vrefn_src)
+tran 20p $&tstop 0 200p
+
+* delivered power; ibias is drawn from vdd, so it is in the supply term
+let supply = -v(vdd) * i(vvdd)
+let refs = -v(vrefp_s) * i(vrefp_src) - v(vcm_s) * i(vcm_src) - v(vrefn_s) * i(vrefn_src)
+let total = supply + refs
+meas tran supply_avg avg supply from=$&t_from to=$&t_to
+meas tran refs_avg avg refs from=$&t_from to=$&t_to
+meas tran total_avg avg total from=$&t_from to=$&t_to
+let supply_mw = supply_avg * 1e3
+let refs_mw = refs_avg * 1e3
+let total_mw = total_avg * 1e3
+echo "supply_mw = $&supply_mw"
+echo "refs_mw = $&refs_mw"
+echo "total_mw = $&total_mw"
+.endc
+.end
+"""
+
+
+def startup_deck(count=12):
+    return f"""* BASIM startup: supply ramp from every node at zero, then conversions until the stage has settled
+{GENERATED}
+{STAGE_INCLUDES}
+
+{stage_params(trst="300n", supply_start=0, supply_ramp="200n", extra=" vstart=0.2")}
+.csparam tstop={{300n+{PERIOD * count + 1}*tck}}
+.include stage_fixture.sp
+
+* input held at 0.2 V, rising with the supply
+vinp inp_s 0 pwl(0 0 {{supply_ramp}} {{vc+vstart/2}})
+vinn inn_s 0 pwl(0 0 {{supply_ramp}} {{vc-vstart/2}})
+
+{STAGE_CONTROL_HEAD}
+tran 20p $&tstop 0 200p uic
+{STAGE_RECORD}
+let cm = (v(outp) + v(outn)) / 2
+wrdata startup_0 vin res p1 p2 code0 code1 cm
+.endc
+.end
+"""
+
+
+def gain_deck():
+    values = [0.1, -0.08, 0.08]
+    return f"""* BASIM gain: residue gain from two inputs within code 0, before trim
+{GENERATED}
+{body(values)}
+{CONTROL_HEAD}
+tran 20p $&tstop 0 200p
+{RECORD}
+wrdata gain_0 vin res p1 p2 code0 code1
+.endc
+.end
+"""
+
+
+def skew_deck():
+    values = [0.1, -0.08, 0.08]
+    return f"""* BASIM skew: residue gain with C2 skewed by a 5 fF kit MIM, and with a minimum MIM on o1 or x1
+{GENERATED}
+{body(values, extra_params=" skew=1e15 load_o1=1e15 load_x1=1e15")}
+* probe capacitors, each joined through a resistor that the runs below switch
+xskew x1 skew_n cap_cmim w=1.8u l=1.8u
+rskew skew_n gn {{skew}}
+xload_o1 o1 load_o1_n cap_cmim w=1.14u l=1.14u
+rload_o1 load_o1_n 0 {{load_o1}}
+xload_x1 x1 load_x1_n cap_cmim w=1.14u l=1.14u
+rload_x1 load_x1_n 0 {{load_x1}}
+
+{CONTROL_HEAD}
+
+* runs: plain, C2 skewed, o1 loaded, x1 loaded
+foreach run 0 1 2 3
+  alterparam skew=1e15
+  alterparam load_o1=1e15
+  alterparam load_x1=1e15
+  if $run = 1
+    alterparam skew=1
+  end
+  if $run = 2
+    alterparam load_o1=1
+  end
+  if $run = 3
+    alterparam load_x1=1
+  end
+  reset
+  tran 20p $&tstop 0 200p
+{indent(RECORD)}
+  wrdata skew_$run vin res p1 p2 code0 code1
+end
+.endc
+.end
+"""
+
+
+def settle_deck():
+    # largest residues of both signs in every code, after one warm-up conversion
+    values = [0.1, 0.49, -0.49, 0.245, -0.245, 0.126, -0.126]
+    return f"""* BASIM settle: end of p2 against the same conversions with every phase four times longer
+{GENERATED}
+{body(values)}
+{CONTROL_HEAD}
+
+* run 1 is the reference, its clock four times slower
+foreach run 0 1
+  let scale = 1 + 3 * ($run = 1)
+  let tck_now = scale * tck_nominal
+  let tstop_now = scale * tstop
+  let tmax_now = scale * 200p
+  alterparam tck=$&tck_now
+  reset
+  tran 20p $&tstop_now 0 $&tmax_now
+{indent(RECORD)}
+  wrdata settle_$run vin res p1 p2 code0 code1
+end
+.endc
+.end
+"""
+
+
+def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None):
+    """One run of the trim testbench, including the kit and cells through sign-off's files."""
+    lines = [f"* BASIM trim run, code {trim_code}"]
+    if header:
+        lines.append(f".include {header}")
+    if netlist:
+        lines.append(f".include {netlist}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    fixture = os.path.join(ROOT, "benches", "core_fixture.sp")
+    return "\n".join(lines) + f"""
+{body(values, trim_code=trim_code, fixture=fixture)}
+{CONTROL_HEAD}
+tran 20p $&tstop 0 200p
+{RECORD}
+wrdata {name} vin res p1 p2 code0 code1
+.endc
+.end
+"""
+
+
+def main():
+    decks = (("ramp", ramp_deck()), ("power", power_deck()), ("startup", startup_deck()),
+             ("gain", gain_deck()), ("skew", skew_deck()), ("settle", settle_deck()))
+    for name, text in decks:
+        with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
+            handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
