@@ -55,10 +55,12 @@ cwire_n outn 0 20f
 * common mode at vcm, which is where the switched-capacitor loop settles in transient.
 * The servo starts from the refresh level cmsense and is clamped to the rails, so the
 * operating point cannot settle with both output devices off.
-ltie_x1 x1 vcm_tie 1e9
-ltie_x3 x3 vcm_tie 1e9
-ltie_gn gn vcm_tie 1e9
-ltie_gp gp vcm_tie 1e9
+ltie_x1 x1 vcm_tie {ltie}
+ltie_x3 x3 vcm_tie {ltie}
+ltie_gn gn vcm_tie {ltie}
+ltie_gp gp vcm_tie {ltie}
 vcm_tie vcm_tie 0 0.6
-ltie_cmfb xota.cmfb cmfb_servo 1e9
+.param ltie=1e15
+
+ltie_cmfb xota.cmfb cmfb_servo {ltie}
 eservo cmfb_servo 0 vol='min(max(v(xota.cmsense) + 10*((v(outp)+v(outn))/2 - 0.6), 0), vdd)'

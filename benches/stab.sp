@@ -1,9 +1,9 @@
-* BASIM stab: differential and common-mode loop gain of the p2 network, with a step as a cross-check
+* BASIM stab: differential and common-mode loop gain of the p2 network
 .include p2_network.sp
 
 * Tian probe at the amplifier outputs for the differential loop: series voltage and
 * shunt current, in opposite phase on the two halves.
-.param vinj=0 iinj=0 ja=0 jb=0 step=0
+.param vinj=0 iinj=0 ja=0 jb=0
 vprobe_p outp_a outp dc 0 ac {vinj}
 vprobe_n outn_a outn dc 0 ac {-vinj}
 iprobe_p 0 outp dc 0 ac {iinj}
@@ -16,12 +16,6 @@ iprobe_cm_a 0 xota.cmfb dc 0 ac {ja}
 iprobe_cm_b xota.cmfb_gate 0 dc 0 ac {jb}
 xrref rref 0 0 rppd w=1u l=1.5u
 vrref rref 0 0.1
-
-* differential charge step into the amplifier inputs for the transient
-vstep step_p 0 pwl(0 0 20n 0 20.1n {step})
-estep step_n 0 step_p 0 -1
-cstep_p step_p gn 20f
-cstep_n step_n gp 20f
 
 .options reltol=1e-4 vntol=1e-7
 .control
@@ -85,33 +79,5 @@ echo "pm_dm_deg = $&pm_dm"
 echo "loop_cm_db = $&dc_cm"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "pm_cm_deg = $&pm_cm"
-
-* step: 2 fF x 0.1 V of charge on each input, overshoot of the differential output
-alterparam ja=0
-alterparam step=0.1
-reset
-tran 5p 60n 0 10p
-let out = v(outp) - v(outn)
-meas tran before find out at=19.9n
-meas tran after find out at=59n
-meas tran peak_hi max out from=20n to=59n
-meas tran peak_lo min out from=20n to=59n
-let swing = after - before
-let peak = peak_hi - before
-if swing < 0
-  let peak = peak_lo - before
-end
-let overshoot = peak / swing - 1
-if overshoot < 1e-4
-  let overshoot = 1e-4
-end
-let lnos = ln(overshoot)
-let zeta = -lnos / sqrt(pi * pi + lnos * lnos)
-let pm_step = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
-let overshoot_pct = 100 * overshoot
-let swing_mv = 1000 * swing
-echo "step_mv = $&swing_mv"
-echo "step_overshoot_pct = $&overshoot_pct"
-echo "pm_step_deg = $&pm_step"
 .endc
 .end

@@ -1,5 +1,7 @@
 * Whole-stage testbench surroundings: the stage, its supply, references, bias, clock, reset and load.
-* The including deck defines tck, trst, supply_start, supply_ramp and trim0 to trim2, and drives inp_s and inn_s.
+* The including deck defines tck, trst, tshift, supply_start, supply_ramp, servo_end, servo_fade and
+* trim0 to trim2, and drives inp_s and inn_s. tshift is the whole number of clock periods that
+* reset adds before the first conversion.
 
 * stage
 xdut inp inn outp outn vrefp vcm vrefn ibias ck rst_n trim0 trim1 trim2 code0 code1 vdd 0 basim_mdac
@@ -34,16 +36,15 @@ rrst rst_s rst_n 50
 
 * next stage at half scale: 250 fF kit MIMs sampled across both outputs in this p2
 .include next_stage.sp
-vload p2l 0 pulse(0 {vdd} {4.5*tck+1.5n} 100p 100p {4*tck-2.5n} {8*tck})
-vloadb p2l_b 0 pulse({vdd} 0 {4.5*tck+1.5n} 100p 100p {4*tck-2.5n} {8*tck})
+vload p2l 0 pulse(0 {vdd} {4.5*tck+1.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
+vloadb p2l_b 0 pulse({vdd} 0 {4.5*tck+1.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
 xnext1 outp outn p2l p2l_b vdd 0 next_sampler
 xnext3 outn outp p2l p2l_b vdd 0 next_sampler
 cwire_p outp 0 20f
 cwire_n outn 0 20f
 
-* The CMFB node holds only charge, so an operating point would leave it where leakage
-* puts it, and the first conversions would start far from the steady common mode.
-* For the operating point only, a servo sets its charge for an output common mode of
-* vcm; its current fades to zero in the first nanosecond of the run.
-bservo xdut.xota.cmfb cmfb_servo i='v(xdut.xota.cmfb, cmfb_servo) / 1k * max(0, 1 - time / 1n)'
+* The CMFB node holds only charge, so the stage would start with its output common mode
+* far from vcm. Until servo_end a bench-only servo pulls that node to the level that gives
+* an output common mode of vcm; its current then fades to zero over servo_fade.
+bservo xdut.xota.cmfb cmfb_servo i='v(xdut.xota.cmfb, cmfb_servo) / 1k * max(0, min(1, (servo_end - time) / servo_fade))'
 eservo cmfb_servo 0 vol='v(xdut.xota.cmsense) + 3*((v(outp)+v(outn))/2 - 0.6)'

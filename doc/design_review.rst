@@ -31,10 +31,15 @@ First review
      - In p2 the stack nodes, gp/gn and the CMFB node are held by charge alone, so an
        operating point sets them by gmin, and a probe at one half reads (T/2)/(1 + T/2).
      - serious
-     - Bench-only 10 Gohm ties (noiseless) to the settled transient values, a differential
-       probe on both halves, and a step response as a cross-check.
-     - ``stab`` prints ``pm_dm_deg``, ``pm_cm_deg`` and ``pm_step_deg`` from the overshoot of
-       a differential step in the same network; ``noise`` uses the same ties.
+     - Bench-only DC ties to the settled values: inductors rather than 10 Gohm, because
+       0.2 nA of leakage into the CMFB node would pull it 2 V off through 10 Gohm, and a
+       servo for the CMFB node. A Tian probe on both halves in opposite phase for the
+       differential loop. The common-mode loop closes inside the amplifier, so it is opened
+       at the kit resistor between the CMFB node and the load gates. The step response of
+       the switched network is the cross-check.
+     - ``stab`` prints ``pm_dm_deg`` and ``pm_cm_deg``; ``settle`` prints
+       ``step_overshoot_pct`` and ``pm_step_deg``, the margin of a second-order loop with
+       that overshoot; ``noise`` uses the same ties.
    * - DR3
      - At slow and 85 C the feedback factor is 0.37 to 0.42 and the load 1.45 pF, so a 60 MHz
        amplifier needs 58 ns to settle in a 47 ns p2.
@@ -49,7 +54,9 @@ First review
      - C1' and C3' cross-coupled from x1 to outn and x3 to outp, C2' and C4' as always-on
        DAC step units, both sized from the o1 capacitance estimate.
      - ``skew`` adds a minimum MIM on o1 and on x1 and prints the gain slope
-       (``o1_gain_slope_pct_per_ff``, ``x1_gain_slope_pct_per_ff``); ``gain``.
+       (``o1_gain_slope_pct_per_ff``, ``x1_gain_slope_pct_per_ff``); ``gain``. The o1 slope
+       is first order, because C1' is a MIM and does not follow an added capacitance; it
+       shows how far the estimate of the o1 load may be off.
    * - DR5
      - A 0.1 % trim step needs about 0.25 fF, below the smallest legal MIM (about 2.15 fF).
      - serious
@@ -113,5 +120,6 @@ Second review
      - serious
      - The logic gates the selects with pdd, and the phase generator raises p2 only after a
        delayed pdd has fallen.
-     - Not yet as a gated figure: the phase timing is measured in the block testbench of
-       the phase generator at tt, slow and fast (see the design notes).
+     - ``ramp`` at every corner reads the edges of every conversion: rows
+       ``reset_before_selects`` (at least 0.3 ns), ``selects_before_p2`` (at least 0.8 ns),
+       ``phase_gaps`` (at least 0.8 ns) and the p1d and pdd delays (0.3 to 1 ns).

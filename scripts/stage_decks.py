@@ -45,12 +45,12 @@ def phases():
     return "\n".join(lines)
 
 
-def staircase(name, levels, change):
+def staircase(name, levels, change, shift=""):
     """PWL that holds levels[k] from conversion k's change time until the next one."""
     points = [f"0 {levels[0]}"]
     for index in range(1, len(levels)):
         start = round(PERIOD * index + change, 6)
-        points.append(f"{{{start}*tck}} {levels[index - 1]} {{{start}*tck+{EDGE}}} {levels[index]}")
+        points.append(f"{{{start}*tck{shift}}} {levels[index - 1]} {{{start}*tck{shift}+{EDGE}}} {levels[index]}")
     return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(points) + ")"
 
 
@@ -86,11 +86,11 @@ def code_record(digits):
     ])
 
 
-def inputs(values):
+def inputs(values, shift=""):
     return "\n".join([
         "* inputs, one value a conversion, changed in the p2 before",
-        staircase("inp", [f"{{vc+({value:g})/2}}" for value in values], INPUT_CHANGE),
-        staircase("inn", [f"{{vc-({value:g})/2}}" for value in values], INPUT_CHANGE),
+        staircase("inp", [f"{{vc+({value:g})/2}}" for value in values], INPUT_CHANGE, shift),
+        staircase("inn", [f"{{vc-({value:g})/2}}" for value in values], INPUT_CHANGE, shift),
     ])
 
 
@@ -150,8 +150,15 @@ let code0 = v(code0)
 let code1 = v(code1)"""
 
 
-def stage_params(trst="{0.8*tck}", supply_start=1, supply_ramp="1n", extra=""):
-    return f""".param tck={{1/(8*fsample)}} trst={trst} supply_start={supply_start} supply_ramp={supply_ramp}
+# The whole stage starts from every node at zero (uic), because the operating point of the
+# phase generator does not converge at slow and -40 C. The supply rises in 10 ns, reset is
+# held for three more clock periods, and the CMFB servo lets go before reset is released.
+START = """.param tck={1/(8*fsample)} supply_start=0 supply_ramp=10n reset_periods=3
+.param trst={(0.8+reset_periods)*tck} tshift={reset_periods*tck} servo_end={trst-5n} servo_fade=5n"""
+
+
+def stage_params(extra=""):
+    return f"""{START}
 .param trim2=1 trim1=0 trim0=0 vc=0.6{extra}"""
 
 
@@ -162,15 +169,23 @@ def ramp_deck():
 {STAGE_INCLUDES}
 
 {stage_params()}
-.csparam tstop={{{PERIOD * len(values) + 1}*tck}}
+.csparam tstop={{{PERIOD * len(values) + 1}*tck+tshift}}
 .include stage_fixture.sp
 
-{inputs(values)}
+{inputs(values, "+tshift")}
 
 {STAGE_CONTROL_HEAD}
-tran 20p $&tstop 0 200p
+save v(xdut.p1d) v(xdut.pd) v(xdut.pdd) v(xdut.sp) v(xdut.sz) v(xdut.sn)
+tran 20p $&tstop 0 200p uic
 {STAGE_RECORD}
 wrdata ramp_0 vin res p1 p2 code0 code1
+let p1d = v(xdut.p1d)
+let pd = v(xdut.pd)
+let pdd = v(xdut.pdd)
+let sp = v(xdut.sp)
+let sz = v(xdut.sz)
+let sn = v(xdut.sn)
+wrdata ramp_1 p1 p1d pd pdd p2 sp sz sn
 .endc
 .end
 """
@@ -184,16 +199,16 @@ def power_deck():
 {STAGE_INCLUDES}
 
 {stage_params()}
-.csparam tstop={{{PERIOD * len(values) + 1}*tck}} t_from={{{start}*tck}} t_to={{{stop}*tck}}
+.csparam tstop={{{PERIOD * len(values) + 1}*tck+tshift}} t_from={{{start}*tck+tshift}} t_to={{{stop}*tck+tshift}}
 .include stage_fixture.sp
 
-{inputs(values)}
+{inputs(values, "+tshift")}
 
 .options reltol=1e-4 vntol=1e-7 method=gear
 .control
 set num_threads=1
 save v(vdd) i(vvdd) v(vrefp_s) v(vcm_s) v(vrefn_s) i(vrefp_src) i(vcm_src) i(vrefn_src)
-tran 20p $&tstop 0 200p
+tran 20p $&tstop 0 200p uic
 
 * delivered power; ibias is drawn from vdd, so it is in the supply term
 let supply = -v(vdd) * i(vvdd)
@@ -218,7 +233,8 @@ def startup_deck(count=12):
 {GENERATED}
 {STAGE_INCLUDES}
 
-{stage_params(trst="300n", supply_start=0, supply_ramp="200n", extra=" vstart=0.2")}
+.param tck={{1/(8*fsample)}} supply_start=0 supply_ramp=200n trst=300n tshift=0 servo_end=0 servo_fade=1n
+.param trim2=1 trim1=0 trim0=0 vc=0.6 vstart=0.2
 .csparam tstop={{300n+{PERIOD * count + 1}*tck}}
 .include stage_fixture.sp
 
@@ -254,22 +270,26 @@ def skew_deck():
     values = [0.1, -0.08, 0.08]
     return f"""* BASIM skew: residue gain with C2 skewed by a 5 fF kit MIM, and with a minimum MIM on o1 or x1
 {GENERATED}
-{body(values, extra_params=" skew=1e15 load_o1=1e15 load_x1=1e15")}
-* probe capacitors, each joined through a resistor that the runs below switch
+{body(values, extra_params=" skew=0 load_o1=0 load_x1=0")}
+* Probe capacitors. Each one's free plate goes through 1 ohm either to its own other
+* plate (shorted, no effect) or to its target; the runs below swap the two resistors.
 xskew x1 skew_n cap_cmim w=1.8u l=1.8u
-rskew skew_n gn {{skew}}
+rskew_on skew_n gn {{1 + (1 - skew) * 1e12}}
+rskew_off skew_n x1 {{1 + skew * 1e12}}
 xload_o1 o1 load_o1_n cap_cmim w=1.14u l=1.14u
-rload_o1 load_o1_n 0 {{load_o1}}
+rload_o1_on load_o1_n 0 {{1 + (1 - load_o1) * 1e12}}
+rload_o1_off load_o1_n o1 {{1 + load_o1 * 1e12}}
 xload_x1 x1 load_x1_n cap_cmim w=1.14u l=1.14u
-rload_x1 load_x1_n 0 {{load_x1}}
+rload_x1_on load_x1_n 0 {{1 + (1 - load_x1) * 1e12}}
+rload_x1_off load_x1_n x1 {{1 + load_x1 * 1e12}}
 
 {CONTROL_HEAD}
 
 * runs: plain, C2 skewed, o1 loaded, x1 loaded
 foreach run 0 1 2 3
-  alterparam skew=1e15
-  alterparam load_o1=1e15
-  alterparam load_x1=1e15
+  alterparam skew=0
+  alterparam load_o1=0
+  alterparam load_x1=0
   if $run = 1
     alterparam skew=1
   end

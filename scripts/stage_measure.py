@@ -2,10 +2,13 @@
 """Figures of the whole-stage decks, read from the waveforms they write."""
 
 import argparse
+import math
 import os
 import sys
 
-from stage_wave import MeasureError, conversions, corner_param, read_wrdata, stage_digit
+import numpy as np
+
+from stage_wave import MeasureError, conversions, corner_param, crossings, read_wrdata, stage_digit
 
 COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
 THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
@@ -70,6 +73,93 @@ def settle_error(fast, slow, vfs):
     return 100 * worst / vfs
 
 
+def overshoot(time, waves, vdd, settle_after=0.5e-9):
+    """Largest overshoot of the residue past its final value in any p2, as a share of its step."""
+    half = vdd / 2
+    rises = crossings(time, waves["p2"], half, rising=True)
+    falls = crossings(time, waves["p2"], half, rising=False)
+    worst = 0.0
+    for start in rises:
+        ends = falls[falls > start]
+        if len(ends) == 0:
+            continue
+        window = (time >= start + settle_after) & (time <= ends[0] - settle_after)
+        if np.count_nonzero(window) < 3:
+            raise MeasureError(f"too few samples in the p2 that starts at {start:.4g} s")
+        trace = waves["res"][window]
+        step = trace[-1] - trace[0]
+        if abs(step) < 0.05:
+            continue
+        past = (trace - trace[-1]) * np.sign(step)
+        worst = max(worst, float(past.max()) / abs(step))
+    return worst
+
+
+def phase_margin_from_overshoot(share, floor=1e-4):
+    """Phase margin of a second-order loop with this step overshoot, in degrees."""
+    share = max(share, floor)
+    damping = -math.log(share) / math.sqrt(math.pi ** 2 + math.log(share) ** 2)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
+def phase_timing(time, waves, vdd):
+    """Edges of the phases and DAC selects in each conversion, reduced to their worst cases (ns).
+
+    Every complete conversion is read: p1 falls, pd and pdd come and go, the select that
+    was asserted falls, p2 comes and goes, and the next p1 rises.
+    """
+    half = vdd / 2
+    select = np.maximum(np.maximum(waves["sp"], waves["sz"]), waves["sn"])
+
+    def edges(wave, rising):
+        return crossings(time, wave, half, rising)
+
+    def first_after(candidates, instant):
+        later = candidates[candidates > instant]
+        return later[0] if len(later) else None
+
+    p1_fall, p1_rise = edges(waves["p1"], False), edges(waves["p1"], True)
+    p1d_fall = edges(waves["p1d"], False)
+    pd_rise, pd_fall = edges(waves["pd"], True), edges(waves["pd"], False)
+    pdd_fall = edges(waves["pdd"], False)
+    select_fall = edges(select, False)
+    p2_rise, p2_fall = edges(waves["p2"], True), edges(waves["p2"], False)
+    found = {name: [] for name in ("gap", "p1d", "pdd", "lead", "p2_after_select")}
+    for start in p1_fall:
+        marks = {}
+        marks["p1d"] = first_after(p1d_fall, start)
+        marks["pd_rise"] = first_after(pd_rise, start)
+        marks["pd_fall"] = first_after(pd_fall, start)
+        if None in marks.values():
+            continue
+        marks["pdd"] = first_after(pdd_fall, marks["pd_fall"] - 0.5e-9)
+        marks["select"] = first_after(select_fall, marks["pd_fall"] - 0.5e-9)
+        marks["p2_rise"] = first_after(p2_rise, marks["pd_fall"])
+        if None in marks.values():
+            continue
+        marks["p2_fall"] = first_after(p2_fall, marks["p2_rise"])
+        marks["p1_rise"] = first_after(p1_rise, marks["p2_rise"])
+        if None in marks.values():
+            continue
+        found["gap"] += [marks["pd_rise"] - start, marks["p2_rise"] - marks["pd_fall"],
+                         marks["p1_rise"] - marks["p2_fall"]]
+        found["p1d"].append(marks["p1d"] - start)
+        found["pdd"].append(marks["pdd"] - marks["pd_fall"])
+        found["lead"].append(marks["select"] - marks["pd_fall"])
+        found["p2_after_select"].append(marks["p2_rise"] - marks["select"])
+    if not found["gap"]:
+        raise MeasureError("no complete conversion with all its phase edges")
+    return {
+        "min_gap_ns": 1e9 * min(found["gap"]),
+        "p1d_delay_min_ns": 1e9 * min(found["p1d"]),
+        "p1d_delay_max_ns": 1e9 * max(found["p1d"]),
+        "pdd_delay_min_ns": 1e9 * min(found["pdd"]),
+        "pdd_delay_max_ns": 1e9 * max(found["pdd"]),
+        "reset_lead_ns": 1e9 * min(found["lead"]),
+        "p2_after_select_ns": 1e9 * min(found["p2_after_select"]),
+    }
+
+
 def startup_cycles(readings, vfs, tolerance=0.001, cm_tolerance=0.005):
     """Conversions before the residue stays within tolerance (of FS) of its last value,
     and the output common mode within cm_tolerance (V) of its last value."""
@@ -109,6 +199,10 @@ def main(argv=None):
             for reading in readings:
                 print(f"# vin {reading['vin']:+.4f} code {reading['code']} res {reading['res']:+.5f}")
             print(f"bad_points = {bad_points(readings, vdac, vfs)}")
+            time, waves = read_wrdata(os.path.join(args.folder, "ramp_1"),
+                                      ["p1", "p1d", "pd", "pdd", "p2", "sp", "sz", "sn"])
+            for name, value in phase_timing(time, waves, vdd).items():
+                print(f"{name} = {value:.4f}")
         elif args.bench == "gain":
             value = gain(run("gain_0", 2), vdac)
             print(f"gain = {value:.6f}")
@@ -126,6 +220,10 @@ def main(argv=None):
             fast = run("settle_0")
             slow = run("settle_1")
             print(f"error_pct_fs = {settle_error(fast, slow, vfs):.5f}")
+            time, waves = read_wrdata(os.path.join(args.folder, "settle_0"), COLUMNS)
+            share = overshoot(time, waves, vdd)
+            print(f"step_overshoot_pct = {100 * share:.4f}")
+            print(f"pm_step_deg = {phase_margin_from_overshoot(share):.2f}")
         elif args.bench == "startup":
             time, waves = read_wrdata(os.path.join(args.folder, "startup_0"), COLUMNS + ["cm"])
             readings = conversions(time, waves, vdd)

@@ -129,3 +129,60 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time vin\n0 0\n1e-9 0\n")
     with pytest.raises(MeasureError, match="no column"):
         read_wrdata(str(path), measure.COLUMNS)
+
+
+def test_overshoot_known_answer_both_signs():
+    time = np.linspace(0, 100e-9, 2001)
+    p2 = np.where((time > 50e-9) & (time < 99e-9), VDD, 0.0)
+    settled = np.clip((time - 50e-9) / 10e-9, 0, 1)
+    ring = 0.04 * np.exp(-(time - 60e-9) / 5e-9) * (time > 60e-9)
+    for sign in (1, -1):
+        res = sign * (0.4 * settled + ring)
+        share = measure.overshoot(time, {"p2": p2, "res": res}, VDD)
+        # the step counts from 0.5 ns into p2, where the ramp has reached 0.02 V
+        assert share == pytest.approx(0.04 / 0.38, rel=0.02)
+
+
+def test_phase_margin_from_overshoot():
+    # a 4.3 % overshoot is the textbook 65 degree second-order loop
+    assert measure.phase_margin_from_overshoot(0.043) == pytest.approx(65.5, abs=1.0)
+    assert measure.phase_margin_from_overshoot(0.0) > 74
+    assert measure.phase_margin_from_overshoot(0.30) < measure.phase_margin_from_overshoot(0.05)
+
+
+def phase_waves(lead=0.6e-9, p2_gap=1.2e-9, p1d_delay=0.5e-9):
+    """Three conversions of ideal phases with the given select lead and p2 delay."""
+    time = np.arange(0, 300e-9, 0.01e-9)
+    local = time % PERIOD
+
+    def high(start, stop):
+        return np.where((local >= start) & (local < stop), VDD, 0.0)
+
+    pd_fall = 48.8e-9
+    waves = {
+        "p1": high(0, 36.3e-9),
+        "p1d": high(0.5e-9, 36.3e-9 + p1d_delay),
+        "pd": high(37.8e-9, pd_fall),
+        "pdd": high(38.3e-9, pd_fall + 0.5e-9),
+        "sp": high(38.6e-9, pd_fall + lead),
+        "sz": np.zeros_like(time),
+        "sn": np.zeros_like(time),
+        "p2": high(pd_fall + lead + p2_gap, 98.5e-9),
+    }
+    return time, waves
+
+
+def test_phase_timing_known_answer():
+    time, waves = phase_waves()
+    found = measure.phase_timing(time, waves, VDD)
+    assert found["reset_lead_ns"] == pytest.approx(0.6, abs=0.02)
+    assert found["p2_after_select_ns"] == pytest.approx(1.2, abs=0.02)
+    assert found["p1d_delay_min_ns"] == pytest.approx(0.5, abs=0.02)
+    assert found["min_gap_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_phase_timing_catches_a_select_after_p2():
+    time, waves = phase_waves(lead=0.2e-9, p2_gap=-0.1e-9)
+    found = measure.phase_timing(time, waves, VDD)
+    assert found["p2_after_select_ns"] < 0
+    assert found["reset_lead_ns"] == pytest.approx(0.2, abs=0.02)
