@@ -20,8 +20,12 @@ xtop g h bt bt sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; c
 
 * top device gate
 * h is pulled to bb rather than to vss, so xtop never sees more than vdd across its oxide.
+* xlift holds h at vdd through the whole hold. When p1 falls, bb drops and drags h below ground
+* through xstart. Left to xhold alone, xtop then stays on, g hangs near 0.2 V and bt drains into it,
+* and at slow and cold the switch latches off.
 xhold h g bt bt sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak, loses to xstart at the p1 edge
 xstart h p1 bb vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x xhold drive
+xlift h p1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; h back above 1 V within 0.2 ns of p1 falling at slow, -40 C
 
 * gate discharge in hold
 xguard g vdd gk vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; cascode, keeps vss device below vdd

@@ -25,7 +25,30 @@ Yosys onto the kit's standard cells and simulated as transistors in every whole-
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with estimated junction
+and wire loads); nothing is drawn or extracted yet. The run that made each one is named; "sim"
+means `signoff sim signoff/basim.toml BENCH --corner tt`.
+
+| row | limit | figure at typical | run |
+|---|---|---|---|
+| function_tt: bad points of the 17-point ramp | 0 | 0 (largest residue error 2.1 mV) | ramp sim |
+| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | 0.0019 % | skew sim |
+| residue_error after trim | at most 0.1 % FS | 0.025 % FS (code 4) | trim sim |
+| trim_choice | at most 1 step | 0 steps | trim sim |
+| settling at -40 C and 85 C | at most 0.05 % FS | 0.020 and 0.033 % FS | settle sim |
+| gain_error_mismatch, sigma of 30 samples | at most 0.05 % | 0.0084 % | gain sim |
+| pm_differential at -40 C and 85 C | at least 55 deg | 92 and 84 deg | stab sim |
+| pm_common_mode at -40 C and 85 C | at least 55 deg | 97 and 101 deg | stab sim |
+| comparator_offset_hi, sigma of 30 samples | at most 10 mV | 9.3 mV | cmp sim |
+| comparator_offset_lo, sigma of 30 samples | at most 10 mV | 8.0 mV | cmp sim |
+| input_noise | at most 200 uVrms | 342 uVrms, not met | noise sim |
+| power | at most 3.6 mW | 1.02 mW | power sim |
+| startup | at most 20 conversions | 8 | startup sim |
+| settling_20msps (stretch) | at most 0.05 % FS | 0.13 % FS, not met | settle sim |
+
+The trim testbench also prints the DAC-gain step per code (0.110 %), the trim range (0.77 %)
+and the DAC-level error not linear in D (0.0005 % FS). The corners, the model, the logic
+testbench and flow, and the layout are not done yet; `signoff/pending` lists what is open.
 
 ## Getting started
 
