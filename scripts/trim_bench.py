@@ -70,7 +70,7 @@ def main():
     ramp = list(trim.RAMP)
     probes = list(trim.PROBE_INPUTS)
     inputs = list(WARM_UP) + ramp + probes
-    workers = max(1, min(4, (os.cpu_count() or 2) // 2))
+    workers = max(1, min(2, (os.cpu_count() or 2) // 4))
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         jobs = {code: pool.submit(simulate, folder, code, inputs, PRODUCTION["temp"], PRODUCTION["vdd"], "production")
