@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from stage_wave import MeasureError, conversions, read_wrdata  # noqa: E402
 
 VDAC = 0.5
-WARM_UP = 2
+WARM_UP = 1
 
 
 def main(argv=None):
