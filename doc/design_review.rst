@@ -87,7 +87,8 @@ First review
      - Default reltol allows 0.6 to 0.85 mV of error on the settle and skew nodes.
      - minor
      - reltol 1e-4, vntol 1e-7 and a 50 ps step bound in every whole-stage deck.
-     - Not yet: the once-off run with reltol halved is still to be recorded.
+     - Gain deck at typical run at reltol 5e-5: the figure moved by 0.0014 % against a row of
+       0.05 % (design notes, reltol check). Settle, skew and ramp are not yet run that way.
    * - DR10
      - A 17-point ramp puts two points on the thresholds, where small offsets set the code.
      - minor
