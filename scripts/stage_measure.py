@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from stage_wave import MeasureError, conversions, corner_param, crossings, read_wrdata, stage_digit
+from stage_wave import MeasureError, conversions, corner_param, crossings, read_wrdata, stage_digit, value_at
 
 COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
 THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
@@ -73,8 +73,13 @@ def settle_error(fast, slow, vfs):
     return 100 * worst / vfs
 
 
-def overshoot(time, waves, vdd, settle_after=0.5e-9):
-    """Largest overshoot of the residue past its final value in any p2, as a share of its step."""
+def overshoot(time, waves, vdd, settle_after=0.5e-9, before_end=2e-9):
+    """Largest overshoot of the residue past its final value in any p2, as a share of its step.
+
+    The final value is taken before_end ahead of the p2 falling edge, clear of its kick,
+    and the overshoot is looked for only after the residue first covers 90 % of its step,
+    so the kick of the p2 rising edge and the slewing do not count.
+    """
     half = vdd / 2
     rises = crossings(time, waves["p2"], half, rising=True)
     falls = crossings(time, waves["p2"], half, rising=False)
@@ -83,14 +88,18 @@ def overshoot(time, waves, vdd, settle_after=0.5e-9):
         ends = falls[falls > start]
         if len(ends) == 0:
             continue
-        window = (time >= start + settle_after) & (time <= ends[0] - settle_after)
+        window = (time >= start + settle_after) & (time <= ends[0] - before_end)
         if np.count_nonzero(window) < 3:
             raise MeasureError(f"too few samples in the p2 that starts at {start:.4g} s")
         trace = waves["res"][window]
-        step = trace[-1] - trace[0]
+        initial = value_at(time, waves["res"], start)
+        step = trace[-1] - initial
         if abs(step) < 0.05:
             continue
-        past = (trace - trace[-1]) * np.sign(step)
+        covered = np.nonzero((trace - initial) * np.sign(step) >= 0.9 * abs(step))[0]
+        if len(covered) == 0:
+            raise MeasureError(f"the residue never covered 90 % of its step in the p2 at {start:.4g} s")
+        past = (trace[covered[0]:] - trace[-1]) * np.sign(step)
         worst = max(worst, float(past.max()) / abs(step))
     return worst
 

@@ -82,11 +82,20 @@ def choose(read, vdac):
         return terms[code]
 
     low, high = START_CODES
-    step = (measure(high)[2] - measure(low)[2]) / (high - low)
+    offset_low, input_low, dac_low = measure(low)
+    offset_high, input_high, dac_high = measure(high)
+    step = (dac_high - dac_low) / (high - low)
     if not STEP_RANGE[0] <= step <= STEP_RANGE[1]:
         raise TrimError(f"DAC gain moves {step:+.2e} a code, outside {STEP_RANGE}")
-    estimate = round(low + (1 - measure(low)[2]) / step)
-    estimate = min(max(estimate, min(CODES)), max(CODES))
+
+    # The estimate minimises the predicted ramp error, not the DAC-gain error alone, because
+    # an input-gain error moves the best DAC gain away from 1.
+    offset, input_gain = (offset_low + offset_high) / 2, (input_low + input_high) / 2
+
+    def model(code):
+        return offset, input_gain, dac_low + step * (code - low)
+
+    estimate = min(CODES, key=lambda code: (predicted_error(model(code), vdac), code))
     candidates = [code for code in (estimate - 1, estimate, estimate + 1) if code in CODES]
     scored = [(predicted_error(measure(code), vdac), code) for code in candidates]
     return min(scored)[1], {code: terms[code] for code in sorted(terms)}

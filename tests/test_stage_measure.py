@@ -139,8 +139,15 @@ def test_overshoot_known_answer_both_signs():
     for sign in (1, -1):
         res = sign * (0.4 * settled + ring)
         share = measure.overshoot(time, {"p2": p2, "res": res}, VDD)
-        # the step counts from 0.5 ns into p2, where the ramp has reached 0.02 V
-        assert share == pytest.approx(0.04 / 0.38, rel=0.02)
+        assert share == pytest.approx(0.04 / 0.4, rel=0.02)
+
+
+def test_overshoot_ignores_the_opening_kick():
+    time = np.linspace(0, 100e-9, 4001)
+    p2 = np.where((time > 50e-9) & (time < 99e-9), VDD, 0.0)
+    kick = -0.1 * np.exp(-(time - 50e-9) / 0.5e-9) * (time > 50e-9)
+    res = 0.3 * np.clip((time - 50e-9) / 8e-9, 0, 1) + kick
+    assert measure.overshoot(time, {"p2": p2, "res": res}, VDD) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_phase_margin_from_overshoot():

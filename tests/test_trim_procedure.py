@@ -45,6 +45,14 @@ def test_code_matches_best_of_eight(dac_gain_code0):
     assert code == trim.best_code(ramp_errors(read))
 
 
+@pytest.mark.parametrize("input_gain", [2.0024, 1.9976])
+def test_input_gain_error_moves_the_best_code(input_gain):
+    # an input-gain error of 0.12 % puts the best code two steps from the one with DAC gain 1
+    read = stage(input_gain=input_gain, dac_gain_code0=0.9962)
+    code, _ = trim.choose(read, VDAC)
+    assert code == trim.best_code(ramp_errors(read))
+
+
 def test_neighbour_read_beats_estimate():
     # a step that reads 30 % high makes the estimate land one code short; the neighbour read fixes it
     truth = stage(dac_gain_code0=0.9930, step=0.00107)
