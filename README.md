@@ -26,29 +26,41 @@ Yosys onto the kit's standard cells and simulated as transistors in every whole-
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with estimated junction
-and wire loads); nothing is drawn or extracted yet. The run that made each one is named; "sim"
-means `signoff sim signoff/basim.toml BENCH --corner tt`.
+and wire loads); nothing is drawn or extracted yet. They come from one `signoff run
+signoff/basim.toml` on a clean clone (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
+fast: ff, 1.32 V, 85 C), except where a row names another run. Mismatch rows use 30 fixed
+seeds at typical, and their means are given beside the sigma.
 
-| row | limit | figure at typical | run |
-|---|---|---|---|
-| function_tt: bad points of the 17-point ramp | 0 | 0 (largest residue error 2.1 mV) | ramp sim |
-| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | 0.0019 % | skew sim |
-| residue_error after trim | at most 0.1 % FS | 0.025 % FS (code 4) | trim sim |
-| trim_choice | at most 1 step | 0 steps | trim sim |
-| settling at -40 C and 85 C | at most 0.05 % FS | 0.020 and 0.033 % FS | settle sim |
-| gain_error_mismatch, sigma of 30 samples | at most 0.05 % | 0.0084 % | gain sim |
-| pm_differential at -40 C and 85 C | at least 55 deg | 92 and 84 deg | stab sim |
-| pm_common_mode at -40 C and 85 C | at least 55 deg | 97 and 101 deg | stab sim |
-| comparator_offset_hi, sigma of 30 samples | at most 10 mV | 9.3 mV | cmp sim |
-| comparator_offset_lo, sigma of 30 samples | at most 10 mV | 8.0 mV | cmp sim |
-| input_noise | at most 200 uVrms | 342 uVrms, not met | noise sim |
-| power | at most 3.6 mW | 1.02 mW | power sim |
-| startup | at most 20 conversions | 8 | startup sim |
-| settling_20msps (stretch) | at most 0.05 % FS | 0.13 % FS, not met | settle sim |
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| function: bad points of the 17-point ramp | 0 | 0 | 0 | 0 |
+| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | 0.0005 % | 0.0083 % | 0.0010 % |
+| residue_error after trim, at the corner's supply and temperature | at most 0.1 % FS | 0.023 % FS | 0.32 % FS, not met | 0.19 % FS, not met |
+| trim_choice | at most 1 step | 0 | 0 | 1 |
+| settling at -40 C / 85 C | at most 0.05 % FS | 0.020 / 0.033 | 0.142 / 0.016, not met | 0.021 / 0.043 |
+| gain_error_mismatch | sigma at most 0.05 % | sigma 0.0083 %, mean 0.028 % | | |
+| pm_differential at -40 C / 85 C | at least 55 deg | 92 / 84 | 79 / 91 | 84 / 73 |
+| pm_common_mode at -40 C / 85 C | at least 55 deg | 97 / 101 | 99 / 97 | 101 / 102 |
+| comparator_offset_hi | sigma at most 10 mV | sigma 9.3 mV, mean +3.7 mV | | |
+| comparator_offset_lo | sigma at most 10 mV | sigma 8.0 mV, mean -2.9 mV | | |
+| input_noise | at most 200 uVrms | 342 uVrms, not met | | |
+| power | at most 3.6 mW | 1.01 mW | | |
+| startup | at most 20 conversions | 7 | 8 | 7 |
+| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | 0.136 / 0.117 | 0.75 / 0.37 | 0.085 / 0.087 |
 
-The trim testbench also prints the DAC-gain step per code (0.110 %), the trim range (0.77 %)
-and the DAC-level error not linear in D (0.0005 % FS). The corners, the model, the logic
-testbench and flow, and the layout are not done yet; `signoff/pending` lists what is open.
+The slow and fast residue figures are taken with the code that production trim picks at
+27 C and 1.2 V on that process corner, so they include the drift of the gains with supply
+and temperature. At typical the trim testbench also prints the DAC-gain step per code
+(0.109 %), the trim range (0.77 %) and the DAC-level error not linear in D (0.0004 % FS).
+The phase order holds at every corner: the DAC selects fall 0.58 ns or more after pd opens
+the gp/gn reset, and p2 rises 1.26 ns or more after them. The slow trim figures come from
+`signoff sim signoff/basim.toml trim --corner slow`, run after the trim procedure learned
+to aim at the least predicted ramp error. `signoff/pending` lists every row that is not met
+and every part that is not built yet (the model, the logic testbench and flow, the layout).
+
+![Ramp at typical](doc/ramp_tt.png)
+
+The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as `make ramp` does.
 
 ## Getting started
 
