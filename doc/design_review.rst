@@ -55,8 +55,9 @@ First review
        DAC step units, both sized from the o1 capacitance estimate.
      - ``skew`` adds a minimum MIM on o1 and on x1 and prints the gain slope
        (``o1_gain_slope_pct_per_ff``, ``x1_gain_slope_pct_per_ff``); ``gain``. The o1 slope
-       is first order, because C1' is a MIM and does not follow an added capacitance; it
-       shows how far the estimate of the o1 load may be off.
+       is first order (about -0.048 % per fF at every corner), because C1' is a MIM and
+       does not follow an added capacitance. The residue gain reads +1.0 % at slow, so the
+       cancellation does not yet hold to 1 fF at every corner; ``residue_error`` is pending.
    * - DR5
      - A 0.1 % trim step needs about 0.25 fF, below the smallest legal MIM (about 2.15 fF).
      - serious
@@ -114,7 +115,9 @@ Second review
      - serious
      - The code is chosen at the corner's process with 27 C and 1.2 V, then kept while the
        residue is measured at the corner's own supply and temperature.
-     - ``trim`` (``residue_err_pct_fs`` at the corner with the production code).
+     - ``trim`` (``residue_err_pct_fs`` at the corner with the production code). The case is
+       real: with the production code the residue error is 0.32 % FS at slow and 0.19 % FS
+       at fast, and the row is pending.
    * - R2-2
      - DAC selects gated by pd turn off on the same edge that opens the gp/gn reset, so the
        order depends on gate delays.
