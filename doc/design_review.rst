@@ -116,8 +116,8 @@ Second review
      - The code is chosen at the corner's process with 27 C and 1.2 V, then kept while the
        residue is measured at the corner's own supply and temperature.
      - ``trim`` (``residue_err_pct_fs`` at the corner with the production code). The case is
-       real: with the production code the residue error is 0.32 % FS at slow and 0.19 % FS
-       at fast, and the row is pending.
+       real: with the production code the residue error is 0.32 % FS at slow (0.084 % FS at
+       fast), and the row is pending.
    * - R2-2
      - DAC selects gated by pd turn off on the same edge that opens the gp/gn reset, so the
        order depends on gate delays.

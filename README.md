@@ -35,7 +35,7 @@ seeds at typical, and their means are given beside the sigma.
 |---|---|---|---|---|
 | function: bad points of the 17-point ramp | 0 | 0 | 0 | 0 |
 | skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | 0.0005 % | 0.0083 % | 0.0010 % |
-| residue_error after trim, at the corner's supply and temperature | at most 0.1 % FS | 0.023 % FS | 0.32 % FS, not met | 0.19 % FS, not met |
+| residue_error after trim, at the corner's supply and temperature | at most 0.1 % FS | 0.023 % FS | 0.32 % FS, not met | 0.084 % FS |
 | trim_choice | at most 1 step | 0 | 0 | 1 |
 | settling at -40 C / 85 C | at most 0.05 % FS | 0.020 / 0.033 | 0.142 / 0.016, not met | 0.021 / 0.043 |
 | gain_error_mismatch | sigma at most 0.05 % | sigma 0.0083 %, mean 0.028 % | | |
@@ -53,9 +53,9 @@ The slow and fast residue figures are taken with the code that production trim p
 and temperature. At typical the trim testbench also prints the DAC-gain step per code
 (0.109 %), the trim range (0.77 %) and the DAC-level error not linear in D (0.0004 % FS).
 The phase order holds at every corner: the DAC selects fall 0.58 ns or more after pd opens
-the gp/gn reset, and p2 rises 1.26 ns or more after them. The slow trim figures come from
-`signoff sim signoff/basim.toml trim --corner slow`, run after the trim procedure learned
-to aim at the least predicted ramp error. `signoff/pending` lists every row that is not met
+the gp/gn reset, and p2 rises 1.26 ns or more after them. The slow and fast trim figures come from
+`signoff sim signoff/basim.toml trim --corner slow` (and `fast`), run after the trim
+procedure learned to aim at the least predicted ramp error. `signoff/pending` lists every row that is not met
 and every part that is not built yet (the model, the logic testbench and flow, the layout).
 
 ![Ramp at typical](doc/ramp_tt.png)
