@@ -26,10 +26,11 @@ Yosys onto the kit's standard cells and simulated as transistors in every whole-
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with estimated junction
-and wire loads); nothing is drawn or extracted yet. They come from one `signoff run
-signoff/basim.toml` on a clean clone (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 85 C), except where a row names another run. Mismatch rows use 30 fixed
-seeds at typical, and their means are given beside the sigma.
+and wire loads); nothing is drawn or extracted yet. They come from the `signoff run
+signoff/basim.toml` that `make test` makes on a clean clone (tt: typical, 1.2 V, 27 C; slow:
+ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). It ends in SIGNOFF OPEN, and its spec check takes
+about 33 minutes on 8 cores. Mismatch rows use 30 fixed seeds at typical, and their means
+are given beside the sigma.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -53,10 +54,10 @@ The slow and fast residue figures are taken with the code that production trim p
 and temperature. At typical the trim testbench also prints the DAC-gain step per code
 (0.109 %), the trim range (0.77 %) and the DAC-level error not linear in D (0.0004 % FS).
 The phase order holds at every corner: the DAC selects fall 0.58 ns or more after pd opens
-the gp/gn reset, and p2 rises 1.26 ns or more after them. The slow and fast trim figures come from
-`signoff sim signoff/basim.toml trim --corner slow` (and `fast`), run after the trim
-procedure learned to aim at the least predicted ramp error. `signoff/pending` lists every row that is not met
-and every part that is not built yet (the model, the logic testbench and flow, the layout).
+the gp/gn reset, and p2 rises 1.26 ns or more after them. As a cross-check of the loop-gain
+margins, the overshoot of the residue in the settle runs reads as 67 to 72 degrees for a
+second-order loop. `signoff/pending` lists every row that is not met and every part that is
+not built yet (the model, the logic testbench and flow, the layout).
 
 ![Ramp at typical](doc/ramp_tt.png)
 
