@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-stage decks, read from the waveforms they write."""
+"""Figures of the decks that step the input once a conversion, read from the waveforms they write."""
 
 import argparse
 import math
@@ -226,8 +226,8 @@ def main(argv=None):
                 loaded = gain(run(f"skew_{index}", 2), vdac)
                 print(f"{node}_gain_slope_pct_per_ff = {100 * (loaded / plain - 1) / MIN_MIM_FF:.5f}")
         elif args.bench == "settle":
-            fast = run("settle_0")
-            slow = run("settle_1")
+            fast = run("settle_0", 6)
+            slow = run("settle_1", 6)
             print(f"error_pct_fs = {settle_error(fast, slow, vfs):.5f}")
             time, waves = read_wrdata(os.path.join(args.folder, "settle_0"), COLUMNS)
             share = overshoot(time, waves, vdd)
