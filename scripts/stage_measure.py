@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-from stage_wave import MeasureError, conversions, corner_param, crossings, read_wrdata, stage_digit, value_at
+from stage_wave import (COLUMNS, MeasureError, conversions, corner_param, crossings, ideal_digit, read_wrdata,
+                        stage_digit, value_at)
 
-COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
 THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
 CODE_MARGIN = 0.040  # a wrong code counts only this far from a threshold
 RESIDUE_LIMIT = 0.01  # of full scale
@@ -20,14 +20,6 @@ MIN_MIM_FF = 2.13  # cap_cmim 1.14 um square, the probe capacitor of the skew de
 def load(folder, name, vdd):
     time, waves = read_wrdata(os.path.join(folder, name), COLUMNS)
     return conversions(time, waves, vdd)
-
-
-def ideal_digit(vin, vdac):
-    if vin > THRESHOLD * vdac:
-        return 1
-    if vin < -THRESHOLD * vdac:
-        return -1
-    return 0
 
 
 def bad_points(readings, vdac, vfs):

@@ -6,8 +6,20 @@ import os
 import numpy as np
 
 
+COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
+
+
 class MeasureError(RuntimeError):
     pass
+
+
+def ideal_digit(vin, vdac):
+    """The digit of an ideal sub-ADC with thresholds at +-VDAC/4."""
+    if vin > vdac / 4:
+        return 1
+    if vin < -vdac / 4:
+        return -1
+    return 0
 
 
 def read_wrdata(path, names):

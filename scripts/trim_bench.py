@@ -15,11 +15,10 @@ import numpy as np
 
 import stage_decks
 import trim_procedure as trim
-from stage_wave import MeasureError, conversions, corner_param, read_wrdata, stage_digit
+from stage_wave import COLUMNS, MeasureError, conversions, corner_param, read_wrdata, stage_digit
 
 WARM_UP = (0.1,)
 PRODUCTION = {"temp": 27.0, "vdd": 1.2}
-COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
 
 
 def simulate(folder, code, inputs, temp, vdd, tag):
@@ -87,7 +86,7 @@ def main():
                 raise MeasureError(f"code {code}: probe input {vin:+.4f} V, wanted {target:+.4f} V")
         return readings
 
-    chosen, terms = trim.choose(read, vdac)
+    chosen, _ = trim.choose(read, vdac)
     fitted = {code: trim.fit(runs[code][len(ramp):], vdac) for code in trim.CODES}
     gains = np.array([fitted[code][2] for code in trim.CODES])
     step = np.polyfit(np.array(list(trim.CODES), dtype=float), gains, 1)[0]

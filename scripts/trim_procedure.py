@@ -8,6 +8,8 @@ uneven so that a linear error in the input path cannot hide as a DAC error.
 
 import math
 
+from stage_wave import ideal_digit
+
 CODES = range(8)
 PROBE_INPUTS = (-0.31, 0.06, 0.33)  # one in each code, gaps of 0.37 V and 0.27 V
 START_CODES = (3, 4)
@@ -61,7 +63,7 @@ def predicted_error(terms, vdac, ramp=RAMP):
     _, input_gain, dac_gain = terms
     errors = []
     for vin in ramp:
-        digit = 1 if vin > vdac / 4 else -1 if vin < -vdac / 4 else 0
+        digit = ideal_digit(vin, vdac)
         errors.append((input_gain - 2) * vin - (dac_gain - 1) * digit * vdac)
     return (max(errors) - min(errors)) / 2
 
