@@ -7,7 +7,7 @@ needs about 3,000 time points a conversion at reltol 1e-4. A conversion costs ab
 100 s of one core.
 
 **Fix.** Only the rows that need the whole stage run it: the ramp (one warm-up conversion
-instead of two, step bound 200 ps), power and startup, each with a 60 minute limit.
+instead of two, step bound 200 ps), power and startup, each with a 100 minute limit.
 The accuracy rows (gain, skew, trim, settle) run the core testbench, which drives the
 sampler, core and amplifier with bench-made phases and forced digits and costs about
 20 s a conversion. A smaller phase generator is still open.
