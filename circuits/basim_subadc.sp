@@ -5,15 +5,15 @@
 .subckt basim_subadc_cmp ina1 ina2 inb1 inb2 strobe dec_n vdd vss
 
 * tail and inputs
-xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; wide enough that the input pairs set the current
+xtail tail strobe vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; low current keeps the inputs near weak inversion, more gain ahead of the latch, 1.1 ns at 1 mV slow
 xa1 xa ina1 tail vss sg13_lv_nmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; sigma(Vt) 2.2 mV, four devices give 4.4 mV at the input
 xa2 xa ina2 tail vss sg13_lv_nmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; equal to xa1, so the tap sets the threshold
 xb1 xb inb1 tail vss sg13_lv_nmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; matched to xa1
 xb2 xb inb2 tail vss sg13_lv_nmos w=8u l=0.4u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; matched to xa1
 
 * latch
-xna outa outb xa vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; largest offset term, a longer L did not help
-xnb outb outa xb vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; matched to xna
+xna outa outb xa vss sg13_lv_nmos w=4u l=0.8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; largest offset term, 4x the area of the first cut
+xnb outb outa xb vss sg13_lv_nmos w=4u l=0.8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matched to xna
 xpa outa outb vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; sigma(Vt) 2.8 mV, offset share about 1 mV
 xpb outb outa vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; matched to xpa
 
