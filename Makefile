@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup logic ramp test pytest signoff clean
+.PHONY: all setup logic ramp test pytest signoff crossings mismatch clean
 
 all: logic
 
@@ -35,6 +35,13 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# once-off sweeps outside CI; their records are committed, misses too
+crossings: setup logic
+	$(PYTHON) scripts/sweep_record.py crossings doc/records/crossings.md
+
+mismatch: setup logic
+	$(PYTHON) scripts/sweep_record.py mismatch doc/records/mismatch.md -j 6
 
 clean:
 	rm -rf build
