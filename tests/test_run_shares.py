@@ -1,0 +1,36 @@
+import os
+
+import pytest
+
+import run_shares
+
+
+def make_run(top, parts, start, end):
+    folder = top.joinpath(*parts)
+    folder.mkdir(parents=True)
+    command = folder / "run.log.cmd"
+    log = folder / "run.log"
+    command.write_text("ngspice -b run.sp\n")
+    log.write_text("done\n")
+    os.utime(command, (start, start))
+    os.utime(log, (end, end))
+
+
+def test_runs_add_up_by_bench(tmp_path):
+    make_run(tmp_path, ["basim", "spec", "ramp", "tt"], 1000, 1000 + 240)
+    make_run(tmp_path, ["basim", "spec", "ramp", "slow"], 1000, 1000 + 360)
+    make_run(tmp_path, ["basim", "spec", "cmp", "tt_sample_1"], 2000, 2000 + 6)
+    totals = run_shares.shares(tmp_path)
+    assert totals[("basim", "spec", "ramp")] == pytest.approx((10.0, 2))
+    assert totals[("basim", "spec", "cmp")] == pytest.approx((0.1, 1))
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(ValueError):
+        run_shares.shares(tmp_path)
+
+
+def test_shallow_run_folder_fails(tmp_path):
+    make_run(tmp_path, ["loose"], 1000, 1060)
+    with pytest.raises(ValueError):
+        run_shares.shares(tmp_path)
