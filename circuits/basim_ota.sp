@@ -79,11 +79,18 @@ xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 * first-stage equalizer
 * Outside p2 the inputs are held at vcm and the loop is open, so the first stage
 * would keep the last residue on its Miller capacitors and fight the output short.
-* Joining stage1_p and stage1_n there lets every p2 start from zero.
-xmn_eq stage1_p p2_b stage1_n vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 2 kohm is ample for 12.5 ns of pd
-xmp_eq stage1_p p2 stage1_n vdd sg13_lv_pmos w=2u l=0.13u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; covers stage1 near the top of its range
+* Joining stage1_p and stage1_n there lets every p2 start from zero. The nodes sit
+* one output-device Vgs above vss (0.53 V at ss, 1.08 V, -40 C), where a PMOS has
+* no overdrive left, so the switch is a wide NMOS alone.
+xmn_eq stage1_p p2_b stage1_n vss sg13_lv_nmos w=40u l=0.13u ng=8
++ ad=7.6p as=9.1p pd=43.04u ps=53.64u  ; 0.85 kohm at ss, 1.08 V, -40 C, the Miller capacitors look six times larger here
+
+* Half-size dummies on p2 take back the channel charge and gate kick of xmn_eq,
+* which would otherwise drop stage1 by 60 mV and lift the outputs by 85 mV as p2 starts.
+xmn_eq_dummy_p stage1_p p2 stage1_p vss sg13_lv_nmos w=20u l=0.13u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; half of xmn_eq
+xmn_eq_dummy_n stage1_n p2 stage1_n vss sg13_lv_nmos w=20u l=0.13u ng=4
++ ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; half of xmn_eq
 
 * Miller compensation
 xr_zero_p stage1_p comp_p vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
