@@ -1,4 +1,5 @@
 * The stage frozen in p2 for small-signal decks: sampler, core, sub-ADC and amplifier at code 4, D = 0.
+* The noise testbench moves the phase and select sources to freeze p1 or pd instead.
 * The amplifier drives outp_a/outn_a; the including deck joins them to outp/outn through its probe.
 
 * supply, bias and references
@@ -15,9 +16,10 @@ cdvcm vcm 0 20p
 cdrefn vrefn 0 20p
 
 * inputs at the common mode through 50 ohm
+* The source resistance is noiseless because its noise belongs to the signal source.
 vin_src in_s 0 0.6
-rinp in_s inp 50
-rinn in_s inn 50
+rinp in_s inp 50 noisy=0
+rinn in_s inn 50 noisy=0
 
 * phases frozen in p2, no DAC select, trim code 4
 vp1 p1 0 0
@@ -31,13 +33,14 @@ vpdd_b pdd_b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2_b p2_b 0 0
 vsel sel_off 0 0
+vsz sel_zero 0 0
 vtrim2 trim2 0 {vdd}
 vstrobe strobe 0 0
 
 * stage
 xsampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd 0 basim_sampler
 xsubadc inp inn vrefp vrefn strobe hi_n lo_n vtrp vtrn vdd 0 basim_subadc
-xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sel_off sel_off sel_off sel_off sel_off trim2
+xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sel_off sel_zero sel_off sel_off sel_off trim2
 + p1 p1_b pd pd_b pdd pdd_b p2 p2_b vdd 0 basim_core
 xota gp gn outp_a outn_a vcm ibias p2 p2_b vdd 0 basim_ota
 
@@ -59,8 +62,18 @@ ltie_x1 x1 vcm_tie {ltie}
 ltie_x3 x3 vcm_tie {ltie}
 ltie_gn gn vcm_tie {ltie}
 ltie_gp gp vcm_tie {ltie}
+ltie_o1 o1 vcm_tie {ltie}
+ltie_o3 o3 vcm_tie {ltie}
 vcm_tie vcm_tie 0 0.6
 .param ltie=1e15
 
 ltie_cmfb xota.cmfb cmfb_servo {ltie}
 eservo cmfb_servo 0 vol='min(max(v(xota.cmsense) + 10*((v(outp)+v(outn))/2 - 0.6), 0), vdd)'
+
+* The next stage's boost capacitors hold their gates one boosted Vgs above the outputs.
+* The ties use the level read in the skew testbench at typical, 0.80 V at 1.2 V.
+ltie_boost_1 xnext1.xboost.g boost_1 {ltie}
+ltie_boost_3 xnext3.xboost.g boost_3 {ltie}
+eboost_1 boost_1 0 vol='v(outp) + boost*vdd'
+eboost_3 boost_3 0 vol='v(outn) + boost*vdd'
+.param boost=0.67

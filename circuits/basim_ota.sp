@@ -5,8 +5,8 @@
 * bias from ibias
 xmn_bias ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 2.5 uA/um, weak inversion so every mirror runs near 0.1 V Vdsat
-xmn_tail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6
-+ ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; 6 x 10 uA, only 0.19 V Vds at slow and cold
+xmn_tail tail ibias vss vss sg13_lv_nmos w=72u l=1u ng=18
++ ad=13.68p as=14.88p pd=78.84u ps=87.44u  ; 18 x 10 uA, only 0.19 V Vds at slow and cold
 xmn_leg_pbias pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; 10 uA
 xmn_leg_pcasc pcasc ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
@@ -17,43 +17,43 @@ xmp_leg_ncasc ncasc pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 + ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 10 uA
 
 * cascode gates
-* Each gate is a replica of its cascode at half the current plus 10 uA in an rppd,
-* so the fold source and the sink keep about 0.25 V across corners.
+* Each gate is a replica of its cascode near its current density plus 10 uA in an
+* rppd, so the fold source and the sink keep about 0.25 V across corners.
 xr_pcasc vdd pcasc_source vss rppd w=0.5u l=60u  ; 31 kohm
 xmp_pcasc pcasc pcasc pcasc_source vdd sg13_lv_pmos w=7u l=0.7u ng=1
-+ ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; half of mp_casc
++ ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; 10 uA, 0.8 of the density of mp_casc
 xmn_ncasc ncasc ncasc ncasc_source vss sg13_lv_nmos w=5u l=1u ng=1
-+ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; half of mn_casc
++ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 10 uA, 0.8 of the density of mn_casc
 xr_ncasc ncasc_source vss vss rppd w=0.5u l=38u  ; 20 kohm
 
 * input pair
-xmn_in_p fold_p gp tail vss sg13_lv_nmos w=12u l=0.5u ng=2
-+ ad=2.28p as=4.08p pd=12.76u ps=25.36u  ; weak inversion, gm 0.42 mS at 28 uA sets GBW with Cc
-xmn_in_n fold_n gn tail vss sg13_lv_nmos w=12u l=0.5u ng=2
-+ ad=2.28p as=4.08p pd=12.76u ps=25.36u  ; same as mn_in_p
+xmn_in_p fold_p gp tail vss sg13_lv_nmos w=36u l=0.5u ng=6
++ ad=6.84p as=8.64p pd=38.28u ps=50.88u  ; moderate inversion, gm 1.4 mS at 85 uA sets GBW with Cc
+xmn_in_n fold_n gn tail vss sg13_lv_nmos w=36u l=0.5u ng=6
++ ad=6.84p as=8.64p pd=38.28u ps=50.88u  ; same as mn_in_p
 
 * folded cascode
-xmp_fold_p fold_p pbias vdd vdd sg13_lv_pmos w=25u l=1u ng=5
-+ ad=5.5p as=5.5p pd=32.2u ps=32.2u  ; 5 x 10 uA, just above the tail so slewing keeps the cascode on
-xmp_casc_p stage1_p pcasc fold_p vdd sg13_lv_pmos w=14u l=0.7u ng=2
-+ ad=2.66p as=4.76p pd=14.76u ps=29.36u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
-xmn_casc_p stage1_p ncasc casc_p vss sg13_lv_nmos w=10u l=1u ng=1
-+ ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; weak inversion, saturates with 0.2 V at fast and hot
-xmn_sink_p casc_p cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
-+ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; L = 2 um for output resistance
-xmp_fold_n fold_n pbias vdd vdd sg13_lv_pmos w=25u l=1u ng=5
-+ ad=5.5p as=5.5p pd=32.2u ps=32.2u  ; 5 x 10 uA, just above the tail so slewing keeps the cascode on
-xmp_casc_n stage1_n pcasc fold_n vdd sg13_lv_pmos w=14u l=0.7u ng=2
-+ ad=2.66p as=4.76p pd=14.76u ps=29.36u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
-xmn_casc_n stage1_n ncasc casc_n vss sg13_lv_nmos w=10u l=1u ng=1
-+ ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; weak inversion, saturates with 0.2 V at fast and hot
-xmn_sink_n casc_n cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
-+ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; L = 2 um for output resistance
+xmp_fold_p fold_p pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15
++ ad=15p as=15p pd=86u ps=86u  ; 15 x 10 uA, near the tail so slewing keeps the cascode on
+xmp_casc_p stage1_p pcasc fold_p vdd sg13_lv_pmos w=42u l=0.7u ng=6
++ ad=7.98p as=10.08p pd=44.28u ps=58.88u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
+xmn_casc_p stage1_p ncasc casc_p vss sg13_lv_nmos w=30u l=1u ng=3
++ ad=7.2p as=7.2p pd=41.44u ps=41.44u  ; weak inversion, saturates with 0.2 V at fast and hot
+xmn_sink_p casc_p cmctl vss vss sg13_lv_nmos w=36u l=2u ng=3
++ ad=8.64p as=8.64p pd=49.44u ps=49.44u  ; L = 2 um for output resistance
+xmp_fold_n fold_n pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15
++ ad=15p as=15p pd=86u ps=86u  ; 15 x 10 uA, near the tail so slewing keeps the cascode on
+xmp_casc_n stage1_n pcasc fold_n vdd sg13_lv_pmos w=42u l=0.7u ng=6
++ ad=7.98p as=10.08p pd=44.28u ps=58.88u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
+xmn_casc_n stage1_n ncasc casc_n vss sg13_lv_nmos w=30u l=1u ng=3
++ ad=7.2p as=7.2p pd=41.44u ps=41.44u  ; weak inversion, saturates with 0.2 V at fast and hot
+xmn_sink_n casc_n cmctl vss vss sg13_lv_nmos w=36u l=2u ng=3
++ ad=8.64p as=8.64p pd=49.44u ps=49.44u  ; L = 2 um for output resistance
 
 * first-stage common mode
-* The sense devices copy the second-stage current at 1/23, and the sinks take
-* whatever the fold leaves, so stage1_p and stage1_n settle where the second stage
-* draws 23 times the sink current.
+* The sense devices copy the second-stage current at 1/23 into cmctl, and each sink,
+* three times cmctl, takes whatever the fold leaves. So stage1_p and stage1_n settle
+* where each output device draws about 3.8 times its sink current.
 xmn_sense_p cmsense stage1_p vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
 + ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; 1/20 of mn_out_p by width, 1/23 in current
 xmn_sense_n cmsense stage1_n vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
@@ -63,7 +63,7 @@ xmp_cmsense cmsense cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
 xmp_cmmirror cmctl cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
 + ad=2.312p as=2.312p pd=14.28u ps=14.28u  ; 1:1
 xmn_cmctl cmctl cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
-+ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; same as the sinks
++ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; one finger of a sink
 xc_cmsense cmsense vdd cap_cmim w=12u l=12u  ; 220 fF against the refresh kick
 
 * second stage
@@ -82,21 +82,21 @@ xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 * Joining stage1_p and stage1_n there lets every p2 start from zero. The nodes sit
 * one output-device Vgs above vss (0.53 V at ss, 1.08 V, -40 C), where a PMOS has
 * no overdrive left, so the switch is a wide NMOS alone.
-xmn_eq stage1_p p2_b stage1_n vss sg13_lv_nmos w=40u l=0.13u ng=8
-+ ad=7.6p as=9.1p pd=43.04u ps=53.64u  ; 0.85 kohm at ss, 1.08 V, -40 C, the Miller capacitors look six times larger here
+xmn_eq stage1_p p2_b stage1_n vss sg13_lv_nmos w=60u l=0.13u ng=12
++ ad=11.4p as=12.9p pd=64.56u ps=75.16u  ; 0.57 kohm at ss, 1.08 V, -40 C, the Miller capacitors look six times larger here
 
 * Half-size dummies on p2 take back the channel charge and gate kick of xmn_eq,
 * which would otherwise drop stage1 by 60 mV and lift the outputs by 85 mV as p2 starts.
-xmn_eq_dummy_p stage1_p p2 stage1_p vss sg13_lv_nmos w=20u l=0.13u ng=4
-+ ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; half of xmn_eq
-xmn_eq_dummy_n stage1_n p2 stage1_n vss sg13_lv_nmos w=20u l=0.13u ng=4
-+ ad=3.8p as=5.3p pd=21.52u ps=32.12u  ; half of xmn_eq
+xmn_eq_dummy_p stage1_p p2 stage1_p vss sg13_lv_nmos w=30u l=0.13u ng=6
++ ad=5.7p as=7.2p pd=32.28u ps=42.88u  ; half of xmn_eq
+xmn_eq_dummy_n stage1_n p2 stage1_n vss sg13_lv_nmos w=30u l=0.13u ng=6
++ ad=5.7p as=7.2p pd=32.28u ps=42.88u  ; half of xmn_eq
 
 * Miller compensation
-xr_zero_p stage1_p comp_p vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
-xc_comp_p comp_p outp cap_cmim w=16u l=16u  ; 390 fF
-xr_zero_n stage1_n comp_n vss rppd w=1u l=13u  ; 3.4 kohm, zero near 150 MHz for phase lead
-xc_comp_n comp_n outn cap_cmim w=16u l=16u  ; 390 fF
+xr_zero_p stage1_p comp_p vss rppd w=1u l=4.33u  ; 1.13 kohm, zero near 120 MHz for phase lead
+xc_comp_p comp_p outp cap_cmim w=27.7u l=27.7u  ; 1.17 pF, sets the noise of the first stage with GBW
+xr_zero_n stage1_n comp_n vss rppd w=1u l=4.33u  ; 1.13 kohm, zero near 120 MHz for phase lead
+xc_comp_n comp_n outn cap_cmim w=27.7u l=27.7u  ; 1.17 pF, as xc_comp_p
 
 * switched-capacitor CMFB
 * The sense node drives the load gates through a kit resistor. It filters the refresh
