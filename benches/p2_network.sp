@@ -70,8 +70,13 @@ vcm_tie vcm_tie 0 0.6
 ltie_cmfb xota.cmfb cmfb_servo {ltie}
 eservo cmfb_servo 0 vol='min(max(v(xota.cmsense) + 10*((v(outp)+v(outn))/2 - 0.6), 0), vdd)'
 
-* The next stage's boost capacitors hold their gates one boosted Vgs above the outputs.
-* The ties use the level read in the skew testbench at typical, 0.80 V at 1.2 V.
+* Boost capacitors hold the gates of the boosted switches one boosted Vgs above their
+* inputs while they sample: this stage's own in p1 (0.97 V at 1.2 V, the sampler's figure)
+* and the next stage's always (0.80 V at 1.2 V, read in the skew testbench at typical).
+ltie_sampler_1 xsampler.xboost1.g sampler_1 {ltie}
+ltie_sampler_3 xsampler.xboost3.g sampler_3 {ltie}
+esampler_1 sampler_1 0 vol='v(inp) + 0.81*v(p1)'
+esampler_3 sampler_3 0 vol='v(inn) + 0.81*v(p1)'
 ltie_boost_1 xnext1.xboost.g boost_1 {ltie}
 ltie_boost_3 xnext3.xboost.g boost_3 {ltie}
 eboost_1 boost_1 0 vol='v(outp) + boost*vdd'
