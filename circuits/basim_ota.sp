@@ -22,59 +22,59 @@ xmp_leg_ncasc ncasc pbias vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 xr_pcasc vdd pcasc_source vss rppd w=0.5u l=60u  ; 31 kohm
 xmp_pcasc pcasc pcasc pcasc_source vdd sg13_lv_pmos w=7u l=0.7u ng=1
 + ad=2.38p as=2.38p pd=14.68u ps=14.68u  ; 10 uA, 0.8 of the density of mp_casc
-xmn_ncasc ncasc ncasc ncasc_source vss sg13_lv_nmos w=5u l=1u ng=1
-+ ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; 10 uA, 0.8 of the density of mn_casc
+xmn_ncasc ncasc ncasc ncasc_source vss sg13_lv_nmos w=7.5u l=1u ng=1
++ ad=2.55p as=2.55p pd=15.68u ps=15.68u  ; 10 uA, at the density of mn_casc
 xr_ncasc ncasc_source vss vss rppd w=0.5u l=38u  ; 20 kohm
 
 * input pair
-xmn_in_p fold_p gp tail vss sg13_lv_nmos w=36u l=0.5u ng=6
-+ ad=6.84p as=8.64p pd=38.28u ps=50.88u  ; moderate inversion, gm 1.4 mS at 85 uA sets GBW with Cc
-xmn_in_n fold_n gn tail vss sg13_lv_nmos w=36u l=0.5u ng=6
-+ ad=6.84p as=8.64p pd=38.28u ps=50.88u  ; same as mn_in_p
+xmn_in_p fold_p gp tail vss sg13_lv_nmos w=24u l=0.35u ng=6
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; gm 1.3 mS at 84 uA sets GBW with Cc, short for a light load on gp and gn
+xmn_in_n fold_n gn tail vss sg13_lv_nmos w=24u l=0.35u ng=6
++ ad=4.56p as=5.76p pd=26.28u ps=34.88u  ; same as mn_in_p
 
 * folded cascode
 xmp_fold_p fold_p pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15
 + ad=15p as=15p pd=86u ps=86u  ; 15 x 10 uA, near the tail so slewing keeps the cascode on
 xmp_casc_p stage1_p pcasc fold_p vdd sg13_lv_pmos w=42u l=0.7u ng=6
 + ad=7.98p as=10.08p pd=44.28u ps=58.88u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
-xmn_casc_p stage1_p ncasc casc_p vss sg13_lv_nmos w=30u l=1u ng=3
-+ ad=7.2p as=7.2p pd=41.44u ps=41.44u  ; weak inversion, saturates with 0.2 V at fast and hot
-xmn_sink_p casc_p cmctl vss vss sg13_lv_nmos w=36u l=2u ng=3
-+ ad=8.64p as=8.64p pd=49.44u ps=49.44u  ; L = 2 um for output resistance
+xmn_casc_p stage1_p ncasc casc_p vss sg13_lv_nmos w=60u l=1u ng=6
++ ad=11.4p as=14.4p pd=62.28u ps=82.88u  ; wide for a Vdsat under 0.17 V, stage1 is only 0.38 V at fast and hot
+xmn_sink_p casc_p cmctl vss vss sg13_lv_nmos w=72u l=2u ng=6
++ ad=13.68p as=17.28p pd=74.28u ps=98.88u  ; L = 2 um for output resistance, wide for 0.18 V Vdsat
 xmp_fold_n fold_n pbias vdd vdd sg13_lv_pmos w=75u l=1u ng=15
 + ad=15p as=15p pd=86u ps=86u  ; 15 x 10 uA, near the tail so slewing keeps the cascode on
 xmp_casc_n stage1_n pcasc fold_n vdd sg13_lv_pmos w=42u l=0.7u ng=6
 + ad=7.98p as=10.08p pd=44.28u ps=58.88u  ; L = 0.7 um for gain, wider drops the fold pole below 500 MHz
-xmn_casc_n stage1_n ncasc casc_n vss sg13_lv_nmos w=30u l=1u ng=3
-+ ad=7.2p as=7.2p pd=41.44u ps=41.44u  ; weak inversion, saturates with 0.2 V at fast and hot
-xmn_sink_n casc_n cmctl vss vss sg13_lv_nmos w=36u l=2u ng=3
-+ ad=8.64p as=8.64p pd=49.44u ps=49.44u  ; L = 2 um for output resistance
+xmn_casc_n stage1_n ncasc casc_n vss sg13_lv_nmos w=60u l=1u ng=6
++ ad=11.4p as=14.4p pd=62.28u ps=82.88u  ; wide for a Vdsat under 0.17 V, stage1 is only 0.38 V at fast and hot
+xmn_sink_n casc_n cmctl vss vss sg13_lv_nmos w=72u l=2u ng=6
++ ad=13.68p as=17.28p pd=74.28u ps=98.88u  ; L = 2 um for output resistance, wide for 0.18 V Vdsat
 
 * first-stage common mode
 * The sense devices copy the second-stage current at 1/23 into cmctl, and each sink,
 * three times cmctl, takes whatever the fold leaves. So stage1_p and stage1_n settle
 * where each output device draws about 3.8 times its sink current.
-xmn_sense_p cmsense stage1_p vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
-+ ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; 1/20 of mn_out_p by width, 1/23 in current
-xmn_sense_n cmsense stage1_n vss vss sg13_lv_nmos w=1.4u l=0.7u ng=1
-+ ad=0.476p as=0.476p pd=3.48u ps=3.48u  ; same as mn_sense_p
-xmp_cmsense cmsense cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
-+ ad=2.312p as=2.312p pd=14.28u ps=14.28u  ; replica of the loads at their density, cmsense is their gate voltage
-xmp_cmmirror cmctl cmsense vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1
-+ ad=2.312p as=2.312p pd=14.28u ps=14.28u  ; 1:1
-xmn_cmctl cmctl cmctl vss vss sg13_lv_nmos w=12u l=2u ng=1
-+ ad=4.08p as=4.08p pd=24.68u ps=24.68u  ; one finger of a sink
+xmn_sense_p cmsense stage1_p vss vss sg13_lv_nmos w=2.2u l=1.1u ng=1
++ ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; 1/20 of mn_out_p by width, 1/23 in current
+xmn_sense_n cmsense stage1_n vss vss sg13_lv_nmos w=2.2u l=1.1u ng=1
++ ad=0.748p as=0.748p pd=5.08u ps=5.08u  ; same as mn_sense_p
+xmp_cmsense cmsense cmsense vdd vdd sg13_lv_pmos w=10.9u l=0.8u ng=1
++ ad=3.706p as=3.706p pd=22.48u ps=22.48u  ; replica of the loads at their density, cmsense is their gate voltage
+xmp_cmmirror cmctl cmsense vdd vdd sg13_lv_pmos w=10.9u l=0.8u ng=1
++ ad=3.706p as=3.706p pd=22.48u ps=22.48u  ; 1:1
+xmn_cmctl cmctl cmctl vss vss sg13_lv_nmos w=24u l=2u ng=2
++ ad=4.56p as=8.16p pd=24.76u ps=49.36u  ; a third of a sink
 xc_cmsense cmsense vdd cap_cmim w=12u l=12u  ; 220 fF against the refresh kick
 
 * second stage
-xmn_out_p outp stage1_p vss vss sg13_lv_nmos w=28u l=0.7u ng=8
-+ ad=5.32p as=6.37p pd=31.04u ps=38.64u  ; 300 uA, gm 2.6 mS puts the second pole near 250 MHz
-xmp_load_p outp cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
-+ ad=15.2p as=16.7p pd=86.08u ps=96.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.5 um for gain
-xmn_out_n outn stage1_n vss vss sg13_lv_nmos w=28u l=0.7u ng=8
-+ ad=5.32p as=6.37p pd=31.04u ps=38.64u  ; 300 uA, gm 2.6 mS puts the second pole near 250 MHz
-xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
-+ ad=15.2p as=16.7p pd=86.08u ps=96.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.5 um for gain
+xmn_out_p outp stage1_p vss vss sg13_lv_nmos w=44u l=1.1u ng=8
++ ad=8.36p as=10.01p pd=47.04u ps=58.64u  ; 300 uA, gm 2.7 mS, L = 1.1 um for gain
+xmp_load_p outp cmfb_gate vdd vdd sg13_lv_pmos w=128u l=0.8u ng=16
++ ad=24.32p as=26.72p pd=134.08u ps=150.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.8 um for gain
+xmn_out_n outn stage1_n vss vss sg13_lv_nmos w=44u l=1.1u ng=8
++ ad=8.36p as=10.01p pd=47.04u ps=58.64u  ; 300 uA, gm 2.7 mS, L = 1.1 um for gain
+xmp_load_n outn cmfb_gate vdd vdd sg13_lv_pmos w=128u l=0.8u ng=16
++ ad=24.32p as=26.72p pd=134.08u ps=150.68u  ; 0.22 V Vdsat for 0.85 V out at 1.08 V, L = 0.8 um for gain
 
 * first-stage equalizer
 * Outside p2 the inputs are held at vcm and the loop is open, so the first stage
