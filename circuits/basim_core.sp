@@ -80,14 +80,17 @@ xc4 gp x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
 
 * Input-path compensation
 * o1 floats in pd while it moves by Vin/2 - D VDAC/2, and its own load Cx to fixed
-* nodes loses charge. C1' = Cx/2 from x1 to outn returns that charge in p2 and
-* cancels the input-gain error -Cx/2C. A DAC-gain error of +Cx/2C is left.
-* We measured Cx = 12.9 fF in pd at typical and 0.6 V by AC (p2 TG 5.5, dummy 3.6,
-* main switch 2.0, C1 top plate and wire 1.9 fF). The channel charge that the dummy
-* and the main switch trade with o1 at the end of p1 depends on the signal and acts
-* like another 1.6 fF at typical, found from the input gain, so C1' is sized for 14.5 fF.
-xc1c outn x1 cap_cmim w=2.15u l=2.15u ; C1' = 7.28 fF = Cx/2
-xc3c outp x3 cap_cmim w=2.15u l=2.15u ; C3' = 7.28 fF = Cx/2
+* nodes loses charge. C1' from x1 to outn returns that charge in p2 and cancels the
+* input-gain error -Cx/2C. A DAC-gain error of +Cx/2C is left.
+* Cx is junction, overlap and channel charge of the main and stack switches, none of
+* which follows the MIM corner (+-10 %), so a MIM-only C1' moved the input gain by
+* +-0.13 %. Most of C1' is therefore the gate overlap of an NMOS whose channel stays
+* off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
+* minimum MIM takes the rest. The mix keeps the gain flat over process.
+xc1c outn x1 outn vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; 2.9 fF of overlap, sized on the input gain at typical
+xc1m outn x1 cap_cmim w=1.14u l=1.14u ; 2.13 fF, MIM share of C1'
+xc3c outp x3 outp vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; as xc1c
+xc3m outp x3 cap_cmim w=1.14u l=1.14u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
 * Every unit is a minimum MIM with one plate on x1 (x3) and a free plate that goes
@@ -224,8 +227,10 @@ xsn3 o3 p2 outn vss sg13_lv_nmos w=3u l=0.35u ng=2 ad=0.57p as=1.02p pd=3.76u ps
 xsp3 o3 p2_b outn outn sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xsp1
 
 * Output short outside p2
-xon outp p2_b outn vss sg13_lv_nmos w=4u l=0.35u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; with xop, 0.8k tt, 4.2k slow, equalizes 1.5 pF per side within p1
-xop outp p2 outn vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xon
+* Both outputs sit at vcm here. The PMOS well is on vcm, so it sees no body effect.
+* The kick of x1 through C1' at the start of pd must be gone before p2.
+xon outp p2_b outn vss sg13_lv_nmos w=8u l=0.35u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; with xop, 0.24k tt, 0.74k slow at vcm
+xop outp p2 outn vcm sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; 2.75k for 8 um at slow with the well on vcm, 8.6k on vdd
 
 * Estimated plate and wire loads
 co1_top o1 vss 0.36f ; C1 top plate fringe 72.8 um * 5 aF/um

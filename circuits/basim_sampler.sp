@@ -40,12 +40,10 @@ cg g vss 0.5f ; gate wire 10 um * 0.05 fF/um
 .subckt basim_sampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd vss
 
 * plate switches
+* No dummy on o1. With its gate on p1_b and its channel at 0.35 to 0.85 V, a dummy sits
+* near threshold at 1.08 V, and its signal-dependent charge moved the input gain with process.
 xboost1 inp o1 p1 p1_b vdd vss basim_sampler_boost
 xboost3 inn o3 p1 p1_b vdd vss basim_sampler_boost
-
-* dummies, opposite phase
-xdummy1 o1 p1_b o1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of the main switch
-xdummy3 o3 p1_b o3 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of the main switch
 
 * bottom-plate switches on p1d
 * Mid-rail the NMOS at minimum length has a raised threshold, so it is drawn at 0.35 um.
