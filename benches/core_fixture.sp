@@ -63,3 +63,7 @@ cwire_n outn 0 20f
 * vcm; its current fades to zero in the first nanosecond of the run.
 bservo xota.cmfb cmfb_servo i='v(xota.cmfb, cmfb_servo) / 1k * max(0, 1 - time / 1n)'
 eservo cmfb_servo 0 vol='v(xota.cmsense) + 3*((v(outp)+v(outn))/2 - 0.6)'
+
+* The decks start in p1, where the boost capacitors float. Their level is held for the
+* operating point at about what a hold phase leaves (0.8 vdd across), then released.
+.ic v(xsampler.xboost1.bt)={vc+0.8*vdd} v(xsampler.xboost3.bt)={vc+0.8*vdd}

@@ -28,28 +28,57 @@ PERIOD = 8
 INPUT_CHANGE = -1.5  # mid p2 of the conversion before
 
 
-def pulse(name, rise, fall, inverted=False):
+CORE_START = 1.0  # the core decks begin this far into p1, where every sampling switch is on
+SLOW = 4  # phase stretch of the settling reference
+PHASES = (("p1", 0, P1_FALL), ("p1d", P1D_RISE, P1D_FALL), ("pd", PD_RISE, PD_FALL),
+          ("pdd", PDD_RISE, PDD_FALL), ("p2", P2_RISE, P2_FALL))
+
+
+def at(index, offset):
+    """Time expression, offset tck (at the conversion's own rate) into conversion index.
+
+    The first conversion runs at the nominal rate and every later one is stretched by the
+    parameter slow (1 except in the settling reference)."""
+    if index == 0:
+        return f"{offset - CORE_START:g}*tck"
+    first = PERIOD - CORE_START
+    start = f"{first:g}" if index == 1 else f"{first:g}+{PERIOD * (index - 1)}*slow"
+    return f"({start}+{offset:g}*slow)*tck"
+
+
+def phase_source(name, rise, fall, count, inverted=False):
+    """PWL of one phase over count conversions; a phase on at t = 0 starts high."""
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    width = f"{{({fall}-{rise})*tck-{EDGE}}}"
-    return f"v{name} {name}_s 0 pulse({low} {high} {{{rise}*tck}} {EDGE} {EDGE} {width} {{{PERIOD}*tck}})"
+    points = []
+    for index in range(count):
+        if index == 0 and rise - CORE_START < 0 < fall - CORE_START:
+            points.append(f"0 {high}")
+        else:
+            if index == 0:
+                points.append(f"0 {low}")
+            points.append(f"{{{at(index, rise)}}} {low} {{{at(index, rise)}+{EDGE}}} {high}")
+        points.append(f"{{{at(index, fall)}}} {high} {{{at(index, fall)}+{EDGE}}} {low}")
+    return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def phases():
-    lines = ["* phases, repeating every conversion",
-             pulse("p1", 0, P1_FALL), pulse("p1_b", 0, P1_FALL, inverted=True),
-             pulse("p1d", P1D_RISE, P1D_FALL), pulse("p1d_b", P1D_RISE, P1D_FALL, inverted=True),
-             pulse("pd", PD_RISE, PD_FALL), pulse("pd_b", PD_RISE, PD_FALL, inverted=True),
-             pulse("pdd", PDD_RISE, PDD_FALL), pulse("pdd_b", PDD_RISE, PDD_FALL, inverted=True),
-             pulse("p2", P2_RISE, P2_FALL), pulse("p2_b", P2_RISE, P2_FALL, inverted=True)]
+def phases(count):
+    lines = ["* phases, one set a conversion"]
+    for name, rise, fall in PHASES:
+        lines.append(phase_source(name, rise, fall, count))
+        lines.append(phase_source(f"{name}_b", rise, fall, count, inverted=True))
     return "\n".join(lines)
 
 
-def staircase(name, levels, change, shift=""):
-    """PWL that holds levels[k] from conversion k's change time until the next one."""
+def core_staircase(name, levels, offset):
+    """PWL that holds levels[k] from offset tck into conversion k until the next change.
+    A negative offset falls in the conversion before, at that conversion's rate."""
     points = [f"0 {levels[0]}"]
     for index in range(1, len(levels)):
-        start = round(PERIOD * index + change, 6)
-        points.append(f"{{{start}*tck{shift}}} {levels[index - 1]} {{{start}*tck{shift}+{EDGE}}} {levels[index]}")
+        if offset < 0:
+            instant = at(index - 1, PERIOD + offset)
+        else:
+            instant = at(index, offset)
+        points.append(f"{{{instant}}} {levels[index - 1]} {{{instant}+{EDGE}}} {levels[index]}")
     return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(points) + ")"
 
 
@@ -61,10 +90,8 @@ def selects(digits):
         for index, each in enumerate(digits):
             if each != value:
                 continue
-            rise = round(PERIOD * index + SELECT_RISE, 6)
-            fall = round(PERIOD * index + SELECT_FALL, 6)
-            points.append(f"{{{rise}*tck}} 0 {{{rise}*tck+{EDGE}}} {{vdd}} "
-                          f"{{{fall}*tck}} {{vdd}} {{{fall}*tck+{EDGE}}} 0")
+            rise, fall = at(index, SELECT_RISE), at(index, SELECT_FALL)
+            points.append(f"{{{rise}}} 0 {{{rise}+{EDGE}}} {{vdd}} {{{fall}}} {{vdd}} {{{fall}+{EDGE}}} 0")
         lines.append(f"v{line} {line}_s 0 pwl(" + "\n+ ".join(points) + ")")
     return "\n".join(lines)
 
@@ -78,10 +105,27 @@ def code_record(digits):
         bits[1].append("{vdd}" if code & 2 else "0")
     return "\n".join([
         "* record of the forced code, read by the measurements only",
-        staircase("code0", bits[0], P2_RISE).replace("vcode0 code0_s", "vcode0 code0"),
-        staircase("code1", bits[1], P2_RISE).replace("vcode1 code1_s", "vcode1 code1"),
+        core_staircase("code0", bits[0], P2_RISE).replace("vcode0 code0_s", "vcode0 code0"),
+        core_staircase("code1", bits[1], P2_RISE).replace("vcode1 code1_s", "vcode1 code1"),
         "rcode0 code0 0 1meg",
         "rcode1 code1 0 1meg",
+    ])
+
+
+def staircase(name, levels, change, shift=""):
+    """PWL that holds levels[k] from conversion k's change time until the next one (whole stage)."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        start = round(PERIOD * index + change, 6)
+        points.append(f"{{{start}*tck{shift}}} {levels[index - 1]} {{{start}*tck{shift}+{EDGE}}} {levels[index]}")
+    return f"v{name} {name}_s 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def core_inputs(values):
+    return "\n".join([
+        "* inputs, one value a conversion, changed in the p2 before",
+        core_staircase("inp", [f"{{vc+({value:g})/2}}" for value in values], INPUT_CHANGE),
+        core_staircase("inn", [f"{{vc-({value:g})/2}}" for value in values], INPUT_CHANGE),
     ])
 
 
@@ -93,9 +137,9 @@ def inputs(values, shift=""):
     ])
 
 
-def control_head(phases=""):
+def control_head(phases="", options=""):
     """Start of the control section; phases is the path to the phase nets (xdut. in the stage)."""
-    return f""".options reltol=1e-4 vntol=1e-7 method=gear
+    return f""".options reltol=1e-4 vntol=1e-7 method=gear{options}
 .control
 set num_threads=1
 set wr_singlescale
@@ -112,22 +156,31 @@ let code0 = v(code0)
 let code1 = v(code1)"""
 
 
-CONTROL_HEAD = control_head()
+# The core decks start from an operating point in p1. The charge-only nodes (the CMFB,
+# the boost capacitors, the stack outside its own phases) leave it near singular, and
+# ngspice fell back to a transient start. rshunt gives every node 100 Gohm to ground,
+# which moves a floating node by under a microvolt within a conversion.
+CONTROL_HEAD = control_head(options=" rshunt=1e11")
 RECORD = record()
 STAGE_CONTROL_HEAD = control_head("xdut.")
 STAGE_RECORD = record("xdut.")
 
 
+def tstop(count, slow):
+    """End of a core run: half a clock period into the conversion after the last."""
+    return f"{{{PERIOD - CORE_START + slow * (PERIOD * (count - 1) + 0.5):g}*tck}}"
+
+
 def body(values, trim_code=4, extra_params="", fixture="core_fixture.sp"):
     digits = [ideal_digit(value, VDAC) for value in values]
     bits = [(trim_code >> bit) & 1 for bit in range(3)]
-    return f""".param tck={{1/(8*fsample)}} vc=0.6 trim0={bits[0]} trim1={bits[1]} trim2={bits[2]}{extra_params}
-.csparam tstop={{{PERIOD * len(values) + 0.5}*tck}} tck_nominal={{1/(8*fsample)}}
+    return f""".param tck={{1/(8*fsample)}} slow=1 vc=0.6 trim0={bits[0]} trim1={bits[1]} trim2={bits[2]}{extra_params}
+.csparam tstop={tstop(len(values), 1)} tstop_slow={tstop(len(values), SLOW)}
 .include {fixture}
 
-{inputs(values)}
+{core_inputs(values)}
 
-{phases()}
+{phases(len(values))}
 
 {selects(digits)}
 
@@ -310,19 +363,16 @@ def settle_deck():
 {GENERATED}
 {body(values)}
 {CONTROL_HEAD}
+tran 20p $&tstop 0 200p
+{RECORD}
+wrdata settle_0 vin res p1 p2 code0 code1
 
-* run 1 is the reference, its clock four times slower
-foreach run 0 1
-  let scale = 1 + 3 * ($run = 1)
-  let tck_now = scale * tck_nominal
-  let tstop_now = scale * tstop
-  let tmax_now = scale * 200p
-  alterparam tck=$&tck_now
-  reset
-  tran 20p $&tstop_now 0 $&tmax_now
-{indent(RECORD)}
-  wrdata settle_$run vin res p1 p2 code0 code1
-end
+* reference: the warm-up conversion at the nominal rate, the judged ones {SLOW} times slower
+alterparam slow={SLOW}
+reset
+tran 20p $&tstop_slow 0 {200 * SLOW}p
+{RECORD}
+wrdata settle_1 vin res p1 p2 code0 code1
 .endc
 .end
 """

@@ -53,6 +53,14 @@ def gain(readings, vdac):
     return (second["res"] - first["res"]) / step
 
 
+def p2_start(time, waves, vdd, skip):
+    """Largest differential output where p2 rises, in volts, after skip warm-up conversions."""
+    rises = crossings(time, waves["p2"], vdd / 2, rising=True)[skip:]
+    if len(rises) == 0:
+        raise MeasureError(f"no p2 after {skip} warm-up conversions")
+    return max(abs(value_at(time, waves["res"], instant)) for instant in rises)
+
+
 def settle_error(fast, slow, vfs):
     """Largest difference, in % FS, between matching conversions of the two runs."""
     if len(fast) != len(slow):
@@ -65,16 +73,19 @@ def settle_error(fast, slow, vfs):
     return 100 * worst / vfs
 
 
-def overshoot(time, waves, vdd, settle_after=0.5e-9, before_end=2e-9):
-    """Largest overshoot of the residue past its final value in any p2, as a share of its step.
+def overshoot(time, waves, vdd, settle_after=0.5e-9, before_end=2e-9, skip=0):
+    """Largest overshoot of the residue past its final value in any p2 after skip warm-up
+    conversions, as a share of its step.
 
     The final value is taken before_end ahead of the p2 falling edge, clear of its kick,
     and the overshoot is looked for only after the residue first covers 90 % of its step,
     so the kick of the p2 rising edge and the slewing do not count.
     """
     half = vdd / 2
-    rises = crossings(time, waves["p2"], half, rising=True)
+    rises = crossings(time, waves["p2"], half, rising=True)[skip:]
     falls = crossings(time, waves["p2"], half, rising=False)
+    if len(rises) == 0:
+        raise MeasureError(f"no p2 after {skip} warm-up conversions")
     worst = 0.0
     for start in rises:
         ends = falls[falls > start]
@@ -212,6 +223,12 @@ def main(argv=None):
             plain = gain(run("skew_0", 2), vdac)
             skewed = gain(run("skew_1", 2), vdac)
             print(f"gain_plain = {plain:.6f}")
+            print(f"input_gain_error_pct = {100 * (plain / 2 - 1):.5f}")
+            start = 0.0
+            for index in range(4):
+                time, waves = read_wrdata(os.path.join(args.folder, f"skew_{index}"), COLUMNS)
+                start = max(start, p2_start(time, waves, vdd, args.skip))
+            print(f"p2_start_mv = {1e3 * start:.4f}")
             print(f"gain_skewed = {skewed:.6f}")
             print(f"gain_shift_pct = {abs(100 * (skewed / plain - 1)):.5f}")
             for index, node in ((2, "o1"), (3, "x1")):
@@ -222,7 +239,8 @@ def main(argv=None):
             slow = run("settle_1", 6)
             print(f"error_pct_fs = {settle_error(fast, slow, vfs):.5f}")
             time, waves = read_wrdata(os.path.join(args.folder, "settle_0"), COLUMNS)
-            share = overshoot(time, waves, vdd)
+            print(f"p2_start_mv = {1e3 * p2_start(time, waves, vdd, args.skip):.4f}")
+            share = overshoot(time, waves, vdd, skip=args.skip)
             print(f"step_overshoot_pct = {100 * share:.4f}")
             print(f"pm_step_deg = {phase_margin_from_overshoot(share):.2f}")
         elif args.bench == "startup":

@@ -150,6 +150,36 @@ def test_overshoot_ignores_the_opening_kick():
     assert measure.overshoot(time, {"p2": p2, "res": res}, VDD) == pytest.approx(0.0, abs=1e-3)
 
 
+def test_overshoot_skips_the_warm_up():
+    time = np.linspace(0, 200e-9, 8001)
+    p2 = np.where(((time > 50e-9) & (time < 99e-9)) | ((time > 150e-9) & (time < 199e-9)), VDD, 0.0)
+    first = 0.4 * np.clip((time - 50e-9) / 10e-9, 0, 1) + 0.1 * np.exp(-(time - 60e-9) / 5e-9) * (time > 60e-9)
+    second = 0.4 * np.clip((time - 150e-9) / 10e-9, 0, 1)
+    res = np.where(time < 100e-9, first, second)
+    assert measure.overshoot(time, {"p2": p2, "res": res}, VDD) == pytest.approx(0.25, rel=0.02)
+    assert measure.overshoot(time, {"p2": p2, "res": res}, VDD, skip=1) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(MeasureError, match="no p2"):
+        measure.overshoot(time, {"p2": p2, "res": res}, VDD, skip=2)
+
+
+def p2_run(before):
+    """p2 in the second half of every 100 ns conversion; res holds before[k] until p2 rises."""
+    time = np.linspace(0, 100e-9 * len(before), 1000 * len(before) + 1)
+    index = np.minimum((time // 100e-9).astype(int), len(before) - 1)
+    p2 = np.where((time % 100e-9) > 50e-9, VDD, 0.0)
+    return time, {"p2": p2, "res": np.array(before)[index]}
+
+
+def test_p2_start_largest_of_either_sign_after_warm_up():
+    time, waves = p2_run([0.2, -0.0012, 0.0007])
+    assert measure.p2_start(time, waves, VDD, skip=1) == pytest.approx(0.0012)
+    assert measure.p2_start(time, waves, VDD, skip=0) == pytest.approx(0.2)
+    time, waves = p2_run([0.2, 0.0007, -0.0012])
+    assert measure.p2_start(time, waves, VDD, skip=1) == pytest.approx(0.0012)
+    with pytest.raises(MeasureError, match="no p2"):
+        measure.p2_start(time, waves, VDD, skip=3)
+
+
 def test_phase_margin_from_overshoot():
     # a 4.3 % overshoot is the textbook 65 degree second-order loop
     assert measure.phase_margin_from_overshoot(0.043) == pytest.approx(65.5, abs=1.0)
