@@ -1,13 +1,17 @@
-# Core testbench operating point needs the transient fallback
+# Core testbench operating point needed the transient fallback
 
-**Seen.** Sign-off notes that the operating points of the gain, skew and settle decks
+**Seen.** Sign-off noted that the operating points of the gain, skew and settle decks
 converged only through ngspice's transient fallback, after gmin and source stepping failed.
 
-**Cause.** The track-state operating point holds nodes that only charge defines in the real
-circuit: the boost capacitors of the input switches and the CMFB node of the amplifier.
+**Cause.** At time zero every phase was low, so o1, x1, gn and their mirrors floated, and
+so did the nodes that only charge defines in the real circuit: the boost capacitors of the
+input switches and the CMFB node of the amplifier. With the deck started in p1 instead,
+four of thirty mismatch samples of the gain testbench at tt still fell back.
 
-**Fix so far.** Each core deck begins with a warm-up conversion that is not measured, so the
-boost capacitors have been recharged in a hold phase before the first reading, and the
-CMFB node starts from the servoed level. The whole-stage decks avoid the operating point
-altogether and start from every node at zero. A cleaner start for the core decks (an
-operating point taken in the hold state) is still open.
+**Fix.** The core decks now begin one clock period into p1, with p1 and p1d on, so the
+stack and gp/gn are driven. The boost capacitors are held at 0.8 vdd for the operating
+point (an .ic in the fixture), and rshunt gives every node 100 Gohm to ground, which moves
+a floating node by under a microvolt within a conversion. The operating point of every
+deck and of all thirty samples then converges by gmin or source stepping. The first
+conversion still goes unmeasured, because it starts without the residue of a conversion
+before it. The whole-stage decks keep their start from every node at zero.

@@ -1,0 +1,44 @@
+# Input-path gain followed the process corner
+
+**Seen.** With the outputs equalised outside p2, the plain run of the skew testbench still
+read an input-path gain error of +0.21 % at ss (1.08 V, -40 C), +0.23 % at ss (1.2 V, 27 C)
+and -0.21 % at ff (1.32 V, 85 C), against +0.03 % at tt (schematic, with a trial equalizer
+forty times wider in the amplifier so that no residue was left over).
+
+**Cause.** Two parts, each found by changing one thing at a time in the same testbench.
+
+The first is the MIM corner. C1' and C3' were MIM only, while Cx, the load on o1 that they
+cancel, is junction, overlap and channel charge of the switches. The slow corner carries
+MIM at +10 % and the fast one at -10 %, so C grows against Cx at slow and the compensation
+overshoots. At tt with the slow MIM corner the error read +0.15 %, and +0.02 % with C1'
+cut by 10 % (ss MOS with typical MIM read +0.11 %).
+
+The second is the dummy on o1. Its gate sits on p1_b and its channel at the sampled level,
+0.35 to 0.85 V, so at 1.08 V it is close to threshold over the input range and its
+signal-dependent charge depends on the process. A second copy of it moved the gain by
+-0.36 % at tt and only -0.29 % at ss. Copies of the main switch and of either half of the
+stack TG moved it by the same amount at both corners, within 0.01 %.
+
+We also tried a p+ junction in an n-well on outn as part of C1'. It tracks the junctions on
+o1, but x1 can sit 0.375 V above outn, and 5 fF of it leaks 4.4 nA at 85 C, so it was
+dropped.
+
+**Fix.** The o1 and o3 dummies are gone. C1' (and C3') is now the gate overlap of an NMOS
+with its gate on x1 and source and drain on outn (3.4 um, 2.9 fF), beside one minimum MIM
+(2.13 fF). Within 0.375 V across it the channel stays off, and the overlap varies by -2 %
+at ss and +2 to +5 % at ff. The share of MIM was chosen so that the two corner effects
+cancel. With the amplifier's wide equalizer and the stronger output short, the plain run of
+the skew testbench reads (schematic, error of the input-path gain against 2, in %):
+
+| process | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| ss | -0.074 | -0.039 | +0.044 | -0.019 |
+| tt | -0.007 | -0.049 | +0.018 | -0.026 |
+| ff | -0.018 | -0.054 | +0.007 | -0.028 |
+
+At tt, 1.2 V and 27 C it reads -0.012 %. What is left follows temperature and supply, not
+process: -0.04 to -0.06 % from -40 to 85 C (the overlap falls by 2.3 %, the junctions on o1
+grow, and the amplifier's gain falls from 84 to 78 dB at tt and 1.32 V), and +0.02 to
++0.03 % from 1.08 to 1.32 V. The figure at ss, 1.08 V and -40 C holds about -0.09 % of p2
+settling, because the residue approaches its final value with a tail of about 10 ns there.
+The same point at 2.5 MS/s reads -0.022 %.
