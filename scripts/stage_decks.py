@@ -378,6 +378,11 @@ wrdata settle_1 vin res p1 p2 code0 code1
 """
 
 
+# The trim runs take a step of up to 500 ps. Against 200 ps it moved no residue of a
+# 13-conversion run at typical by more than 8 uV (0.0008 % FS) and saved a quarter of the time.
+TRIM_STEP = "500p"
+
+
 def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None):
     """One run of the trim testbench, including the kit and cells through sign-off's files."""
     lines = [f"* BASIM trim run, code {trim_code}"]
@@ -393,7 +398,7 @@ def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist
     return "\n".join(lines) + f"""
 {body(values, trim_code=trim_code, fixture=fixture)}
 {CONTROL_HEAD}
-tran 20p $&tstop 0 200p
+tran 20p $&tstop 0 {TRIM_STEP}
 {RECORD}
 wrdata {name} vin res p1 p2 code0 code1
 .endc
