@@ -97,7 +97,7 @@ xc3m outp x3 cap_cmim w=1.14u l=1.14u ; as xc1m
 * to vtrn (vtrp) in pd for sp, to vtrp (vtrn) for sn, and back to vcm in p2. The
 * return injects Cu D VDAC/16 into the floating x1, which adds Cu/8C to the DAC
 * gain, 0.054% for one unit. About 4 Cx of units cancel the Cx/2C left above.
-* 18 fixed units (38.4 fF) put the typical best code near 3.5, and
+* 12 fixed units (25.6 fF) put the typical best code near 3.5, and
 * trim0..2 add 2, 4 and 8 units (about 0.1% a step, 0.75% range).
 xplate_fixed vdd sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_fixed fn_fixed vdd vss basim_core_plate
 xplate_trim0 trim0 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim0 fn_trim0 vdd vss basim_core_plate
@@ -117,12 +117,6 @@ xunit_x1_fixed_9 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x1_fixed_10 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x1_fixed_11 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x1_fixed_12 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_13 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_14 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_15 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_16 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_17 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_18 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
 
 * trim0, 2 units
 xunit_x1_trim0_1 fp_trim0 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
@@ -157,12 +151,6 @@ xunit_x3_fixed_9 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x3_fixed_10 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x3_fixed_11 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
 xunit_x3_fixed_12 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_13 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_14 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_15 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_16 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_17 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_18 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
 
 * trim0, 2 units
 xunit_x3_trim0_1 fn_trim0 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
@@ -237,7 +225,7 @@ co1_top o1 vss 0.36f ; C1 top plate fringe 72.8 um * 5 aF/um
 co1_wire o1 vss 1.5f ; wire 30 um * 0.05 fF/um
 cx1_c1 x1 vss 2.39f ; C1 bottom plate 331 um2 * 5 aF/um2 + 72.8 um * 10 aF/um
 cx1_c2 x1 vss 2.39f ; C2 bottom plate, as C1
-cx1_units x1 vss 1.66f ; 32 unit bottom plates * (1.3 um2 * 5 aF/um2 + 4.56 um * 10 aF/um)
+cx1_units x1 vss 1.35f ; 26 unit bottom plates * (1.3 um2 * 5 aF/um2 + 4.56 um * 10 aF/um)
 cx1_wire x1 vss 4f ; wire 80 um * 0.05 fF/um
 cgn_top gn vss 0.36f ; C2 top plate fringe 72.8 um * 5 aF/um
 cgn_wire gn vss 2f ; wire 40 um * 0.05 fF/um
@@ -246,7 +234,7 @@ co3_top o3 vss 0.36f ; C3 top plate, as C1
 co3_wire o3 vss 1.5f ; as o1
 cx3_c3 x3 vss 2.39f ; as x1
 cx3_c4 x3 vss 2.39f ; as x1
-cx3_units x3 vss 1.66f ; as x1
+cx3_units x3 vss 1.35f ; as x1
 cx3_wire x3 vss 4f ; as x1
 cgp_top gp vss 0.36f ; as gn
 cgp_wire gp vss 2f ; as gn
