@@ -28,17 +28,18 @@ with its gate on x1 and source and drain on outn (3.4 um, 2.9 fF), beside one mi
 (2.13 fF). Within 0.375 V across it the channel stays off, and the overlap varies by -2 %
 at ss and +2 to +5 % at ff. The share of MIM was chosen so that the two corner effects
 cancel. With the amplifier's wide equalizer and the stronger output short, the plain run of
-the skew testbench reads (schematic, error of the input-path gain against 2, in %):
+the skew testbench reads (skew.input_gain_error_pct, `signoff sim` at each process corner
+with `--at vdd` and `--at temp`, schematic, in %):
 
 | process | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
 |---|---|---|---|---|
-| ss | -0.074 | -0.039 | +0.044 | -0.019 |
-| tt | -0.007 | -0.049 | +0.018 | -0.026 |
-| ff | -0.018 | -0.054 | +0.007 | -0.028 |
+| ss | -0.074 | -0.038 | +0.043 | -0.018 |
+| tt | -0.007 | -0.049 | +0.017 | -0.025 |
+| ff | -0.017 | -0.053 | +0.005 | -0.027 |
 
 At tt, 1.2 V and 27 C it reads -0.012 %. What is left follows temperature and supply, not
-process: -0.04 to -0.06 % from -40 to 85 C (the overlap falls by 2.3 %, the junctions on o1
+process: -0.03 to -0.06 % from -40 to 85 C (the overlap falls by 2.3 %, the junctions on o1
 grow, and the amplifier's gain falls from 84 to 78 dB at tt and 1.32 V), and +0.02 to
-+0.03 % from 1.08 to 1.32 V. The figure at ss, 1.08 V and -40 C holds about -0.09 % of p2
-settling, because the residue approaches its final value with a tail of about 10 ns there.
-The same point at 2.5 MS/s reads -0.022 %.
++0.03 % from 1.08 to 1.32 V. At ss, 1.08 V and -40 C the residue approaches its final value
+with a tail of about 10 ns in p2. The same testbench run by hand at 2.5 MS/s moved that point
+by +0.087 %, so most of its -0.074 % is settling rather than charge.
