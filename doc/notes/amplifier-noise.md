@@ -17,6 +17,6 @@ the first stage's integrated noise goes as kT/Cc, so only larger Miller capacito
 **Fix.** The first stage now runs at three times its current (tail 180 uA), with 1.17 pF
 Miller capacitors and 1.13 kohm zero resistors, so GBW and the zero stay near where they
 were. The noise testbench at typical reads 157.5 uVrms at the input, of which the amplifier
-gives 104.6 uVrms (schematic), and the stage draws 1.28 mW in the power testbench at typical. At slow a bump of about 15 % near 400 MHz is left at outp-outn.
+gives 104.6 uVrms (schematic), and the stage draws 1.31 mW in the power testbench at typical. At slow a bump of about 15 % near 400 MHz is left at outp-outn.
 It sits above the pole of the p2 stack switch in the feedback path (3.4 kohm at slow), where
 the outputs carry the amplifier's open-loop noise, and the next stage does not hold it.
