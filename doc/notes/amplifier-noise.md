@@ -20,5 +20,5 @@ capacitors and 1.13 kohm zero resistors, so GBW and the zero stay near where the
 noise testbench at typical reads 157.5 uVrms at the input, of which the amplifier gives 104.6
 uVrms (schematic), and the stage draws 1.31 mW in the power testbench at typical. At slow a
 bump of about 15 % near 400 MHz is left at outp-outn. It sits above the pole of the p2 stack
-switch in the feedback path (3.4 kohm at slow), where the outputs carry the amplifier's open-
-loop noise, and the next stage does not hold it.
+switch in the feedback path (3.4 kohm at slow), where the outputs carry the amplifier's
+open-loop noise, and the next stage does not hold it.
