@@ -56,28 +56,28 @@ From the ``noise`` testbench at typical (schematic, ``signoff sim signoff/basim.
      - At the input
    * - C1 and C3 as p1 falls
      - ``c1_uvrms``
-     - 61.7 uVrms
+     - 61.9 uVrms
    * - C2 and C4 as pd falls
      - ``c2_uvrms``
-     - 75.7 uVrms
+     - 75.8 uVrms
    * - x1 and x3 as pdd falls
      - ``release_uvrms``
-     - 28.2 uVrms
+     - 27.6 uVrms
    * - sampled noise, the three above
      - ``sampled_uvrms``
      - 101.7 uVrms
    * - amplifier, held by the next stage
      - ``amp_uvrms``
-     - 104.6 uVrms
+     - 103.8 uVrms
    * - stage switches and every 1/f source, held by the next stage
      - ``switch_uvrms``
-     - 44.5 uVrms
+     - 44.1 uVrms
    * - the next stage's own switches
      - ``next_uvrms``
-     - 39.4 uVrms
+     - 39.5 uVrms
    * - total
      - ``in_uvrms``
-     - 157.5 uVrms
+     - 156.9 uVrms
 
 The first term is within 4 % of kT/2C (64.3 uVrms). The second is 18 % above it, because the
 MOS switches' gate-induced noise and the amplifier's input devices add to the channel noise. The
@@ -90,10 +90,10 @@ those devices. ngspice names the two 1/f sources of a device alike, so 1/f noise
 per device and stays in the stage-switch part. The total includes the next stage's own switch
 noise, which is conservative.
 
-At slow the total is 128 uVrms and at fast (85 C) 188 uVrms, from the same testbench run at
+At slow the total is 127 uVrms and at fast (85 C) 188 uVrms, from the same testbench run at
 those corners.
 
-The differential output noise from 10 kHz to 1 GHz (``out_1ghz_uvrms``) is 297 uVrms. Its row,
+The differential output noise from 10 kHz to 1 GHz (``out_1ghz_uvrms``) is 296 uVrms. Its row,
 ``output_noise_1ghz``, takes the budget of the 200 uVrms input row: with 102 uVrms of sampled
 noise, 172 uVrms is left for the continuous parts, which is 344 uVrms at the outputs, taken
 as 340 uVrms.
