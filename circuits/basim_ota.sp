@@ -93,10 +93,10 @@ xmn_eq_dummy_n stage1_n p2 stage1_n vss sg13_lv_nmos w=30u l=0.13u ng=6
 + ad=5.7p as=7.2p pd=32.28u ps=42.88u  ; half of xmn_eq
 
 * Miller compensation
-xr_zero_p stage1_p comp_p vss rppd w=1u l=4.33u  ; 1.13 kohm, zero near 120 MHz for phase lead
-xc_comp_p comp_p outp cap_cmim w=27.7u l=27.7u  ; 1.17 pF, sets the noise of the first stage with GBW
-xr_zero_n stage1_n comp_n vss rppd w=1u l=4.33u  ; 1.13 kohm, zero near 120 MHz for phase lead
-xc_comp_n comp_n outn cap_cmim w=27.7u l=27.7u  ; 1.17 pF, as xc_comp_p
+xr_zero_p stage1_p comp_p vss rppd w=1u l=3.3u  ; 0.86 kohm, zero near 135 MHz, more peaks the outputs near 400 MHz at slow
+xc_comp_p comp_p outp cap_cmim w=30u l=30u  ; 1.37 pF, sets the noise of the first stage with GBW
+xr_zero_n stage1_n comp_n vss rppd w=1u l=3.3u  ; as xr_zero_p
+xc_comp_n comp_n outn cap_cmim w=30u l=30u  ; 1.37 pF, as xc_comp_p
 
 * switched-capacitor CMFB
 * The sense node drives the load gates through a kit resistor. It filters the refresh
