@@ -68,16 +68,16 @@ From the ``noise`` testbench at typical (schematic, ``signoff sim signoff/basim.
      - 101.7 uVrms
    * - amplifier, held by the next stage
      - ``amp_uvrms``
-     - 103.8 uVrms
+     - 95.6 uVrms
    * - stage switches and every 1/f source, held by the next stage
      - ``switch_uvrms``
-     - 44.1 uVrms
+     - 41.5 uVrms
    * - the next stage's own switches
      - ``next_uvrms``
-     - 39.5 uVrms
+     - 39.1 uVrms
    * - total
      - ``in_uvrms``
-     - 156.9 uVrms
+     - 150.7 uVrms
 
 The first term is within 4 % of kT/2C (64.3 uVrms). The second is 18 % above it, because the
 MOS switches' gate-induced noise and the amplifier's input devices add to the channel noise. The
@@ -90,10 +90,10 @@ those devices. ngspice names the two 1/f sources of a device alike, so 1/f noise
 per device and stays in the stage-switch part. The total includes the next stage's own switch
 noise, which is conservative.
 
-At slow the total is 127 uVrms and at fast (85 C) 188 uVrms, from the same testbench run at
+At slow the total is 125 uVrms and at fast (85 C) 181 uVrms, from the same testbench run at
 those corners.
 
-The differential output noise from 10 kHz to 1 GHz (``out_1ghz_uvrms``) is 296 uVrms. Its row,
+The differential output noise from 10 kHz to 1 GHz (``out_1ghz_uvrms``) is 268 uVrms. Its row,
 ``output_noise_1ghz``, takes the budget of the 200 uVrms input row: with 102 uVrms of sampled
 noise, 172 uVrms is left for the continuous parts, which is 344 uVrms at the outputs, taken
 as 340 uVrms.

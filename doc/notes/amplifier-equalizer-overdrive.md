@@ -18,6 +18,7 @@ by 60 mV and lifted the output common mode by 85 mV as p2 started. In the skew t
 core's inputs get between p1 and pd has not died out yet, and 1 uV at typical and fast. The
 residue gain at slow fell to 2.0043.
 
-The Miller capacitors later grew to 1.17 pF for noise, so the equalizer is now 60 um with
-30 um dummies. At slow the output then reads under 20 uV at the end of p1 and 0.3 to 1.2 mV
-at the start of p2 (skew testbench, schematic).
+The Miller capacitors later grew to 1.37 pF for noise, so the equalizer is now 60 um with
+30 um dummies. With the core's wider output short the outputs now meet within 1 uV by the end
+of p1 at every corner and temperature, and the skew testbench reads at most 0.34 mV at the
+start of p2 (slow, -40 C, schematic).

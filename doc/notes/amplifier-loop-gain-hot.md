@@ -11,5 +11,5 @@ sink, each needing about 0.2 V, left saturation.
 
 **Fix.** The input pair went to 24 um / 0.35 um, the output devices to 44 um / 1.1 um and the
 loads to 128 um / 0.8 um, and the NMOS cascodes and sinks to twice the width for a lower
-Vdsat. The stability testbench (schematic) now reads 70.4 dB at slow and 85 C, 71.3 dB at
-fast and 85 C and 72.2 dB at typical and 85 C, with a phase margin of at least 61 degrees.
+Vdsat. The stability testbench (schematic) now reads 70.3 dB at slow and 85 C, 71.2 dB at
+fast and 85 C and 72.0 dB at typical and 85 C, with a phase margin of at least 61 degrees.

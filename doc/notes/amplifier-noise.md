@@ -15,10 +15,12 @@ itself came mostly from the first stage: fold sources 26 %, input pair 15 %, sin
 given GBW the first stage's integrated noise goes as kT/Cc, so only larger Miller capacitors
 lower it.
 
-**Fix.** The first stage now runs at three times its current (tail 180 uA), with 1.17 pF Miller
-capacitors and 1.13 kohm zero resistors, so GBW and the zero stay near where they were. The
-noise testbench at typical reads 157.5 uVrms at the input, of which the amplifier gives 104.6
-uVrms (schematic), and the stage draws 1.31 mW in the power testbench at typical. At slow a
-bump of about 15 % near 400 MHz is left at outp-outn. It sits above the pole of the p2 stack
-switch in the feedback path (3.4 kohm at slow), where the outputs carry the amplifier's
-open-loop noise, and the next stage does not hold it.
+**Fix.** The first stage now runs at three times its current (tail 180 uA) with 1.37 pF Miller
+capacitors, so GBW stays near where it was. At slow the outputs still rose by 30 % near 400
+MHz. Above the zero of the Miller branch its resistor decouples the capacitor, and with the p2
+stack switch at 3.4 kohm in the feedback path the outputs carry the amplifier's open-loop noise
+there. Shorting the zero resistors in a trial removed the rise, so they are now 0.86 kohm, and
+the larger capacitors keep the phase margin at 61.7 degrees or more. The noise testbench at
+typical reads 150.7 uVrms at the input, of which the amplifier gives 95.6 uVrms, and the output
+spectrum at slow stays within 4 % of its 160 MHz level up to 400 MHz (schematic). The stage
+draws 1.30 mW in the power testbench at typical.
