@@ -64,6 +64,8 @@ end
 foreach device xnext1.xp xnext3.xp xnext1.xboost.xcharge xnext1.xboost.xtop xnext1.xboost.xhold xnext1.xboost.xlift xnext3.xboost.xcharge xnext3.xboost.xtop xnext3.xboost.xhold xnext3.xboost.xlift
   let next = next + v(onoise_total_n.{$device}.nsg13_lv_pmos_idid)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igig)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igd)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igs)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_rgate)^2
 end
+let parts = (amp gt 0) * (next gt 0)
+set parts_found = $&parts
 let amp_out = sqrt(amp)
 let next_out = sqrt(next)
 let switch_out = sqrt(v(onoise_total)^2 - amp - next)
@@ -120,12 +122,18 @@ let c1_uv = 1e6 * $c1_in
 let c2_uv = 1e6 * $c2_in
 let x_uv = 1e6 * $x_in
 let sampled_uv = sqrt(c1_uv^2 + c2_uv^2 + x_uv^2)
-let in_uv = sqrt(amp_uv^2 + switch_uv^2 + next_uv^2 + sampled_uv^2)
+let in_uv = sqrt(($held_out * 1e6 / 2)^2 + sampled_uv^2)
 let held_uv = 1e6 * $held_out
 let out_1ghz_uv = 1e6 * $out_1ghz
-echo "amp_uvrms = $&amp_uv"
-echo "switch_uvrms = $&switch_uv"
-echo "next_uvrms = $&next_uv"
+* A device name that the simulator does not know leaves its part at zero, so the
+* parts are printed only when both were found. The total does not use them.
+if $parts_found
+  echo "amp_uvrms = $&amp_uv"
+  echo "switch_uvrms = $&switch_uv"
+  echo "next_uvrms = $&next_uv"
+else
+  echo "device parts of the held noise not found"
+end
 echo "c1_uvrms = $&c1_uv"
 echo "c2_uvrms = $&c2_uv"
 echo "release_uvrms = $&x_uv"
