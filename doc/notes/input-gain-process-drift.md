@@ -27,19 +27,21 @@ dropped.
 with its gate on x1 and source and drain on outn (3.4 um, 2.9 fF), beside one minimum MIM
 (2.13 fF). Within 0.375 V across it the channel stays off, and the overlap varies by -2 %
 at ss and +2 to +5 % at ff. The share of MIM was chosen so that the two corner effects
-cancel. With the amplifier's wide equalizer and the stronger output short, the plain run of
+cancel. With today's amplifier and the stronger output short, the plain run of
 the skew testbench reads (skew.input_gain_error_pct, `signoff sim` at each process corner
 with `--at vdd` and `--at temp`, schematic, in %):
 
 | process | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, -40 C | 1.32 V, 85 C |
 |---|---|---|---|---|
-| ss | -0.074 | -0.038 | +0.043 | -0.018 |
-| tt | -0.007 | -0.049 | +0.017 | -0.025 |
-| ff | -0.017 | -0.053 | +0.005 | -0.027 |
+| ss | -0.093 | -0.039 | +0.047 | -0.013 |
+| tt | -0.004 | -0.045 | +0.018 | -0.022 |
+| ff | -0.016 | -0.047 | +0.008 | -0.022 |
 
-At tt, 1.2 V and 27 C it reads -0.012 %. What is left follows temperature and supply, not
-process: -0.03 to -0.06 % from -40 to 85 C (the overlap falls by 2.3 %, the junctions on o1
-grow, and the amplifier's gain falls from 84 to 78 dB at tt and 1.32 V), and +0.02 to
-+0.03 % from 1.08 to 1.32 V. At ss, 1.08 V and -40 C the residue approaches its final value
-with a tail of about 10 ns in p2. The same testbench run by hand at 2.5 MS/s moved that point
-by +0.087 %, so most of its -0.074 % is settling rather than charge.
+What is left follows temperature and supply, not process: -0.03 to -0.06 % from -40 to
+85 C (the overlap falls by 2.3 %, the junctions on o1 grow, and the amplifier's gain falls
+when hot), and +0.02 to +0.03 % from 1.08 to 1.32 V.
+
+The point at ss, 1.08 V and -40 C is the odd one. There the output common mode falls by
+about 8 mV through p2 and the differential residue drifts by 0.3 mV with it, with either
+output short. The same testbench run by hand at 2.5 MS/s reads +0.018 % there, so about
+0.1 % of that point is the amplifier's p2 behaviour at slow and cold, not charge.
