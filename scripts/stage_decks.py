@@ -27,7 +27,6 @@ P2_RISE, P2_FALL = 4.064, 7.88
 PERIOD = 8
 INPUT_CHANGE = -1.5  # mid p2 of the conversion before
 
-
 CORE_START = 1.0  # the core decks begin this far into p1, where every sampling switch is on
 SLOW = 4  # phase stretch of the settling reference
 PHASES = (("p1", 0, P1_FALL), ("p1d", P1D_RISE, P1D_FALL), ("pd", PD_RISE, PD_FALL),
