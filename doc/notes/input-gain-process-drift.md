@@ -37,6 +37,8 @@ with `--at vdd` and `--at temp`, schematic, in %):
 | tt | -0.004 | -0.045 | +0.018 | -0.022 |
 | ff | -0.016 | -0.047 | +0.008 | -0.022 |
 
+At tt, 1.2 V and 27 C it reads -0.009 %.
+
 What is left follows temperature and supply, not process: -0.03 to -0.06 % from -40 to
 85 C (the overlap falls by 2.3 %, the junctions on o1 grow, and the amplifier's gain falls
 when hot), and +0.02 to +0.03 % from 1.08 to 1.32 V.

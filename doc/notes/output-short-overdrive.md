@@ -19,8 +19,8 @@ the well, which forward-biases its junctions by no more than that. The skew test
 begins p2 with at most 0.34 mV at every process corner at 1.08 and 1.32 V, -40 and 85 C
 (skew.p2_start_mv, schematic), and 0.1 mV at tt.
 
-The settle testbench, whose steps use every DAC level, reads up to 2.2 mV at slow and
--40 C. That is not a residue left over: the outputs meet within 0.1 mV in pd, and the kick
+The settle testbench, whose steps use every DAC level, reads up to 1.7 mV at slow and
+-40 C (settle.p2_start_mv, schematic). That is not a residue left over: the outputs meet within 0.1 mV in pd, and the kick
 arrives in the last nanosecond before p2, after the DAC switches and the gp/gn reset have
 let go and the open amplifier passes their charge to the outputs. It lands after x1 floats,
 so it only delays settling and does not enter the charge balance.
