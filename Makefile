@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup logic ramp test pytest signoff clean
+.PHONY: all setup logic layout layout_png ramp test pytest signoff clean
 
 all: logic
 
@@ -19,13 +19,25 @@ build/logic/basim_logic.sp: logic/basim_logic.sv logic/synth.ys scripts/logic_sp
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys
 	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp --cells build/logic/cells.txt
 
+# drawn capacitor core; the GDS stays in build/
+PYTHON_EXE ?= $(PYTHON)
+
+layout: build/layout/basim_core.gds
+
+build/layout/basim_core.gds: layout/basim_core.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/basim_core.py $@
+
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/basim_core.gds doc/basim_core_layout.png
+
 # main job: the typical ramp with its plot
 ramp: setup logic
 	signoff sim signoff/basim.toml ramp --corner tt
 	$(PYTHON) scripts/plot_ramp.py build/signoff/basim.sim.ramp/spec/ramp/tt/ramp_0 build/ramp_tt.png
 
 # tests: the project's own, then sign-off on every configuration
-test: setup logic pytest signoff
+test: setup logic layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -73,10 +73,23 @@ xpn_cm fn cm_off vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 * Stack
 * Bottom plates (MINUS) go on x1 and x3, which hold their level from pd into p2,
 * so their parasitics cost nothing to first order.
-xc1 o1 x1 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc2 gn x1 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc3 o3 x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc4 gp x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
+* Each is four units of the common-centroid array, 4 x 125.1 fF = 500.5 fF, set by kT/C.
+xc1_1 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_2 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_3 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_4 o1 x1 cap_cmim w=9.08u l=9.08u
+xc2_1 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_2 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_3 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_4 gn x1 cap_cmim w=9.08u l=9.08u
+xc3_1 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_2 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_3 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_4 o3 x3 cap_cmim w=9.08u l=9.08u
+xc4_1 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_2 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_3 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 
 * Input-path compensation
 * o1 floats in pd while it moves by Vin/2 - D VDAC/2, and its own load Cx to fixed
@@ -227,23 +240,4 @@ xsp3 o3 p2_b outn outn sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u
 xon outp p2_b outn vss sg13_lv_nmos w=4u l=0.35u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; with xop, 0.8k tt, 4.2k slow, equalizes 1.5 pF per side within p1
 xop outp p2 outn vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xon
 
-* Estimated plate and wire loads
-co1_top o1 vss 0.36f ; C1 top plate fringe 72.8 um * 5 aF/um
-co1_wire o1 vss 1.5f ; wire 30 um * 0.05 fF/um
-cx1_c1 x1 vss 2.39f ; C1 bottom plate 331 um2 * 5 aF/um2 + 72.8 um * 10 aF/um
-cx1_c2 x1 vss 2.39f ; C2 bottom plate, as C1
-cx1_units x1 vss 1.66f ; 32 unit bottom plates * (1.3 um2 * 5 aF/um2 + 4.56 um * 10 aF/um)
-cx1_wire x1 vss 4f ; wire 80 um * 0.05 fF/um
-cgn_top gn vss 0.36f ; C2 top plate fringe 72.8 um * 5 aF/um
-cgn_wire gn vss 2f ; wire 40 um * 0.05 fF/um
-coutp_wire outp vss 3f ; wire 60 um * 0.05 fF/um
-co3_top o3 vss 0.36f ; C3 top plate, as C1
-co3_wire o3 vss 1.5f ; as o1
-cx3_c3 x3 vss 2.39f ; as x1
-cx3_c4 x3 vss 2.39f ; as x1
-cx3_units x3 vss 1.66f ; as x1
-cx3_wire x3 vss 4f ; as x1
-cgp_top gp vss 0.36f ; as gn
-cgp_wire gp vss 2f ; as gn
-coutn_wire outn vss 3f ; as outp
 .ends basim_core

@@ -183,6 +183,12 @@ def draw_array(drawing):
 
     # grounded lines between top plates of different nets
     shield = 1.64
+    # Metal5 ones between bottom plates keep the x1 and x3 buses out of sight of the top plates
+    for column in range(1, 8):
+        if COLUMNS[column] != COLUMNS[column - 1]:
+            gap = column_x(column) - (COLUMN_PITCH - STACK_UNIT) / 2
+            drawing.box("metal5", gap - 0.75, row_y(0), gap + 0.75, row_y(3))
+
     # o1 beside o3 needs none, because both float in pd and join the outputs in p2
     for column in range(0, 8):
         if column > 0 and COLUMNS[column] == COLUMNS[column - 1]:
@@ -265,7 +271,7 @@ def draw_steps(half):
 
     # C1' at the foot of the last strip, its top plate taken south to outn
     centre = STRIP_EAST - 4 * STRIP_PITCH
-    y = region_bottom + 0.5
+    y = region_bottom
     half.place(comp, centre - COMP_SIDE / 2, y)
     middle = y + COMP_SIDE / 2
     half.box("topmetal1", centre - 0.95, middle - 0.95, centre + 0.95, middle + 0.95)
