@@ -1,4 +1,5 @@
 """Draws basim_core (capacitor array, switches and local gates) from the SG13G2 PCells."""
+import math
 import os
 import sys
 
@@ -15,6 +16,32 @@ COMP_SIDE = 2.15        # C1', C3'
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of MIM.f
 STEP_GROUPS = [("fixed", 18), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
+
+# Transistors: (w, l, fingers) in um, as in circuits/basim_core.sp
+STACK_N = (3, 0.35, 2)      # xsn1, xsn3
+STACK_P = (6, 0.13, 2)      # xsp1, xsp3
+SHORT_N = (4, 0.35, 1)      # xon
+SHORT_P = (8, 0.13, 1)      # xop
+RESET_N = (8, 0.35, 2)      # xrn_gn, xrn_gp
+RESET_P = (16, 0.13, 4)     # xrp_gn, xrp_gp
+DAC_N = (3, 0.25, 1)        # xdn1, xdn3
+DAC_P = (4, 0.13, 1)        # xdp1, xdp3
+DAC_ZN = (6, 0.35, 2)       # xdzn1, xdzn3
+DAC_ZP = (12, 0.13, 2)      # xdzp1, xdzp3
+DUMMY_N = (1.5, 0.25, 1)    # xdn1_dummy, xdn3_dummy
+DUMMY_P = (2, 0.13, 1)      # xdp1_dummy, xdp3_dummy
+PLATE_N = (0.5, 0.35, 1)    # plate drive switches
+PLATE_P = (1, 0.13, 1)
+INV_N = (0.5, 0.13, 1)      # basim_core_inv
+INV_P = (1, 0.13, 1)
+BUF_N = (2, 0.13, 1)        # basim_core_buf_inv
+BUF_P = (4, 0.13, 1)
+NAND2_N = (1, 0.13, 1)      # basim_core_nand2
+NAND2_P = (1, 0.13, 1)
+BUF_NAND2_N = (4, 0.13, 1)  # basim_core_buf_nand2
+BUF_NAND2_P = (4, 0.13, 1)
+NAND4_N = (2, 0.13, 1)      # basim_core_nand4
+NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
@@ -35,7 +62,10 @@ AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 O_BUS_Y = -5.0
 O_SHIELD_Y = -11.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
-G_PORT_Y = row_y_top = 4 * PITCH + 8.0
+SOUTH_START = -162.0
+SOUTH_END = 46.0
+GATE_START = -180.0
+G_PORT_Y = 57.1
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
@@ -140,6 +170,205 @@ class Half:
         if self.mirrored:
             trans = pya.DCplxTrans(1.0, 180, True, 2 * AXIS, 0) * trans
         self.drawing.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+class Row:
+    """Devices in slots along a row, each with straight lanes from its terminals.
+
+    A slot holds a source lane, a gate lane, the device and a drain lane, then
+    the well tap of a PMOS with its own lane. Lanes sit on a 1 um grid and run
+    straight to the Metal4 tracks of a band, on Metal3 (offset 0.04 um) or, for
+    the rows under a band, on Metal2 (offset 0.54 um), so lanes of two rows that
+    share a band never meet.
+    """
+
+    def __init__(self, half, x, y, band, layer):
+        self.half = half
+        self.cursor = x
+        self.y = y
+        self.band = band
+        self.layer = layer
+        self.grid = 0.04 if layer == "metal3" else 0.54
+
+    def snap(self, x):
+        return self.grid + math.ceil(x - self.grid - 1e-6)
+
+    def lane(self, net, x, y):
+        self.band.lanes.append((net, self.half.x(x), y, self.layer))
+
+    def pad(self, x, y, height=0.29, metal1=True):
+        """Metal1 (or Metal2) up to the lane's layer at one point."""
+        half = self.half
+        if metal1:
+            half.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            half.box("metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        half.box("metal2", x - 0.145, y - height / 2, x + 0.145, y + height / 2)
+        if self.layer == "metal3":
+            half.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            half.box("metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def mos(self, kind, size, drain, gate, source, body, tap=True):
+        w, l, ng = size
+        half = self.half
+        drawing = half.drawing
+        cell = drawing.pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        dbu = drawing.layout.dbu
+
+        def centres(layer):
+            region = pya.Region(cell.begin_shapes_rec(drawing.layer(layer))).merged()
+            return sorted((polygon.bbox().center().x * dbu) for polygon in region.each())
+
+        active = pya.Region(cell.begin_shapes_rec(drawing.layer("activ"))).bbox()
+        finger = active.height() * dbu
+        width = active.width() * dbu
+        strips = centres("metal1")
+        fingers = centres("gatpoly")
+        y = self.y
+        source_lane = self.snap(self.cursor + 0.3)
+        gate_lane = source_lane + 1.0
+        left = gate_lane + 0.5
+        drain_lane = self.snap(left + width + 0.45)
+        half.place(cell, left, y)
+
+        # gate bar with a contact over every finger, out to the gate lane
+        top = y + finger + 0.18
+        half.box("gatpoly", left + fingers[0] - 0.15, top, left + fingers[-1] + 0.15, top + 0.36)
+        for centre in fingers:
+            half.box("cont", left + centre - 0.08, top + 0.1, left + centre + 0.08, top + 0.26)
+        half.box("metal1", gate_lane - 0.145, top + 0.05, left + fingers[-1] + 0.13, top + 0.31)
+        self.pad(gate_lane, top + 0.18, height=0.6)
+        self.lane(gate, gate_lane, top + 0.18)
+
+        # sources strapped below the active area
+        sources = strips[0::2]
+        for centre in sources:
+            half.box("metal1", left + centre - 0.08, y - 0.6, left + centre + 0.08, y)
+            half.box("via1", left + centre - 0.095, y - 0.55, left + centre + 0.095, y - 0.36)
+            half.box("metal1", left + centre - 0.145, y - 0.6, left + centre + 0.145, y - 0.31)
+        half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145, y - 0.31)
+        self.pad(source_lane, y - 0.455, metal1=False)
+        self.lane(source, source_lane, y - 0.455)
+
+        # drains strapped across the middle
+        middle = y + finger / 2
+        for centre in strips[1::2]:
+            half.box("via1", left + centre - 0.095, middle - 0.095, left + centre + 0.095,
+                     middle + 0.095)
+            half.box("metal1", left + centre - 0.145, middle - 0.145, left + centre + 0.145,
+                     middle + 0.145)
+        half.box("metal2", left + strips[1] - 0.145, middle - 0.145, drain_lane + 0.145,
+                 middle + 0.145)
+        self.pad(drain_lane, middle, metal1=False)
+        self.lane(drain, drain_lane, middle)
+        self.cursor = drain_lane + 0.7
+
+        if kind == "pmos" and not tap:
+            # the well runs on into the next PMOS slot, which ends in a tap
+            half.box("nwell", left - 0.31, y - 0.31, drain_lane + 3.0, y + finger + 0.31)
+        elif kind == "pmos":
+            # own well and tap, on the body net
+            tap_cell = drawing.pcell("ntap1", w="1u", l="1u")
+            tap_lane = drain_lane + 1.0
+            tap_y = y + max(0.0, (finger - 1.0) / 2)
+            half.place(tap_cell, tap_lane - 0.5, tap_y)
+            self.pad(tap_lane, tap_y + 0.5, height=0.6)
+            self.lane(body, tap_lane, tap_y + 0.5)
+            half.box("nwell", left - 0.31, min(y, tap_y) - 0.31, tap_lane + 0.81,
+                     max(y + finger, tap_y + 1.0) + 0.31)
+            self.cursor = tap_lane + 0.81 + 1.0
+        elif body != "vss":
+            raise ValueError(f"NMOS body on {body}: only vss is drawn")
+
+    def ntap(self, body, height):
+        """Tap closing a run of PMOS slots drawn with tap=False."""
+        half = self.half
+        tap = half.drawing.pcell("ntap1", w="1u", l="1u")
+        lane = self.snap(self.cursor + 0.8)
+        half.place(tap, lane - 0.5, self.y)
+        self.pad(lane, self.y + 0.5, height=0.6)
+        self.lane(body, lane, self.y + 0.5)
+        half.box("nwell", lane - 2.0, self.y - 0.31, lane + 0.81,
+                 self.y + max(height, 1.0) + 0.31)
+        self.cursor = lane + 0.81 + 1.2
+
+    def ptap(self):
+        half = self.half
+        tap = half.drawing.pcell("ptap1")
+        lane = self.snap(self.cursor + 0.7)
+        half.place(tap, lane - 0.39, self.y)
+        self.pad(lane, self.y + 0.39, height=0.5)
+        self.lane("vss", lane, self.y + 0.39)
+        self.cursor = lane + 0.39 + 1.0
+
+
+class Band:
+    """Metal4 tracks, one straight line per net, reached by Metal3 lanes and Metal5 risers."""
+
+    PITCH = 0.8
+    WIDTH = 0.3
+
+    def __init__(self, drawing, top, tracks):
+        self.drawing = drawing
+        self.top = top
+        self.tracks = tracks
+        self.lanes = []
+        self.risers = []
+
+    def track_y(self, net):
+        for index, nets in enumerate(self.tracks):
+            if net in nets:
+                return self.top - index * self.PITCH
+        raise KeyError(f"no track for {net}")
+
+    def riser(self, net, x, y_from):
+        """A Metal5 line from y_from down or up to the net's track."""
+        self.risers.append((net, x, y_from))
+
+    def draw(self):
+        drawing = self.drawing
+        extents = {}
+        for net, x, _, _ in self.lanes:
+            low, high = extents.get(net, (x, x))
+            extents[net] = (min(low, x), max(high, x))
+        for net, x, _ in self.risers:
+            low, high = extents.get(net, (x, x))
+            extents[net] = (min(low, x), max(high, x))
+        for nets in self.tracks:
+            spans = sorted(extents[net] + (net,) for net in nets if net in extents)
+            for (_, high, first), (low, _, second) in zip(spans, spans[1:]):
+                if low - high < 1.0:
+                    raise ValueError(f"{first} and {second} overlap on one track")
+        for net, (low, high) in extents.items():
+            y = self.track_y(net)
+            drawing.box("metal4", low - 0.3, y - self.WIDTH / 2, high + 0.3, y + self.WIDTH / 2)
+            if net in PORTS:
+                drawing.label("metal4", net, low - 0.2, y)
+
+        # lanes, each to its own track
+        for net, x, y, layer in self.lanes:
+            track = self.track_y(net)
+            drawing.box(layer, x - 0.11, min(y, track), x + 0.11, max(y, track))
+            if layer == "metal2":
+                drawing.box("metal2", x - 0.145, track - 0.145, x + 0.145, track + 0.145)
+                drawing.box("via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                drawing.box("metal3", x - 0.145, track - 0.25, x + 0.145, track + 0.25)
+            drawing.box("metal3", x - 0.145, track - 0.145, x + 0.145, track + 0.145)
+            drawing.box("via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            drawing.box("metal4", x - 0.145, track - 0.145, x + 0.145, track + 0.145)
+        for layer in ("metal2", "metal3"):
+            spans = sorted((x, min(y, self.track_y(net)), max(y, self.track_y(net)), net)
+                           for net, x, y, lane_layer in self.lanes if lane_layer == layer)
+            for index, (x, low, high, net) in enumerate(spans):
+                for other_x, other_low, other_high, other in spans[index + 1:]:
+                    if other_x - x > 0.5:
+                        break
+                    if other_low < high + 0.3 and low < other_high + 0.3 and other != net:
+                        raise ValueError(f"lanes of {net} and {other} meet near x = {x:.2f}")
+        for net, x, y_from in self.risers:
+            track = self.track_y(net)
+            drawing.box("metal5", x - 0.25, min(y_from, track) - 0.25, x + 0.25,
+                        max(y_from, track) + 0.25)
+            drawing.via("via4", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
 
 
 def column_x(column):
@@ -315,6 +544,193 @@ def draw_north(half):
         half.via("topvia2", x - 0.45, row_y(3) + 1.0, x + 0.45, row_y(3) + 1.9)
 
 
+PLATES = ["fixed", "trim0", "trim1", "trim2"]
+PORTS = {"vrefp", "vcm", "vrefn", "vtrp", "vtrn", "sp", "sz", "sn", "trim0", "trim1", "trim2",
+         "p1_b", "pd_b", "p2", "p2_b", "vdd", "vss"}
+UNUSED_PORTS = ["p1", "pd", "pdd", "pdd_b"]
+PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2"}
+
+# Bands of tracks, nearest the devices above them first
+SOUTH_ROW_Y = -32.0
+SOUTH_TRACKS = (
+    [("o1", "o3"), ("outp",), ("outn",), ("p2",), ("p2_b",), ("x1", "x3")]
+    + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
+    + [("vrefn",), ("vrefp",), ("vcm",), ("vtrn",), ("vtrp",), ("sp",), ("sn",), ("sz",),
+       ("sp_b",), ("sn_b",), ("sz_b",)]
+    + [(f"{control}_{plate}",) for plate in PLATES
+       for control in ("sp_on", "sp_off", "sn_on", "sn_off", "cm_on", "cm_off")]
+    + [("vdd",), ("vss",), ("p1_b",), ("trim0", "trim1", "trim2")]
+    + [tuple(f"{node}_{plate}" for plate in PLATES) for node in ("nsp", "nsn", "m1", "m2", "m3")]
+)
+NORTH_ROW_Y = 64.0
+NORTH_TRACKS = [("vss",), ("vdd",), ("vcm",), ("rst",), ("rst_b",), ("rst_mid",), ("p1_b",),
+                ("pd_b",), ("gn", "gp")]
+
+# Metal5 risers west of the ring: x1 and the step plates, then the nets of both bands
+X1_RISER = -55.0
+PLATE_RISERS = {"fixed": -57.5, "trim2": -59.0, "trim0": -60.5, "trim1": -62.0}
+SHARED_RISERS = {"vdd": -65.0, "vss": -66.0, "vcm": -67.0, "p1_b": -68.0}
+NORTH_START = 77.0
+O1_RISER = 40.0
+OUTP_RISER = 45.0
+
+
+def south_half(row, net):
+    """DAC, step-plate and stack switches of one half, from the west end inward."""
+    row.ptap()
+    row.mos("pmos", DUMMY_P, net("x1"), net("sn"), net("x1"), "vdd")
+    row.mos("nmos", DUMMY_N, net("x1"), net("sp_b"), net("x1"), "vss")
+    row.mos("pmos", DAC_ZP, net("x1"), "sz_b", "vcm", "vcm")
+    row.mos("nmos", DAC_ZN, net("x1"), "sz", "vcm", "vss")
+    row.ptap()
+    row.mos("pmos", DAC_P, net("x1"), net("sn_b"), "vrefp", "vdd")
+    row.mos("nmos", DAC_N, net("x1"), net("sp"), "vrefn", "vss")
+    row.ptap()
+    for plate in PLATES:
+        plate_net = net(f"fp_{plate}")
+        row.mos("pmos", PLATE_P, plate_net, f"sp_off_{plate}", net("vtrn"), "vdd")
+        row.mos("nmos", PLATE_N, plate_net, f"sp_on_{plate}", net("vtrn"), "vss")
+        row.mos("pmos", PLATE_P, plate_net, f"sn_off_{plate}", net("vtrp"), "vdd")
+        row.mos("nmos", PLATE_N, plate_net, f"sn_on_{plate}", net("vtrp"), "vss")
+        row.mos("pmos", PLATE_P, plate_net, f"cm_off_{plate}", "vcm", "vdd")
+        row.mos("nmos", PLATE_N, plate_net, f"cm_on_{plate}", "vcm", "vss")
+        row.ptap()
+    row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
+    row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
+    row.ptap()
+
+
+def gate_logic(row):
+    """Select complements and the four step-plate drivers' gates, NMOS then PMOS."""
+    row.ptap()
+    for select in ("sp", "sz", "sn"):
+        row.mos("nmos", BUF_N, f"{select}_b", select, "vss", "vss")
+    row.ptap()
+    for select in ("sp", "sz", "sn"):
+        row.mos("pmos", BUF_P, f"{select}_b", select, "vdd", "vdd")
+    for plate in PLATES:
+        bit = PLATE_BIT[plate]
+        on = {key: f"{key}_on_{plate}" for key in ("sp", "sn", "cm")}
+        off = {key: f"{key}_off_{plate}" for key in ("sp", "sn", "cm")}
+        row.ptap()
+        for select, middle in (("sp", f"nsp_{plate}"), ("sn", f"nsn_{plate}")):
+            row.mos("nmos", NAND2_N, off[select], select, middle, "vss")
+            row.mos("nmos", NAND2_N, middle, bit, "vss", "vss")
+            row.mos("nmos", INV_N, on[select], off[select], "vss", "vss")
+        row.ptap()
+        chain = [on["cm"], f"m1_{plate}", f"m2_{plate}", f"m3_{plate}", "vss"]
+        for index, gate in enumerate(("p1_b", "p2_b", "sz_b", bit)):
+            row.mos("nmos", NAND4_N, chain[index], gate, chain[index + 1], "vss")
+        row.mos("nmos", INV_N, off["cm"], on["cm"], "vss", "vss")
+        row.ptap()
+        for select in ("sp", "sn"):
+            row.mos("pmos", NAND2_P, off[select], select, "vdd", "vdd", tap=False)
+            row.mos("pmos", NAND2_P, off[select], bit, "vdd", "vdd", tap=False)
+            row.mos("pmos", INV_P, on[select], off[select], "vdd", "vdd", tap=False)
+            row.ntap("vdd", 1.0)
+        for gate in ("p1_b", "p2_b", "sz_b", bit):
+            row.mos("pmos", NAND4_P, on["cm"], gate, "vdd", "vdd", tap=False)
+        row.mos("pmos", INV_P, off["cm"], on["cm"], "vdd", "vdd", tap=False)
+        row.ntap("vdd", 1.0)
+    row.ptap()
+
+
+def rise_to_top(drawing, x, y):
+    """TopMetal2 down to a Metal5 riser at one point."""
+    drawing.via("topvia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    drawing.via("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+def draw_devices(drawing):
+    band_top = SOUTH_ROW_Y - 1.5
+    south = Band(drawing, band_top, SOUTH_TRACKS)
+    gate_row_y = band_top - len(SOUTH_TRACKS) * Band.PITCH - 6.0
+
+    for mirrored in (False, True):
+        half = Half(drawing, mirrored)
+        dac = {"x1": "x3", "sp": "sn", "sn": "sp", "sp_b": "sn_b", "sn_b": "sp_b",
+               "vtrn": "vtrp", "vtrp": "vtrn", "o1": "o3", "outp": "outn"}
+        dac.update({f"fp_{plate}": f"fn_{plate}" for plate in PLATES})
+
+        def net(name, mirrored=mirrored, dac=dac):
+            return dac.get(name, name) if mirrored else name
+
+        row = Row(half, SOUTH_START, SOUTH_ROW_Y, south, "metal3")
+        south_half(row, net)
+        if row.cursor > SOUTH_END:
+            raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
+
+        # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above
+        x1_y = row_y(1 if mirrored else 2) + 4.0
+        south.riser(net("x1"), half.x(X1_RISER), x1_y)
+        half.via("via4", X1_RISER - 0.1, x1_y - 0.1, X1_RISER + 0.1, x1_y + 0.1)
+        tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
+        for plate, x in PLATE_RISERS.items():
+            y = tracks[plate] + 1.0
+            half.box("topmetal2", x - 1.0, tracks[plate], column_x(-3), tracks[plate] + 2.0)
+            rise_to_top(drawing, half.x(x), y)
+            south.riser(net(f"fp_{plate}"), half.x(x), y)
+        rise_to_top(drawing, half.x(O1_RISER), O_BUS_Y + 1.0)
+        south.riser(net("o1"), half.x(O1_RISER), O_BUS_Y + 1.0)
+        outp_y = OUT_PAIR_Y[net("outp")] + 1.0
+        rise_to_top(drawing, half.x(OUTP_RISER), outp_y)
+        south.riser(net("outp"), half.x(OUTP_RISER), outp_y)
+
+    # output short on the axis
+    centre = Row(Half(drawing, False), AXIS - 7.0, SOUTH_ROW_Y, south, "metal3")
+    centre.mos("nmos", SHORT_N, "outp", "p2_b", "outn", "vss")
+    centre.mos("pmos", SHORT_P, "outp", "p2", "outn", "vdd")
+    centre.ptap()
+
+    # reset of gn and gp with its gates, north of the ring
+    north = Band(drawing, NORTH_ROW_Y - 1.5, NORTH_TRACKS)
+    for mirrored in (False, True):
+        half = Half(drawing, mirrored)
+        gn = "gp" if mirrored else "gn"
+        row = Row(half, NORTH_START, NORTH_ROW_Y, north, "metal3")
+        row.ptap()
+        row.mos("nmos", RESET_N, gn, "rst", "vcm", "vss")
+        row.mos("pmos", RESET_P, gn, "rst_b", "vcm", "vcm")
+        row.ptap()
+        gn_x = column_x(5) + COLUMN_PITCH / 2 + STACK_UNIT / 2
+        track = north.track_y(gn)
+        rise_to_top(drawing, half.x(gn_x), track)
+        north.riser(gn, half.x(gn_x), track)
+    rst = Row(Half(drawing, False), AXIS - 19.0, NORTH_ROW_Y, north, "metal3")
+    rst.ptap()
+    rst.mos("nmos", BUF_NAND2_N, "rst", "p1_b", "rst_mid", "vss")
+    rst.mos("nmos", BUF_NAND2_N, "rst_mid", "pd_b", "vss", "vss")
+    rst.mos("nmos", BUF_N, "rst_b", "rst", "vss", "vss")
+    rst.ptap()
+    rst.mos("pmos", BUF_NAND2_P, "rst", "p1_b", "vdd", "vdd")
+    rst.mos("pmos", BUF_NAND2_P, "rst", "pd_b", "vdd", "vdd")
+    rst.mos("pmos", BUF_P, "rst_b", "rst", "vdd", "vdd")
+    if rst.cursor > NORTH_START:
+        raise ValueError(f"reset gates run to {rst.cursor:.2f}, past {NORTH_START}")
+    for net, x in SHARED_RISERS.items():
+        north.riser(net, x, SOUTH_ROW_Y)
+
+    # the dummy ring's plates join vss under the west risers
+    ring_x = column_x(-3) + 2.0
+    drawing.box("metal4", SHARED_RISERS["vss"] - 0.3, 4.0, ring_x + 1.0, 5.0)
+    drawing.via("via4", ring_x, 4.1, ring_x + 0.9, 4.9)
+    drawing.via("via4", SHARED_RISERS["vss"] - 0.1, 4.4, SHARED_RISERS["vss"] + 0.1, 4.6)
+    north.draw()
+
+    gates = Row(Half(drawing, False), GATE_START, gate_row_y, south, "metal2")
+    gate_logic(gates)
+    for net, x in SHARED_RISERS.items():
+        south.riser(net, x, NORTH_ROW_Y - 2.0)
+    south.draw()
+
+    # ports that no device of the core uses
+    for index, name in enumerate(UNUSED_PORTS):
+        x = GATE_START + 2.0 * index
+        drawing.box("metal4", x, gate_row_y - 3.0, x + 1.0, gate_row_y - 2.7)
+        drawing.label("metal4", name, x + 0.5, gate_row_y - 2.85)
+    return gates.cursor
+
+
 def build(path):
     drawing = Drawing("basim_core")
     draw_array(drawing)
@@ -324,6 +740,8 @@ def build(path):
         draw_steps(half)
         draw_south(half)
         draw_north(half)
+    end = draw_devices(drawing)
+    print(f"gate row ends at {end:.1f}")
     # output pair, full width, south of the o1 and o3 buses
     for net, y in OUT_PAIR_Y.items():
         drawing.box("topmetal2", column_x(-2), y, column_x(10), y + 2.0)
