@@ -53,14 +53,19 @@ STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
 
 # Column order of the stack: the P half (C1, C2) and the N half (C3, C4) share
-# their centroid, and the N half is the mirror image of the P half.
-COLUMNS = ["c1", "c4", "c4", "c1", "c3", "c2", "c2", "c3"]
+# their centroid, and the N half is the mirror image of the P half. C1 (C3) takes
+# two neighbouring columns, so o1 (o3) needs no bus of its own.
+COLUMNS = ["c4", "c1", "c1", "c4", "c2", "c3", "c3", "c2"]
+TOP_NET = {"c1": "o1", "c2": "gn", "c3": "o3", "c4": "gp"}
+BOTTOM_NET = {"c1": "x1", "c2": "x1", "c3": "x3", "c4": "x3"}
+# Neighbours that need no grounded line between them: both float in pd and join the
+# outputs in p2, or both are amplifier inputs.
+UNSHIELDED = [{"o1", "o3"}, {"gn", "gp"}]
 MAIN_ROWS = [1, 2]
 AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 
 # South and north routing
-O_BUS_Y = -5.0
-O_SHIELD_Y = -11.0
+O_DROP_Y = -3.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
 SOUTH_START = -162.0
 SOUTH_END = 46.0
@@ -82,7 +87,6 @@ MIRROR_NET = {"o1": "o3", "x1": "x3", "gn": "gp", "outp": "outn", "c1": "c3", "c
               "fp_trim2": "fn_trim2", "c1c": "c3c"}
 MIRROR_NET.update({value: key for key, value in list(MIRROR_NET.items())})
 
-CAP_NETS = {"c1": ("o1", "x1"), "c2": ("gn", "x1"), "c3": ("o3", "x3"), "c4": ("gp", "x3")}
 
 # Via rules: size, space, enclosure below and above
 VIAS = {
@@ -404,72 +408,86 @@ def draw_array(drawing):
                     row_y(3) + STACK_UNIT + M5_OVER_MIM)
         drawing.box("topmetal1", x + top_inset, top_inset, x + STACK_UNIT - top_inset,
                     row_y(3) + STACK_UNIT - top_inset)
+    # a grounded plane north of the ring, under the shields of gn and gp
+    drawing.box("topmetal1", left + top_inset, row_y(3) + STACK_UNIT - 1.0, right - top_inset,
+                row_y(3) + STACK_UNIT + 4.0)
+
     # plates tied at the four corners, outside the MIMs
     for x in (left + STACK_UNIT + 0.3, right - STACK_UNIT - 0.3 - 1.0):
         for y in (row_y(0) + 3.0, row_y(3) + 3.0):
             drawing.via("topvia1", x, y, x + 1.0, y + 3.0)
     drawing.label("topmetal1", "vss", left + 4.0, row_y(0) + 4.0)
 
-    # grounded lines between top plates of different nets
-    shield = 1.64
-    # Metal5 ones between bottom plates keep the x1 and x3 buses out of sight of the top plates
-    for column in range(1, 8):
-        if COLUMNS[column] != COLUMNS[column - 1]:
-            gap = column_x(column) - (COLUMN_PITCH - STACK_UNIT) / 2
-            drawing.box("metal5", gap - 0.75, row_y(0), gap + 0.75, row_y(3))
-
-    # o1 beside o3 needs none, because both float in pd and join the outputs in p2
-    for column in range(0, 8):
-        if column > 0 and COLUMNS[column] == COLUMNS[column - 1]:
-            continue
-        if column == 4:
-            continue
-        gap = column_x(column) - (COLUMN_PITCH - STACK_UNIT) / 2
-        drawing.box("topmetal1", gap - shield / 2, row_y(0) + 8.0, gap + shield / 2,
-                    row_y(3) + 1.0)
-    gap = column_x(8) - (COLUMN_PITCH - STACK_UNIT) / 2
-    drawing.box("topmetal1", gap - shield / 2, row_y(0) + 8.0, gap + shield / 2, row_y(3) + 1.0)
-
-    # grounded line between the o1/o3 buses and the output pair, tied up to the ring
-    first = column_x(0) + STACK_UNIT / 2 - 3.0
-    last = column_x(7) + STACK_UNIT / 2 + 3.0
-    drawing.box("topmetal2", first, O_SHIELD_Y, last, O_SHIELD_Y + 2.0)
-    drawing.box("topmetal2", AXIS - 1.0, O_SHIELD_Y, AXIS + 1.0, row_y(0) + 5.0)
-    drawing.via("topvia2", AXIS - 0.45, row_y(0) + 3.0, AXIS + 0.45, row_y(0) + 3.9)
-
     # stack units, two per column
-    for column, cap in enumerate(COLUMNS):
+    for column in range(len(COLUMNS)):
         for row in MAIN_ROWS:
             drawing.place(unit, column_x(column), row_y(row))
 
-
-def draw_half(half):
-    drawing = half.drawing
-    top_inset = 0.13
+    # plates: neighbouring columns on one net share a plate
     bottom = row_y(1) - M5_OVER_MIM
     top = row_y(2) + STACK_UNIT + M5_OVER_MIM
+    for first, last, net in column_groups(BOTTOM_NET):
+        drawing.box("metal5", column_x(first) - M5_OVER_MIM, bottom,
+                    column_x(last) + STACK_UNIT + M5_OVER_MIM, top)
+    for first, last, net in column_groups(TOP_NET):
+        drawing.box("topmetal1", column_x(first) + top_inset, row_y(1) + top_inset,
+                    column_x(last) + STACK_UNIT - top_inset, row_y(2) + STACK_UNIT - top_inset)
 
-    # bottom plate of x1: west step region and C1 column 0 as one plate
-    half.box("metal5", column_x(-2) - M5_OVER_MIM, bottom, column_x(0) + STACK_UNIT + M5_OVER_MIM,
-             top)
-    # other x1 columns (3, then 5 and 6)
-    half.box("metal5", column_x(3) - M5_OVER_MIM, bottom, column_x(3) + STACK_UNIT + M5_OVER_MIM,
-             top)
-    half.box("metal5", column_x(5) - M5_OVER_MIM, bottom, column_x(6) + STACK_UNIT + M5_OVER_MIM,
+    # Grounded lines between plates: TopMetal1 between top plates that must not see each
+    # other, Metal5 between bottom plates so that the x1 and x3 buses stay out of sight.
+    # The step plates at both ends count as fp and fn on x1 and x3.
+    tops = ["fp"] + [TOP_NET[cap] for cap in COLUMNS] + ["fn"]
+    bottoms = ["x1"] + [BOTTOM_NET[cap] for cap in COLUMNS] + ["x3"]
+    for column in range(len(COLUMNS) + 1):
+        gap = column_x(column) - (COLUMN_PITCH - STACK_UNIT) / 2
+        pair = {tops[column], tops[column + 1]}
+        if len(pair) == 2 and pair not in UNSHIELDED:
+            drawing.box("topmetal1", gap - 0.82, row_y(0) + 8.0, gap + 0.82, row_y(3) + 1.0)
+        if bottoms[column] != bottoms[column + 1]:
+            drawing.box("metal5", gap - 0.75, row_y(0), gap + 0.75, row_y(3))
+
+
+def column_groups(nets):
+    """(first, last, net) for each run of neighbouring columns on one net."""
+    groups = []
+    for column, cap in enumerate(COLUMNS):
+        net = nets[cap]
+        if groups and groups[-1][2] == net and groups[-1][1] == column - 1:
+            groups[-1] = (groups[-1][0], column, net)
+        else:
+            groups.append((column, column, net))
+    return groups
+
+
+def draw_half(half):
+    # step region, a plate of x1 on its own
+    bottom = row_y(1) - M5_OVER_MIM
+    top = row_y(2) + STACK_UNIT + M5_OVER_MIM
+    half.box("metal5", column_x(-2) - M5_OVER_MIM, bottom, column_x(-1) + STACK_UNIT + M5_OVER_MIM,
              top)
 
-    # x1 bus on Metal4, out to the west switches; x3's runs under the other row
+    # x1 bus on Metal4 under every x1 plate, out to the west switches; x3's runs under the
+    # other row
+    drawing = half.drawing
+    groups = [(first, last) for first, last, net in column_groups(BOTTOM_NET)
+              if net == half.net("x1")]
     bus_y = row_y(1 if half.mirrored else 2) + 3.0
     bus_h = 2.0
-    half.box("metal4", column_x(-4), bus_y, column_x(6) + 7.0, bus_y + bus_h)
-    for x in (column_x(-1), column_x(3) + 2.0, column_x(5) + 2.0, column_x(6) + 2.0):
-        half.via("via4", x, bus_y, x + 5.0, bus_y + bus_h)
+    outer = half.x(column_x(-4))
+    inner = [column_x(last) + STACK_UNIT for _, last in groups] if not half.mirrored else \
+        [column_x(first) for first, _ in groups]
+    far = max(inner) if not half.mirrored else min(inner)
+    drawing.box("metal4", outer, bus_y, far, bus_y + bus_h)
+    half.via("via4", column_x(-1), bus_y, column_x(-1) + 5.0, bus_y + bus_h)
+    for first, last in groups:
+        for column in sorted({first, last}):
+            drawing.via("via4", column_x(column) + 2.0, bus_y, column_x(column) + 7.0,
+                        bus_y + bus_h)
     half.label("metal4", "x1", column_x(-4) + 1.0, bus_y + bus_h / 2)
 
-    # top plates of C1 (o1, columns 0 and 3) and C2 (gn, columns 5 and 6)
-    for first, last in ((0, 0), (3, 3), (5, 6)):
-        half.box("topmetal1", column_x(first) + top_inset, row_y(1) + top_inset,
-                 column_x(last) + STACK_UNIT - top_inset, row_y(2) + STACK_UNIT - top_inset)
+
+def group_centre(first, last):
+    return (column_x(first) + column_x(last) + STACK_UNIT) / 2
 
 
 def draw_steps(half):
@@ -498,8 +516,9 @@ def draw_steps(half):
         half.via("topvia2", centre - 0.45, track + 0.55, centre + 0.45, track + 1.45)
         half.box("topmetal2", west_end, track, centre + 0.95, track + 2.0)
 
-    # C1' at the foot of the last strip, its top plate taken south to outn
-    centre = STRIP_EAST - 4 * STRIP_PITCH
+    # C1' in the plate's south-west corner, where the least of x1 surrounds it, its top plate
+    # taken south to outn
+    centre = column_x(-2) + COMP_SIDE / 2
     y = region_bottom
     half.place(comp, centre - COMP_SIDE / 2, y)
     middle = y + COMP_SIDE / 2
@@ -521,27 +540,36 @@ def draw_steps(half):
 
 
 def draw_south(half):
-    """o1 from columns 0 and 3 to its bus south of the ring."""
-    for column in (0, 3):
-        centre = column_x(column) + STACK_UNIT / 2
-        half.via("topvia2", centre - 0.45, row_y(1) + 1.0, centre + 0.45, row_y(1) + 1.9)
-        half.box("topmetal2", centre - 1.0, O_BUS_Y, centre + 1.0, row_y(1) + 2.4)
-    half.box("topmetal2", column_x(0) + STACK_UNIT / 2 - 1.0, O_BUS_Y,
-             column_x(3) + STACK_UNIT / 2 + 1.0, O_BUS_Y + 2.0)
-    half.label("topmetal2", "o1", column_x(0) + STACK_UNIT / 2, O_BUS_Y + 1.0)
+    """o1 from its two columns straight south over the ring, down to Metal5."""
+    drawing = half.drawing
+    (first, last), = [(first, last) for first, last, net in column_groups(TOP_NET)
+                      if net == half.net("o1")]
+    centre = group_centre(first, last)
+    drawing.via("topvia2", centre - 0.45, row_y(1) + 1.0, centre + 0.45, row_y(1) + 1.9)
+    drawing.box("topmetal2", centre - 1.0, O_DROP_Y - 1.0, centre + 1.0, row_y(1) + 2.4)
+    rise_to_top(drawing, centre, O_DROP_Y)
+    drawing.label("topmetal2", half.net("o1"), centre, O_DROP_Y + 3.0)
 
 
 def draw_north(half):
-    """gn from columns 5 and 6 north over the ring, shielded on both sides."""
-    centre = column_x(5) + COLUMN_PITCH / 2 + STACK_UNIT / 2
-    half.via("topvia2", centre - 1.4, row_y(2) + STACK_UNIT - 3.0, centre + 1.4,
-             row_y(2) + STACK_UNIT - 1.0)
-    half.box("topmetal2", centre - 1.5, row_y(2) + STACK_UNIT - 3.5, centre + 1.5, G_PORT_Y)
-    half.label("topmetal2", "gn", centre, G_PORT_Y - 1.0)
+    """gn from its two columns over the ring's north row, then north between grounded lines."""
+    drawing = half.drawing
+    centres = [group_centre(first, last) for first, last, net in column_groups(TOP_NET)
+               if net == half.net("gn")]
+    bus = row_y(3) + 3.5
+    for centre in centres:
+        drawing.via("topvia2", centre - 0.45, row_y(2) + STACK_UNIT - 2.0, centre + 0.45,
+                    row_y(2) + STACK_UNIT - 1.1)
+        drawing.box("topmetal2", centre - 1.0, row_y(2) + STACK_UNIT - 2.55, centre + 1.0,
+                    bus + 2.0)
+    drawing.box("topmetal2", min(centres) - 1.0, bus, max(centres) + 1.0, bus + 2.0)
+    port = half.x(GN_PORT_X)
+    drawing.box("topmetal2", port - 1.0, bus, port + 1.0, G_PORT_Y)
+    drawing.label("topmetal2", half.net("gn"), port, G_PORT_Y - 1.0)
     for side in (-1, 1):
-        x = centre + side * 5.0
-        half.box("topmetal2", x - 1.0, row_y(3) - 0.13, x + 1.0, G_PORT_Y)
-        half.via("topvia2", x - 0.45, row_y(3) + 1.0, x + 0.45, row_y(3) + 1.9)
+        x = port + side * 4.0
+        drawing.box("topmetal2", x - 1.0, bus + 4.0, x + 1.0, G_PORT_Y)
+        drawing.via("topvia2", x - 0.45, bus + 5.0, x + 0.45, bus + 5.9)
 
 
 PLATES = ["fixed", "trim0", "trim1", "trim2"]
@@ -550,13 +578,15 @@ PORTS = {"vrefp", "vcm", "vrefn", "vtrp", "vtrn", "sp", "sz", "sn", "trim0", "tr
 UNUSED_PORTS = ["p1", "pd", "pdd", "pdd_b"]
 PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2"}
 
-# Bands of tracks, nearest the devices above them first
+# Bands of tracks, nearest the devices above them first. o1 and o3 share a track with
+# a reference below it on both sides, and x1 and x3 sit between quiet lines, away from
+# the clocks, because they float in p2.
 SOUTH_ROW_Y = -32.0
 SOUTH_TRACKS = (
-    [("o1", "o3"), ("outp",), ("outn",), ("p2",), ("p2_b",), ("x1", "x3")]
+    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("p2",), ("p2_b",), ("vcm",), ("x1", "x3"),
+     ("vrefp",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
-    + [("vrefn",), ("vrefp",), ("vcm",), ("vtrn",), ("vtrp",), ("sp",), ("sn",), ("sz",),
-       ("sp_b",), ("sn_b",), ("sz_b",)]
+    + [("vtrn",), ("vtrp",), ("sp",), ("sn",), ("sz",), ("sp_b",), ("sn_b",), ("sz_b",)]
     + [(f"{control}_{plate}",) for plate in PLATES
        for control in ("sp_on", "sp_off", "sn_on", "sn_off", "cm_on", "cm_off")]
     + [("vdd",), ("vss",), ("p1_b",), ("trim0", "trim1", "trim2")]
@@ -571,7 +601,8 @@ X1_RISER = -55.0
 PLATE_RISERS = {"fixed": -57.5, "trim2": -59.0, "trim0": -60.5, "trim1": -62.0}
 SHARED_RISERS = {"vdd": -65.0, "vss": -66.0, "vcm": -67.0, "p1_b": -68.0}
 NORTH_START = 77.0
-O1_RISER = 40.0
+O1_RISER = (column_x(1) + column_x(2) + STACK_UNIT) / 2
+GN_PORT_X = (column_x(5) + column_x(6) + STACK_UNIT) / 2
 OUTP_RISER = 45.0
 
 
@@ -670,8 +701,7 @@ def draw_devices(drawing):
             half.box("topmetal2", x - 1.0, tracks[plate], column_x(-3), tracks[plate] + 2.0)
             rise_to_top(drawing, half.x(x), y)
             south.riser(net(f"fp_{plate}"), half.x(x), y)
-        rise_to_top(drawing, half.x(O1_RISER), O_BUS_Y + 1.0)
-        south.riser(net("o1"), half.x(O1_RISER), O_BUS_Y + 1.0)
+        south.riser(net("o1"), half.x(O1_RISER), O_DROP_Y)
         outp_y = OUT_PAIR_Y[net("outp")] + 1.0
         rise_to_top(drawing, half.x(OUTP_RISER), outp_y)
         south.riser(net("outp"), half.x(OUTP_RISER), outp_y)
@@ -692,10 +722,9 @@ def draw_devices(drawing):
         row.mos("nmos", RESET_N, gn, "rst", "vcm", "vss")
         row.mos("pmos", RESET_P, gn, "rst_b", "vcm", "vcm")
         row.ptap()
-        gn_x = column_x(5) + COLUMN_PITCH / 2 + STACK_UNIT / 2
         track = north.track_y(gn)
-        rise_to_top(drawing, half.x(gn_x), track)
-        north.riser(gn, half.x(gn_x), track)
+        rise_to_top(drawing, half.x(GN_PORT_X), track)
+        north.riser(gn, half.x(GN_PORT_X), track)
     rst = Row(Half(drawing, False), AXIS - 19.0, NORTH_ROW_Y, north, "metal3")
     rst.ptap()
     rst.mos("nmos", BUF_NAND2_N, "rst", "p1_b", "rst_mid", "vss")
