@@ -497,7 +497,10 @@ def draw_steps(half):
     comp = drawing.pcell("cmim", w=f"{COMP_SIDE}u", l=f"{COMP_SIDE}u")
     region_bottom = row_y(1)
     region_top = row_y(2) + STACK_UNIT
-    strips = [("fixed", 9), ("fixed", 9), ("trim2", 8), ("trim1", 4), ("trim0", 2)]
+    counts = dict(STEP_GROUPS)
+    half_fixed = counts["fixed"] // 2
+    strips = [("fixed", half_fixed), ("fixed", counts["fixed"] - half_fixed),
+              ("trim2", counts["trim2"]), ("trim1", counts["trim1"]), ("trim0", counts["trim0"])]
     tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
     west_end = column_x(-3) - 3.0
     for index, (group, count) in enumerate(strips):
@@ -769,8 +772,7 @@ def build(path):
         draw_steps(half)
         draw_south(half)
         draw_north(half)
-    end = draw_devices(drawing)
-    print(f"gate row ends at {end:.1f}")
+    draw_devices(drawing)
     # output pair, full width, south of the o1 and o3 buses
     for net, y in OUT_PAIR_Y.items():
         drawing.box("topmetal2", column_x(-2), y, column_x(10), y + 2.0)

@@ -1,0 +1,63 @@
+# Drawn capacitor core
+
+The core is drawn by `layout/basim_core.py` from the kit's PCells (`make layout` writes
+`build/layout/basim_core.gds`). C1 to C4 are four 9.08 um units each, in two rows of eight
+columns inside a ring of dummy units whose plates are both on vss:
+
+| column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| unit | C4 | C1 | C1 | C4 | C2 | C3 | C3 | C2 |
+| top plate | gp | o1 | o1 | gp | gn | o3 | o3 | gn |
+| bottom plate | x3 | x1 | x1 | x3 | x1 | x3 | x3 | x1 |
+
+The P half (C1, C2) and the N half (C3, C4) share their centroid between columns 3 and 4,
+and the N half is the mirror image of the P half, so every net of one half is drawn as the
+mirror of its partner (o1 and o3, x1 and x3, gn and gp). The step units and C1' sit on
+their own x1 plate inside the ring west of column 0, with C3' and the x3 units mirrored
+east. o1 leaves its two columns straight south on TopMetal2, and gn leaves its two columns
+over the ring's north row, which is the grounded plane under it, then north between two
+grounded lines. Grounded TopMetal1 lines run between top plates that must not see each
+other, and grounded Metal5 lines between bottom plates of x1 and x3. The switches and the
+local gates stand in rows south and north of the array, each with straight lanes to one
+Metal4 track per net.
+
+We read the couplings that move the gain from the extracted netlist with
+`scripts/core_imbalance.py`, and the rows of `signoff/basim_core.toml` hold them. With
+the core as committed (`signoff extract signoff/basim_core.toml basim_core`, Magic,
+capacitance only) they are:
+
+| figure | extracted | limit |
+|---|---|---|
+| C(gn, outn) - C(gn, outp), read in p2 | 0.088 fF | 0.25 fF |
+| C(gp, outp) - C(gp, outn) | 0.088 fF | 0.25 fF |
+| C(x1, outn) - C(x1, outp), besides C1' | 0.43 fF | 0.5 fF |
+| C(x3, outp) - C(x3, outn), besides C3' | 0.43 fF | 0.5 fF |
+| load of o1 less that of o3, held in pd | 0.003 fF | 1 fF |
+
+o1 carries 14.5 fF of wiring to nodes held in pd (11.2 fF of it to vss), where the
+schematic had estimated 1.9 fF, and x1 carries about 128 fF besides C1 and C2. The skew
+deck at typical on the extracted core reads an input-path gain of 1.9797 against 2.0041 on
+the schematic, so C1' and C3' must grow before the extracted core meets the residue rows.
+C2 skewed by 1 % moves that gain by 0.0007 % (skew_insensitivity_drawn, limit 0.05 %).
+
+## Failures met while drawing
+
+**Minimum step unit under the MIM area rule.** *Seen:* MIM.f on every 1.14 um step unit.
+*Cause:* 1.14 um square is 1.2996 um2, under the 1.30 um2 that MIM.f asks for, and a
+1.145 um square puts the PCell's via off the 5 nm grid. *Fix:* the units are drawn 1.15 um
+by 1.14 um (1.311 um2). LVS matches them to the schematic's 1.14 um units within 1 %, and
+the schematic should follow with w=1.15u.
+
+**gn beside o3.** *Seen:* 2.4 fF from gn to o3 and from gp to o1 in the first extraction,
+which p2 turns into C(gn, outn), about 1 % of gain. *Cause:* neighbouring top plates of
+different nets, 2.5 um apart on TopMetal1. *Fix:* grounded TopMetal1 lines between them.
+o1 and o3 need none between them, because both float in pd and join the outputs in p2.
+
+**Load on o1.** *Seen:* 21 fF from o1 to held nodes, with C1 on columns 0 and 3 and a
+TopMetal2 bus between them. *Cause:* the bus, and the grounded lines on three sides of the
+two columns. *Fix:* C1 on two neighbouring columns, which need no bus and have grounded
+lines on two sides only, 14.5 fF.
+
+**Buried layer beside a tap.** *Seen:* NBL.a at a run of 4 um PMOS sharing one well.
+*Cause:* the deck grows nBuLay inside any well wider than 3 um, and the ntap's own nBuLay
+met it in a sliver. *Fix:* each wide PMOS keeps its own well and tap.
