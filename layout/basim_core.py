@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_SIDE = 2.15        # C1', C3'
+COMP_MIM = (2.15, 2.15)  # C1', C3' (w, l), x1 to outn
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of MIM.f
 STEP_GROUPS = [("fixed", 18), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
@@ -22,6 +22,8 @@ STACK_N = (3, 0.35, 2)      # xsn1, xsn3
 STACK_P = (6, 0.13, 2)      # xsp1, xsp3
 SHORT_N = (4, 0.35, 1)      # xon
 SHORT_P = (8, 0.13, 1)      # xop
+SHORT_P_BODY = "vdd"
+COMP_MOS = None             # a replica NMOS beside C1' (C3'), gate on x1, source and drain on outn
 RESET_N = (8, 0.35, 2)      # xrn_gn, xrn_gp
 RESET_P = (16, 0.13, 4)     # xrp_gn, xrp_gp
 DAC_N = (3, 0.25, 1)        # xdn1, xdn3
@@ -67,8 +69,8 @@ AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 # South and north routing
 O_DROP_Y = -3.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
-SOUTH_START = -162.0
-SOUTH_END = 46.0
+SOUTH_START = -175.0
+SOUTH_END = 40.0
 GATE_START = -180.0
 G_PORT_Y = 57.1
 
@@ -494,7 +496,8 @@ def draw_steps(half):
     """Step units and C1' on the x1 plate, west of column 0."""
     drawing = half.drawing
     step = drawing.pcell("cmim", w=f"{STEP_WIDTH}u", l=f"{STEP_SIDE}u")
-    comp = drawing.pcell("cmim", w=f"{COMP_SIDE}u", l=f"{COMP_SIDE}u")
+    comp_width, comp_length = COMP_MIM
+    comp = drawing.pcell("cmim", w=f"{comp_width}u", l=f"{comp_length}u")
     region_bottom = row_y(1)
     region_top = row_y(2) + STACK_UNIT
     counts = dict(STEP_GROUPS)
@@ -521,10 +524,10 @@ def draw_steps(half):
 
     # C1' in the plate's south-west corner, where the least of x1 surrounds it, its top plate
     # taken south to outn
-    centre = column_x(-2) + COMP_SIDE / 2
+    centre = column_x(-2) + comp_width / 2
     y = region_bottom
-    half.place(comp, centre - COMP_SIDE / 2, y)
-    middle = y + COMP_SIDE / 2
+    half.place(comp, centre - comp_width / 2, y)
+    middle = y + comp_length / 2
     half.box("topmetal1", centre - 0.95, middle - 0.95, centre + 0.95, middle + 0.95)
     half.via("topvia2", centre - 0.45, middle - 0.45, centre + 0.45, middle + 0.45)
     net = half.net("outn")
@@ -629,6 +632,9 @@ def south_half(row, net):
         row.mos("pmos", PLATE_P, plate_net, f"cm_off_{plate}", "vcm", "vdd")
         row.mos("nmos", PLATE_N, plate_net, f"cm_on_{plate}", "vcm", "vss")
         row.ptap()
+    if COMP_MOS:
+        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss")
+        row.ptap()
     row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
     row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
     row.ptap()
@@ -683,7 +689,7 @@ def draw_devices(drawing):
     for mirrored in (False, True):
         half = Half(drawing, mirrored)
         dac = {"x1": "x3", "sp": "sn", "sn": "sp", "sp_b": "sn_b", "sn_b": "sp_b",
-               "vtrn": "vtrp", "vtrp": "vtrn", "o1": "o3", "outp": "outn"}
+               "vtrn": "vtrp", "vtrp": "vtrn", "o1": "o3", "outp": "outn", "outn": "outp"}
         dac.update({f"fp_{plate}": f"fn_{plate}" for plate in PLATES})
 
         def net(name, mirrored=mirrored, dac=dac):
@@ -710,10 +716,12 @@ def draw_devices(drawing):
         south.riser(net("outp"), half.x(OUTP_RISER), outp_y)
 
     # output short on the axis
-    centre = Row(Half(drawing, False), AXIS - 7.0, SOUTH_ROW_Y, south, "metal3")
+    centre = Row(Half(drawing, False), SOUTH_END + 0.5, SOUTH_ROW_Y, south, "metal3")
     centre.mos("nmos", SHORT_N, "outp", "p2_b", "outn", "vss")
-    centre.mos("pmos", SHORT_P, "outp", "p2", "outn", "vdd")
+    centre.mos("pmos", SHORT_P, "outp", "p2", "outn", SHORT_P_BODY)
     centre.ptap()
+    if centre.cursor > 2 * AXIS - SOUTH_END:
+        raise ValueError(f"output short runs to {centre.cursor:.2f}, into the N half")
 
     # reset of gn and gp with its gates, north of the ring
     north = Band(drawing, NORTH_ROW_Y - 1.5, NORTH_TRACKS)

@@ -52,4 +52,4 @@ def test_units_as_drawn(tmp_path):
     steps = 2 * sum(count for _, count in core.STEP_GROUPS)
     assert sizes[(stack, stack)] == 4 * core.STACK_UNITS + ring
     assert sizes[(core.STEP_WIDTH, core.STEP_SIDE)] == steps
-    assert sizes[(core.COMP_SIDE, core.COMP_SIDE)] == 2
+    assert sizes[core.COMP_MIM] == 2
