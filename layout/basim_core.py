@@ -14,7 +14,8 @@ STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
 COMP_MIM = (2.15, 2.15)  # C1', C3' (w, l), x1 to outn
 STEP_SIDE = 1.14        # along the strip
-STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of MIM.f
+STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
+                        # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
 STEP_GROUPS = [("fixed", 18), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
 
 # Transistors: (w, l, fingers) in um, as in circuits/basim_core.sp
@@ -84,9 +85,8 @@ LAYERS = {
 LABEL_DATATYPE = 25
 
 # Net names of the N half, seen from the P half
-MIRROR_NET = {"o1": "o3", "x1": "x3", "gn": "gp", "outp": "outn", "c1": "c3", "c2": "c4",
-              "fp_fixed": "fn_fixed", "fp_trim0": "fn_trim0", "fp_trim1": "fn_trim1",
-              "fp_trim2": "fn_trim2", "c1c": "c3c"}
+MIRROR_NET = {"o1": "o3", "x1": "x3", "gn": "gp", "outp": "outn", "fp_fixed": "fn_fixed",
+              "fp_trim0": "fn_trim0", "fp_trim1": "fn_trim1", "fp_trim2": "fn_trim2"}
 MIRROR_NET.update({value: key for key, value in list(MIRROR_NET.items())})
 
 
