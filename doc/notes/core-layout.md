@@ -34,8 +34,8 @@ capacitance only) they are:
 | C(x3, outp) - C(x3, outn), besides C3' | 0.43 fF | 0.5 fF |
 | load of o1 less that of o3, held in pd | 0.003 fF | 1 fF |
 
-o1 carries 13.9 fF of wiring to nodes held in pd (11.1 fF of it to vss, 2.8 fF to
-outp), where the schematic had estimated 1.9 fF, and x1 carries about 131 fF besides C1
+o1 carries 13.9 fF of wiring to nodes held in pd (11.1 fF of it to vss, 1.4 fF to
+outp and 0.9 fF to vrefn), where the schematic had estimated 1.9 fF, and x1 carries about 131 fF besides C1
 and C2. In the skew deck at typical (`signoff sim signoff/basim_core.toml skew --corner
 tt`) the input-path gain reads 1.9808 on the extracted core against 2.0041 on the
 schematic, so C1' and C3' must grow before the extracted core meets the residue rows.
