@@ -70,7 +70,7 @@ AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 # South and north routing
 O_DROP_Y = -3.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
-SOUTH_START = -175.0
+SOUTH_START = -179.0
 SOUTH_END = 40.0
 GATE_START = -180.0
 G_PORT_Y = 57.1
@@ -182,7 +182,8 @@ class Row:
     """Devices in slots along a row, each with straight lanes from its terminals.
 
     A slot holds a source lane, a gate lane, the device and a drain lane, then
-    the well tap of a PMOS with its own lane. Lanes sit on a 1 um grid and run
+    the well tap of a PMOS with its own lane; spread widens the gate lane's
+    clearance where the gate must not see the source and drain. Lanes sit on a 1 um grid and run
     straight to the Metal4 tracks of a band, on Metal3 (offset 0.04 um) or, for
     the rows under a band, on Metal2 (offset 0.54 um), so lanes of two rows that
     share a band never meet.
@@ -213,7 +214,7 @@ class Row:
             half.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             half.box("metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
-    def mos(self, kind, size, drain, gate, source, body, tap=True):
+    def mos(self, kind, size, drain, gate, source, body, tap=True, spread=1.0):
         w, l, ng = size
         half = self.half
         drawing = half.drawing
@@ -231,9 +232,9 @@ class Row:
         fingers = centres("gatpoly")
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
-        gate_lane = source_lane + 1.0
+        gate_lane = source_lane + spread
         left = gate_lane + 0.5
-        drain_lane = self.snap(left + width + 0.45)
+        drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
 
         # gate bar with a contact over every finger, out to the gate lane
@@ -633,7 +634,8 @@ def south_half(row, net):
         row.mos("nmos", PLATE_N, plate_net, f"cm_on_{plate}", "vcm", "vss")
         row.ptap()
     if COMP_MOS:
-        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss")
+        # its gate lane (x1) kept well clear of its source and drain lanes (outn)
+        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", spread=4.0)
         row.ptap()
     row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
     row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
