@@ -48,6 +48,7 @@ NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
+RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
 STEP_PITCH = 1.75       # step units along a strip, MIM space 0.6
@@ -68,7 +69,7 @@ MAIN_ROWS = [1, 2]
 AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 
 # South and north routing
-O_DROP_Y = -3.0
+O_DROP_Y = -RING_GAP - 3.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
 SOUTH_START = -179.0
 SOUTH_END = 40.0
@@ -383,7 +384,9 @@ def column_x(column):
 
 
 def row_y(row):
-    return row * PITCH
+    """Rows 1 and 2 hold the stack; 0 and 3 are the ring's, set RING_GAP further out."""
+    gap = {0: -RING_GAP, 3: RING_GAP}.get(row, 0.0)
+    return row * PITCH + gap
 
 
 def draw_array(drawing):
@@ -407,9 +410,9 @@ def draw_array(drawing):
         drawing.box("topmetal1", left + top_inset, y + top_inset, right - top_inset,
                     y + STACK_UNIT - top_inset)
     for x in (left, column_x(10)):
-        drawing.box("metal5", x - M5_OVER_MIM, -M5_OVER_MIM, x + STACK_UNIT + M5_OVER_MIM,
-                    row_y(3) + STACK_UNIT + M5_OVER_MIM)
-        drawing.box("topmetal1", x + top_inset, top_inset, x + STACK_UNIT - top_inset,
+        drawing.box("metal5", x - M5_OVER_MIM, row_y(0) - M5_OVER_MIM,
+                    x + STACK_UNIT + M5_OVER_MIM, row_y(3) + STACK_UNIT + M5_OVER_MIM)
+        drawing.box("topmetal1", x + top_inset, row_y(0) + top_inset, x + STACK_UNIT - top_inset,
                     row_y(3) + STACK_UNIT - top_inset)
     # a grounded plane north of the ring, under the shields of gn and gp
     drawing.box("topmetal1", left + top_inset, row_y(3) + STACK_UNIT - 1.0, right - top_inset,
@@ -754,9 +757,11 @@ def draw_devices(drawing):
 
     # the dummy ring's plates join vss under the west risers
     ring_x = column_x(-3) + 2.0
-    drawing.box("metal4", SHARED_RISERS["vss"] - 0.3, 4.0, ring_x + 1.0, 5.0)
-    drawing.via("via4", ring_x, 4.1, ring_x + 0.9, 4.9)
-    drawing.via("via4", SHARED_RISERS["vss"] - 0.1, 4.4, SHARED_RISERS["vss"] + 0.1, 4.6)
+    tie = row_y(0) + 4.0
+    drawing.box("metal4", SHARED_RISERS["vss"] - 0.3, tie, ring_x + 1.0, tie + 1.0)
+    drawing.via("via4", ring_x, tie + 0.1, ring_x + 0.9, tie + 0.9)
+    drawing.via("via4", SHARED_RISERS["vss"] - 0.1, tie + 0.4, SHARED_RISERS["vss"] + 0.1,
+                tie + 0.6)
     north.draw()
 
     gates = Row(Half(drawing, False), GATE_START, gate_row_y, south, "metal2")
