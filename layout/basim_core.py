@@ -48,6 +48,7 @@ NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
+X_BUS_WIDTH = 0.6       # narrow, because it runs under the grounded ring
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -472,24 +473,30 @@ def draw_half(half):
     half.box("metal5", column_x(-2) - M5_OVER_MIM, bottom, column_x(-1) + STACK_UNIT + M5_OVER_MIM,
              top)
 
-    # x1 bus on Metal4 under every x1 plate, out to the west switches; x3's runs under the
-    # other row
+    # x1 bus on Metal4 under the ring's south row, out to the west switches, with a stub up
+    # into each x1 plate; x3's runs under the north row. Neither passes under the other's
+    # plates.
     drawing = half.drawing
     groups = [(first, last) for first, last, net in column_groups(BOTTOM_NET)
               if net == half.net("x1")]
-    bus_y = row_y(1 if half.mirrored else 2) + 3.0
-    bus_h = 2.0
-    outer = half.x(column_x(-4))
-    inner = [column_x(last) + STACK_UNIT for _, last in groups] if not half.mirrored else \
-        [column_x(first) for first, _ in groups]
-    far = max(inner) if not half.mirrored else min(inner)
-    drawing.box("metal4", outer, bus_y, far, bus_y + bus_h)
-    half.via("via4", column_x(-1), bus_y, column_x(-1) + 5.0, bus_y + bus_h)
-    for first, last in groups:
-        for column in sorted({first, last}):
-            drawing.via("via4", column_x(column) + 2.0, bus_y, column_x(column) + 7.0,
-                        bus_y + bus_h)
-    half.label("metal4", "x1", column_x(-4) + 1.0, bus_y + bus_h / 2)
+    bus_y = x_bus_y(half)
+    stubs = [half.x(column_x(-1) + 2.0)] + [column_x(first) + 2.0 for first, _ in groups]
+    ends = stubs + [stub + X_BUS_WIDTH for stub in stubs] + [half.x(column_x(-4))]
+    drawing.box("metal4", min(ends), bus_y, max(ends), bus_y + X_BUS_WIDTH)
+    if half.mirrored:
+        inside = (row_y(2) + STACK_UNIT - 3.0, row_y(2) + STACK_UNIT - 1.0)
+    else:
+        inside = (row_y(1) + 1.0, row_y(1) + 3.0)
+    for x in stubs:
+        drawing.box("metal4", x, min(bus_y, inside[0]), x + X_BUS_WIDTH,
+                    max(bus_y + X_BUS_WIDTH, inside[1]))
+        drawing.via("via4", x, inside[0], x + X_BUS_WIDTH, inside[1])
+    half.label("metal4", "x1", column_x(-4) + 1.0, bus_y + X_BUS_WIDTH / 2)
+
+
+def x_bus_y(half):
+    """Lower edge of the x1 (x3) bus under the ring's south (north) row."""
+    return row_y(3 if half.mirrored else 0) + 2.0
 
 
 def group_centre(first, last):
@@ -706,7 +713,7 @@ def draw_devices(drawing):
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
         # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above
-        x1_y = row_y(1 if mirrored else 2) + 4.0
+        x1_y = x_bus_y(half) + X_BUS_WIDTH / 2
         south.riser(net("x1"), half.x(X1_RISER), x1_y)
         half.via("via4", X1_RISER - 0.1, x1_y - 0.1, X1_RISER + 0.1, x1_y + 0.1)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
@@ -757,7 +764,7 @@ def draw_devices(drawing):
 
     # the dummy ring's plates join vss under the west risers
     ring_x = column_x(-3) + 2.0
-    tie = row_y(0) + 4.0
+    tie = row_y(0) + 6.0
     drawing.box("metal4", SHARED_RISERS["vss"] - 0.3, tie, ring_x + 1.0, tie + 1.0)
     drawing.via("via4", ring_x, tie + 0.1, ring_x + 0.9, tie + 0.9)
     drawing.via("via4", SHARED_RISERS["vss"] - 0.1, tie + 0.4, SHARED_RISERS["vss"] + 0.1,
