@@ -12,14 +12,20 @@ columns inside a ring of dummy units whose plates are both on vss:
 
 The P half (C1, C2) and the N half (C3, C4) share their centroid between columns 3 and 4,
 and the N half is the mirror image of the P half, so every net of one half is drawn as the
-mirror of its partner (o1 and o3, x1 and x3, gn and gp). The step units and C1' sit on
-their own x1 plate inside the ring west of column 0, with C3' and the x3 units mirrored
-east. o1 leaves its two columns straight south on TopMetal2, and gn leaves its two columns
-over the ring's north row, which is the grounded plane under it, then north between two
+mirror of its partner (o1 and o3, x1 and x3, gn and gp). The ring's rows stand as far from
+the stack as the columns stand apart (4.9 um between MIMs), so the outer units see the same
+surroundings as the inner ones. The step units and C1' sit on their own x1 plate inside
+the ring west of column 0, with C3' and the x3 units mirrored east.
+
+o1 leaves its two columns straight south on TopMetal2, and gn leaves its two columns over
+the ring's north row, which is the grounded plane under it, then north between two
 grounded lines. Grounded TopMetal1 lines run between top plates that must not see each
-other, and grounded Metal5 lines between bottom plates of x1 and x3. The switches and the
-local gates stand in rows south and north of the array, each with straight lanes to one
-Metal4 track per net.
+other, and grounded Metal5 lines between bottom plates of x1 and x3. The x1 bus runs under
+the ring's south row and the x3 bus under its north row, with a short stub up into each
+plate, so neither passes under the other's plates. The switches and the local gates stand
+in rows south and north of the array, each device with straight lanes to one Metal4 track
+per net; outp and outn run as a pair, and the tracks of o1/o3 and of x1/x3 have references
+rather than clocks beside them.
 
 We read the couplings that move the gain from the extracted netlist with
 `scripts/core_imbalance.py`, and the rows of `signoff/basim_core.toml` hold them. With
@@ -28,19 +34,22 @@ capacitance only) they are:
 
 | figure | extracted | limit |
 |---|---|---|
-| C(gn, outn) - C(gn, outp), read in p2 | 0.088 fF | 0.25 fF |
-| C(gp, outp) - C(gp, outn) | 0.088 fF | 0.25 fF |
-| C(x1, outn) - C(x1, outp), besides C1' | 0.43 fF | 0.5 fF |
-| C(x3, outp) - C(x3, outn), besides C3' | 0.43 fF | 0.5 fF |
-| load of o1 less that of o3, held in pd | 0.003 fF | 1 fF |
+| C(gn, outn) - C(gn, outp), read in p2 | under 0.001 fF | 0.25 fF |
+| C(gp, outp) - C(gp, outn) | under 0.001 fF | 0.25 fF |
+| C(x1, outn) - C(x1, outp), besides C1' | 0.41 fF | 0.5 fF |
+| C(x3, outp) - C(x3, outn), besides C3' | 0.39 fF | 0.5 fF |
+| load of o1 less that of o3, held in pd | 0.006 fF | 1 fF |
 
-o1 carries 13.9 fF of wiring to nodes held in pd (11.1 fF of it to vss, 1.4 fF to
-outp and 0.9 fF to vrefn), where the schematic had estimated 1.9 fF, and x1 carries about 131 fF besides C1
-and C2. In the skew deck at typical (`signoff sim signoff/basim_core.toml skew --corner
-tt`) the input-path gain reads 1.9808 on the extracted core against 2.0041 on the
-schematic, so C1' and C3' must grow before the extracted core meets the residue rows.
-The same run moves the gain by 0.0021 % with C2 skewed by 1 % (skew_insensitivity_drawn,
-limit 0.05 %).
+The x1 figure is mostly the fringe of C1' itself and its strap to outn (a lone 2.15 um
+MIM shows 0.15 fF between its plates beside the MIM).
+
+o1 carries 13.2 fF of wiring to nodes held in pd (10.1 fF to vss, 1.4 fF to outp, 1.3 fF
+to vrefn), where the schematic had estimated 1.9 fF, and x1 carries 122 fF besides C1 and
+C2. In the skew deck at typical (`signoff sim signoff/basim_core.toml skew --corner tt`)
+the input-path gain reads 1.9822 on the extracted core against 2.0041 on the schematic,
+so C1' and C3' must grow by about 5.5 fF (at 0.2 % a fF) before the extracted core meets
+the residue rows. The same run moves the gain by 0.0017 % with C2 skewed by 1 %
+(skew_insensitivity_drawn, limit 0.05 %).
 
 ![basim_core as drawn](../basim_core_layout.png)
 
