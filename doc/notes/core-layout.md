@@ -40,8 +40,9 @@ capacitance only) they are:
 | C(x3, outp) - C(x3, outn), besides C3' | 0.39 fF | 0.5 fF |
 | load of o1 less that of o3, held in pd | 0.006 fF | 1 fF |
 
-The x1 figure is mostly the fringe of C1' itself and its strap to outn (a lone 2.15 um
-MIM shows 0.15 fF between its plates beside the MIM).
+The x1 figure is almost all between C1' and its strap to outn: a lone 2.15 um MIM shows
+0.15 fF between its plates beside the MIM, and the pad and strap that take its top plate
+to TopMetal2 add the rest.
 
 o1 carries 13.2 fF of wiring to nodes held in pd (10.1 fF to vss, 1.4 fF to outp, 1.3 fF
 to vrefn), where the schematic had estimated 1.9 fF, and x1 carries 122 fF besides C1 and
