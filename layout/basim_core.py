@@ -596,14 +596,15 @@ UNUSED_PORTS = ["p1", "pd", "pdd", "pdd_b"]
 PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2"}
 
 # Bands of tracks, nearest the devices above them first. o1 and o3 share a track with
-# a reference below it on both sides, and x1 and x3 sit between quiet lines, away from
-# the clocks, because they float in p2.
+# a reference below it on both sides; the output pair and x1/x3 sit between quiet lines,
+# away from the clocks, because a clock beside one output only kicks the pair apart and
+# x1 and x3 float in p2.
 SOUTH_ROW_Y = -32.0
 SOUTH_TRACKS = (
-    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("p2",), ("p2_b",), ("vcm",), ("x1", "x3"),
-     ("vrefp",)]
+    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",),
+     ("x1", "x3"), ("vtrn",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
-    + [("vtrn",), ("vtrp",), ("sp",), ("sn",), ("sz",), ("sp_b",), ("sn_b",), ("sz_b",)]
+    + [("vtrp",), ("sp",), ("sn",), ("sz",), ("sp_b",), ("sn_b",), ("sz_b",)]
     + [(f"{control}_{plate}",) for plate in PLATES
        for control in ("sp_on", "sp_off", "sn_on", "sn_off", "cm_on", "cm_off")]
     + [("vdd",), ("vss",), ("p1_b",), ("trim0", "trim1", "trim2")]
