@@ -109,6 +109,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pcells = {}
+        self.output_taps = []
 
     def layer(self, name, datatype=None):
         number, base = LAYERS[name]
@@ -542,6 +543,7 @@ def draw_steps(half):
     half.box("topmetal1", centre - 0.95, middle - 0.95, centre + 0.95, middle + 0.95)
     half.via("topvia2", centre - 0.45, middle - 0.45, centre + 0.45, middle + 0.45)
     net = half.net("outn")
+    half.drawing.output_taps.append((net, half.x(centre)))
     line = OUT_PAIR_Y[net]
     other = min(y for name, y in OUT_PAIR_Y.items() if name != net)
     if line > other:
@@ -584,7 +586,7 @@ def draw_north(half):
     drawing.box("topmetal2", port - 1.0, bus, port + 1.0, G_PORT_Y)
     drawing.label("topmetal2", half.net("gn"), port, G_PORT_Y - 1.0)
     for side in (-1, 1):
-        x = port + side * 4.0
+        x = port + side * 6.0
         drawing.box("topmetal2", x - 1.0, bus + 4.0, x + 1.0, G_PORT_Y)
         drawing.via("topvia2", x - 0.45, bus + 5.0, x + 0.45, bus + 5.9)
 
@@ -727,6 +729,7 @@ def draw_devices(drawing):
         outp_y = OUT_PAIR_Y[net("outp")] + 1.0
         rise_to_top(drawing, half.x(OUTP_RISER), outp_y)
         south.riser(net("outp"), half.x(OUTP_RISER), outp_y)
+        drawing.output_taps.append((net("outp"), half.x(OUTP_RISER)))
 
     # output short on the axis
     centre = Row(Half(drawing, False), SOUTH_END + 0.5, SOUTH_ROW_Y, south, "metal3")
@@ -796,10 +799,12 @@ def build(path):
         draw_south(half)
         draw_north(half)
     draw_devices(drawing)
-    # output pair, full width, south of the o1 and o3 buses
+    # outp and outn south of the ring, each only as long as its taps need, so that the two
+    # run side by side only near the axis
     for net, y in OUT_PAIR_Y.items():
-        drawing.box("topmetal2", column_x(-2), y, column_x(10), y + 2.0)
-        drawing.label("topmetal2", net, AXIS, y + 1.0)
+        taps = [x for name, x in drawing.output_taps if name == net]
+        drawing.box("topmetal2", min(taps) - 1.0, y, max(taps) + 1.0, y + 2.0)
+        drawing.label("topmetal2", net, sum(taps) / len(taps), y + 1.0)
     drawing.layout.write(path)
 
 
