@@ -540,8 +540,12 @@ def draw_steps(half):
     y = region_bottom
     half.place(comp, centre - comp_width / 2, y)
     middle = y + comp_length / 2
-    half.box("topmetal1", centre - 0.95, middle - 0.95, centre + 0.95, middle + 0.95)
-    half.via("topvia2", centre - 0.45, middle - 0.45, centre + 0.45, middle + 0.45)
+    # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
+    # outn crosses x1 only at the edge of the plate
+    pad = row_y(0) + STACK_UNIT - 0.13 + 1.64 + 1.05
+    half.box("topmetal1", centre - 0.82, pad, centre + 0.82, middle + 0.82)
+    half.via("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
+    middle = pad
     net = half.net("outn")
     half.drawing.output_taps.append((net, half.x(centre)))
     line = OUT_PAIR_Y[net]
