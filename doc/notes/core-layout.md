@@ -36,21 +36,47 @@ capacitance only) they are:
 |---|---|---|
 | C(gn, outn) - C(gn, outp), read in p2 | under 0.001 fF | 0.25 fF |
 | C(gp, outp) - C(gp, outn) | under 0.001 fF | 0.25 fF |
-| C(x1, outn) - C(x1, outp), besides C1' | 0.41 fF | 0.5 fF |
-| C(x3, outp) - C(x3, outn), besides C3' | 0.39 fF | 0.5 fF |
-| load of o1 less that of o3, held in pd | 0.006 fF | 1 fF |
+| C(x1, outn) - C(x1, outp), besides C1' | 0.39 fF | 0.5 fF |
+| C(x3, outp) - C(x3, outn), besides C3' | 0.38 fF | 0.5 fF |
+| load of o1 less that of o3, held in pd | 0.007 fF | 1 fF |
 
 The x1 figure is almost all between C1' and its strap to outn: a lone 2.15 um MIM shows
-0.15 fF between its plates beside the MIM, and the pad and strap that take its top plate
-to TopMetal2 add the rest.
+0.15 fF between its plates beside the MIM, and the strap that takes its top plate off the
+x1 plate to TopMetal2 adds the rest.
 
-o1 carries 13.2 fF of wiring to nodes held in pd (10.1 fF to vss, 1.4 fF to outp, 1.3 fF
-to vrefn), where the schematic had estimated 1.9 fF, and x1 carries 122 fF besides C1 and
-C2. In the skew deck at typical (`signoff sim signoff/basim_core.toml skew --corner tt`)
-the input-path gain reads 1.9822 on the extracted core against 2.0041 on the schematic,
-so C1' and C3' must grow by about 5.5 fF (at 0.2 % a fF) before the extracted core meets
-the residue rows. The same run moves the gain by 0.0017 % with C2 skewed by 1 %
-(skew_insensitivity_drawn, limit 0.05 %).
+The wiring of the critical nets, from the same extraction:
+
+| net | wiring | mostly to |
+|---|---|---|
+| o1, o3 | 13.2 fF to nodes held in pd, 7.6 fF more to x1 (x3) | vss 10.1 fF, outp 1.4 fF, vrefn 1.3 fF |
+| x1, x3 | 120 fF | vss 63 fF, vrefp 10 fF, vtrn 8 fF |
+| gn, gp | 26 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
+| outp, outn | 26 fF, 28 fF | vss 13 fF, outn/outp 3.4 fF, vrefn or vcm 4 to 6 fF |
+| step-plate controls | 53 to 95 fF each | their neighbours in the band |
+
+The schematic had estimated 1.9 fF on o1. In the skew deck (the `signoff run` of
+`signoff/basim_core.toml`) the extracted core gives these input-path gains and shifts with
+C2 skewed by 1 % (skew_insensitivity_drawn, limit 0.05 %):
+
+| corner | gain, extracted | gain, schematic | shift, extracted |
+|---|---|---|---|
+| tt | 1.9822 | 2.0041 | 0.0023 % |
+| slow | 2.0057 | 2.0237 | 0.0499 % |
+| fast | 1.9754 | | 0.0002 % |
+
+So C1' and C3' must grow by about 5.5 fF at typical (0.2 % of gain a fF) before the
+extracted core meets the residue rows. The slow shift is not the layout's: the plain run's
+first measured conversion still carries the start of the run (its residue differs from the
+skewed run's by 0.17 mV, the next one by 0.01 mV), and earlier versions of the same layout
+read 0.002 % to 0.003 % there. The runs start from ngspice's transient fallback.
+
+In a copy of `signoff/basim.toml` with the core's layout key, the settle deck at typical
+reads 0.056 % FS at -40 C and 0.058 % FS at 85 C on the extracted core against 0.018 % and
+0.031 % on the schematic. The difference between the fast and the slow run follows D. Taking
+the wiring of gn and gp out of the netlist brings it to 0.047 % and 0.052 %; taking out that
+of o1 and o3, of the outputs or of the step-plate controls changes it by 0.002 % or less,
+and the kit's pre-layout MOS overlap instead of the post-layout one makes it 0.099 %, so the
+rest comes from the devices' own charge as drawn rather than from any one wire.
 
 ![basim_core as drawn](../basim_core_layout.png)
 
