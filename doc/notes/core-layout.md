@@ -75,8 +75,9 @@ reads 0.056 % FS at -40 C and 0.058 % FS at 85 C on the extracted core against 0
 0.031 % on the schematic. The difference between the fast and the slow run follows D. Taking
 the wiring of gn and gp out of the netlist brings it to 0.047 % and 0.052 %; taking out that
 of o1 and o3, of the outputs or of the step-plate controls changes it by 0.002 % or less,
-and the kit's pre-layout MOS overlap instead of the post-layout one makes it 0.099 %, so the
-rest comes from the devices' own charge as drawn rather than from any one wire.
+and the kit's pre-layout MOS overlap instead of the post-layout one makes it 0.099 %. So
+no single group of wires accounts for the rest, and the figure is sensitive to the
+switches' overlap charge; the cause is not found yet.
 
 ![basim_core as drawn](../basim_core_layout.png)
 
