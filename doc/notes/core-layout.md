@@ -24,8 +24,8 @@ other, and grounded Metal5 lines between bottom plates of x1 and x3. The x1 bus 
 the ring's south row and the x3 bus under its north row, with a short stub up into each
 plate, so neither passes under the other's plates. The switches and the local gates stand
 in rows south and north of the array, each device with straight lanes to one Metal4 track
-per net; outp and outn run as a pair, and the tracks of o1/o3 and of x1/x3 have references
-rather than clocks beside them.
+per net. outp and outn run side by side wherever both pass, and the tracks of o1/o3, of the
+outputs and of x1/x3 have references rather than clocks beside them.
 
 We read the couplings that move the gain from the extracted netlist with
 `scripts/core_imbalance.py`, and the rows of `signoff/basim_core.toml` hold them. With
@@ -65,8 +65,8 @@ C2 skewed by 1 % (skew_insensitivity_drawn, limit 0.05 %):
 | fast | 1.9754 | | 0.0002 % |
 
 So C1' and C3' must grow by about 5.5 fF at typical (0.2 % of gain a fF) before the
-extracted core meets the residue rows. The slow shift is not the layout's: the plain run's
-first measured conversion still carries the start of the run (its residue differs from the
+extracted core meets the residue rows. The slow shift comes from the start of the run
+rather than from C2: the plain run's first measured conversion still carries it (its residue differs from the
 skewed run's by 0.17 mV, the next one by 0.01 mV), and earlier versions of the same layout
 read 0.002 % to 0.003 % there. The runs start from ngspice's transient fallback.
 
@@ -97,9 +97,17 @@ different nets, 2.5 um apart on TopMetal1. *Fix:* grounded TopMetal1 lines betwe
 o1 and o3 need none between them, because both float in pd and join the outputs in p2.
 
 **Load on o1.** *Seen:* 21 fF from o1 to held nodes, with C1 on columns 0 and 3 and a
-TopMetal2 bus between them. *Cause:* the bus, and the grounded lines on three sides of the
-two columns. *Fix:* C1 on two neighbouring columns, which need no bus and have grounded
-lines on two sides only, 14.5 fF.
+TopMetal2 bus between them. *Cause:* the bus, the grounded lines on three sides of the
+two columns, and the ring's rows 2.5 um from the ends of the plates. *Fix:* C1 on two
+neighbouring columns, which need no bus and have grounded lines on two sides only, and the
+ring's rows moved out to 4.9 um, 13.2 fF.
+
+**x1 facing x3.** *Seen:* 20 fF between x1 and x3, which both float in p2. *Cause:* each
+bus ran on Metal4 under the other's plates. *Fix:* the buses run under the ring's rows,
+0.6 um wide, with stubs up into their own plates.
+
+**A clock beside one output.** *Seen:* 5.6 fF from outn to p2 against 1.6 fF from outp.
+*Cause:* outn's track had p2's beside it. *Fix:* vcm's track between them.
 
 **Buried layer beside a tap.** *Seen:* NBL.a at a run of 4 um PMOS sharing one well.
 *Cause:* the deck grows nBuLay inside any well wider than 3 um, and the ntap's own nBuLay
