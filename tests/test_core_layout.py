@@ -3,10 +3,6 @@ import os
 
 import pytest
 
-pytest.importorskip("pya")
-if not os.environ.get("PDK_ROOT"):
-    pytest.skip("the kit's PCells need PDK_ROOT", allow_module_level=True)
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("core_layout", os.path.join(ROOT, "layout", "basim_core.py"))
 core = importlib.util.module_from_spec(spec)

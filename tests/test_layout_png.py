@@ -1,9 +1,9 @@
 import os
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
-import layout_png  # noqa: E402
+import layout_png
 
 
 def small_layout(path, text_layer=(63, 0)):
