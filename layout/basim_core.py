@@ -441,18 +441,14 @@ def draw_array(drawing):
         drawing.box("topmetal1", column_x(first) + top_inset, row_y(1) + top_inset,
                     column_x(last) + STACK_UNIT - top_inset, row_y(2) + STACK_UNIT - top_inset)
 
-    # Grounded lines between plates: TopMetal1 between top plates that must not see each
-    # other, Metal5 between bottom plates so that the x1 and x3 buses stay out of sight.
-    # The step plates at both ends count as fp and fn on x1 and x3.
+    # Grounded TopMetal1 lines between top plates that must not see each other. The step
+    # plates at both ends count as fp and fn.
     tops = ["fp"] + [TOP_NET[cap] for cap in COLUMNS] + ["fn"]
-    bottoms = ["x1"] + [BOTTOM_NET[cap] for cap in COLUMNS] + ["x3"]
     for column in range(len(COLUMNS) + 1):
         gap = column_x(column) - (COLUMN_PITCH - STACK_UNIT) / 2
         pair = {tops[column], tops[column + 1]}
         if len(pair) == 2 and pair not in UNSHIELDED:
             drawing.box("topmetal1", gap - 0.82, row_y(0) + 8.0, gap + 0.82, row_y(3) + 1.0)
-        if bottoms[column] != bottoms[column + 1]:
-            drawing.box("metal5", gap - 0.75, row_y(0), gap + 0.75, row_y(3))
 
 
 def column_groups(nets):
@@ -607,8 +603,8 @@ PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2
 # x1 and x3 float in p2.
 SOUTH_ROW_Y = -32.0
 SOUTH_TRACKS = (
-    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",),
-     ("x1", "x3"), ("vtrn",)]
+    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",), (),
+     ("x1", "x3"), (), ("vtrn",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
     + [("vtrp",), ("sp",), ("sn",), ("sz",), ("sp_b",), ("sn_b",), ("sz_b",)]
     + [(f"{control}_{plate}",) for plate in PLATES
@@ -621,7 +617,6 @@ NORTH_TRACKS = [("vss",), ("vdd",), ("vcm",), ("rst",), ("rst_b",), ("rst_mid",)
                 ("pd_b",), ("gn", "gp")]
 
 # Metal5 risers west of the ring: x1 and the step plates, then the nets of both bands
-X1_RISER = -55.0
 PLATE_RISERS = {"fixed": -57.5, "trim2": -59.0, "trim0": -60.5, "trim1": -62.0}
 SHARED_RISERS = {"vdd": -65.0, "vss": -66.0, "vcm": -67.0, "p1_b": -68.0}
 NORTH_START = 77.0
@@ -631,15 +626,8 @@ OUTP_RISER = 45.0
 
 
 def south_half(row, net):
-    """DAC, step-plate and stack switches of one half, from the west end inward."""
-    row.ptap()
-    row.mos("pmos", DUMMY_P, net("x1"), net("sn"), net("x1"), "vdd")
-    row.mos("nmos", DUMMY_N, net("x1"), net("sp_b"), net("x1"), "vss")
-    row.mos("pmos", DAC_ZP, net("x1"), "sz_b", "vcm", "vcm")
-    row.mos("nmos", DAC_ZN, net("x1"), "sz", "vcm", "vss")
-    row.ptap()
-    row.mos("pmos", DAC_P, net("x1"), net("sn_b"), "vrefp", "vdd")
-    row.mos("nmos", DAC_N, net("x1"), net("sp"), "vrefn", "vss")
+    """Step-plate, DAC and stack switches of one half, from the west end inward. Returns
+    the middle of the DAC switches, where x1 comes down to them."""
     row.ptap()
     for plate in PLATES:
         plate_net = net(f"fp_{plate}")
@@ -650,6 +638,16 @@ def south_half(row, net):
         row.mos("pmos", PLATE_P, plate_net, f"cm_off_{plate}", "vcm", "vdd")
         row.mos("nmos", PLATE_N, plate_net, f"cm_on_{plate}", "vcm", "vss")
         row.ptap()
+    first = row.cursor
+    row.mos("pmos", DUMMY_P, net("x1"), net("sn"), net("x1"), "vdd")
+    row.mos("nmos", DUMMY_N, net("x1"), net("sp_b"), net("x1"), "vss")
+    row.mos("pmos", DAC_ZP, net("x1"), "sz_b", "vcm", "vcm")
+    row.mos("nmos", DAC_ZN, net("x1"), "sz", "vcm", "vss")
+    row.ptap()
+    row.mos("pmos", DAC_P, net("x1"), net("sn_b"), "vrefp", "vdd")
+    row.mos("nmos", DAC_N, net("x1"), net("sp"), "vrefn", "vss")
+    middle = (first + row.cursor) / 2
+    row.ptap()
     if COMP_MOS:
         # its gate lane (x1) kept well clear of its source and drain lanes (outn)
         row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", spread=4.0)
@@ -657,6 +655,7 @@ def south_half(row, net):
     row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
     row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
     row.ptap()
+    return middle
 
 
 def gate_logic(row):
@@ -715,14 +714,18 @@ def draw_devices(drawing):
             return dac.get(name, name) if mirrored else name
 
         row = Row(half, SOUTH_START, SOUTH_ROW_Y, south, "metal3")
-        south_half(row, net)
+        dac_x = south_half(row, net)
         if row.cursor > SOUTH_END:
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
         # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above
-        x1_y = x_bus_y(half) + X_BUS_WIDTH / 2
-        south.riser(net("x1"), half.x(X1_RISER), x1_y)
-        half.via("via4", X1_RISER - 0.1, x1_y - 0.1, X1_RISER + 0.1, x1_y + 0.1)
+        # x1 leaves its bus on a Metal4 stub south, clear of the ring, and drops on Metal5
+        bus = x_bus_y(half)
+        drop = row_y(0) - M5_OVER_MIM - 1.5
+        half.box("metal4", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
+                 bus + X_BUS_WIDTH)
+        half.via("via4", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
+        south.riser(net("x1"), half.x(dac_x), drop)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
         for plate, x in PLATE_RISERS.items():
             y = tracks[plate] + 1.0
