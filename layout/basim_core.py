@@ -464,11 +464,10 @@ def column_groups(nets):
 
 
 def draw_half(half):
-    # step region, a plate of x1 on its own
-    bottom = row_y(1) - M5_OVER_MIM
-    top = row_y(2) + STACK_UNIT + M5_OVER_MIM
-    half.box("metal5", column_x(-2) - M5_OVER_MIM, bottom, column_x(-1) + STACK_UNIT + M5_OVER_MIM,
-             top)
+    # Step region: x1 on a bar along its foot under C1', and a column up each strip of
+    # units (draw_steps), so that x1 has no plate where no unit stands
+    half.box("metal5", column_x(-2) - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
+             column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 3.6)
 
     # x1 bus on Metal4 under the ring's south row, out to the west switches, with a stub up
     # into each x1 plate; x3's runs under the north row. Neither passes under the other's
@@ -477,7 +476,8 @@ def draw_half(half):
     groups = [(first, last) for first, last, net in column_groups(BOTTOM_NET)
               if net == half.net("x1")]
     bus_y = x_bus_y(half)
-    stubs = [half.x(column_x(-1) + 2.0)] + [column_x(first) + 2.0 for first, _ in groups]
+    stubs = [half.x(STRIP_EAST - X_BUS_WIDTH / 2)]
+    stubs += [column_x(first) + 2.0 for first, _ in groups]
     ends = stubs + [stub + X_BUS_WIDTH for stub in stubs] + [half.x(column_x(-4))]
     drawing.box("metal4", min(ends), bus_y, max(ends), bus_y + X_BUS_WIDTH)
     if half.mirrored:
@@ -501,7 +501,7 @@ def group_centre(first, last):
 
 
 def draw_steps(half):
-    """Step units and C1' on the x1 plate, west of column 0."""
+    """Step units and C1' on their x1 plates, west of column 0."""
     drawing = half.drawing
     step = drawing.pcell("cmim", w=f"{STEP_WIDTH}u", l=f"{STEP_SIDE}u")
     comp_width, comp_length = COMP_MIM
@@ -522,6 +522,10 @@ def draw_steps(half):
         for unit in range(count):
             y = first + unit * STEP_PITCH
             half.place(step, centre - STEP_WIDTH / 2, y)
+        # the first column runs up to the top, where x3's stub comes down in the N half
+        column_top = region_top + M5_OVER_MIM if index == 0 else y + STEP_SIDE + M5_OVER_MIM
+        half.box("metal5", centre - STEP_WIDTH / 2 - M5_OVER_MIM, region_bottom - M5_OVER_MIM,
+                 centre + STEP_WIDTH / 2 + M5_OVER_MIM, column_top)
         strip_bottom = region_bottom + 0.2 if group != "trim0" else first - 0.38
         half.box("topmetal1", centre - STRIP_TM1 / 2, strip_bottom, centre + STRIP_TM1 / 2,
                  region_top - 0.2)
