@@ -348,6 +348,15 @@ class Band:
             for (_, high, first), (low, _, second) in zip(spans, spans[1:]):
                 if low - high < 1.0:
                     raise ValueError(f"{first} and {second} overlap on one track")
+        if any(nets == SHIELD for nets in self.tracks):
+            low = min(low for low, _ in extents.values()) - 0.3
+            high = max(high for _, high in extents.values()) + 0.3
+            tie = SHARED_RISERS["vss"]
+            for index, nets in enumerate(self.tracks):
+                if nets == SHIELD:
+                    y = self.top - index * self.PITCH
+                    drawing.box("metal4", low, y - self.WIDTH / 2, high, y + self.WIDTH / 2)
+                    drawing.via("via4", tie - 0.1, y - 0.1, tie + 0.1, y + 0.1)
         for net, (low, high) in extents.items():
             y = self.track_y(net)
             drawing.box("metal4", low - 0.3, y - self.WIDTH / 2, high + 0.3, y + self.WIDTH / 2)
@@ -604,15 +613,20 @@ PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2
 # Bands of tracks, nearest the devices above them first. o1 and o3 share a track with
 # a reference below it on both sides; the output pair and x1/x3 sit between quiet lines,
 # away from the clocks, because a clock beside one output only kicks the pair apart and
-# x1 and x3 float in p2.
+# x1 and x3 float in p2. Grounded lines part the selects, and each complementary pair of
+# step-plate controls from the next, because a control that switches would otherwise kick
+# its quiet neighbour, driven by a minimum gate, half way to a threshold.
 SOUTH_ROW_Y = -32.0
+SHIELD = ("vss shield",)
 SOUTH_TRACKS = (
     [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",), (),
      ("x1", "x3"), (), ("vtrn",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
-    + [("vtrp",), ("sp",), ("sn",), ("sz",), ("sp_b",), ("sn_b",), ("sz_b",)]
-    + [(f"{control}_{plate}",) for plate in PLATES
-       for control in ("sp_on", "sp_off", "sn_on", "sn_off", "cm_on", "cm_off")]
+    + [("vtrp",), SHIELD]
+    + [track for select in ("sp", "sn", "sz", "sp_b", "sn_b", "sz_b") for track in ((select,), SHIELD)]
+    + [track for plate in PLATES for pair in (("sp_off", "sp_on"), ("sn_off", "sn_on"),
+                                              ("cm_on", "cm_off"))
+       for track in ((f"{pair[0]}_{plate}",), (f"{pair[1]}_{plate}",), SHIELD)]
     + [("vdd",), ("vss",), ("p1_b",), ("trim0", "trim1", "trim2")]
     + [tuple(f"{node}_{plate}" for plate in PLATES) for node in ("nsp", "nsn", "m1", "m2", "m3")]
 )
