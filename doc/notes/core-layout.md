@@ -49,35 +49,38 @@ The wiring of the critical nets, from the same extraction:
 | net | wiring | mostly to |
 |---|---|---|
 | o1, o3 | 13.2 fF to nodes held in pd, 7.6 fF more to x1 (x3) | vss 10.1 fF, outp 1.4 fF, vrefn 1.3 fF |
-| x1, x3 | 120 fF | vss 63 fF, vrefp 10 fF, vtrn 8 fF |
+| x1, x3 | 89 fF, 90 fF | vss 57 fF, o1 (o3) 7.6 fF, gn (gp) 4 fF |
 | gn, gp | 26 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
 | outp, outn | 26 fF, 28 fF | vss 13 fF, outn/outp 3.4 fF, vrefn or vcm 4 to 6 fF |
-| step-plate controls | 53 to 95 fF each | their neighbours in the band |
+| selects, step-plate controls | 50 to 145 fF each | the grounded tracks beside them |
 
-The schematic had estimated 1.9 fF on o1. In the skew deck (the `signoff run` of
-`signoff/basim_core.toml`) the extracted core gives these input-path gains and shifts with
-C2 skewed by 1 % (skew_insensitivity_drawn, limit 0.05 %):
+The schematic had estimated 1.9 fF on o1 and 10 fF on x1. In the skew deck (the
+`signoff run` of `signoff/basim_core.toml`) the extracted core gives these input-path
+gains, and these shifts with C2 skewed by 1 % (skew_insensitivity_drawn, limit 0.05 %):
 
 | corner | gain, extracted | gain, schematic | shift, extracted |
 |---|---|---|---|
-| tt | 1.9822 | 2.0041 | 0.0023 % |
-| slow | 2.0057 | 2.0237 | 0.0499 % |
-| fast | 1.9754 | | 0.0002 % |
+| tt | 1.9824 | 2.0041 | 0.0023 % |
+| slow | 2.0045 | 2.0237 | 0.039 % |
+| fast | 1.9754 | | 0.0014 % |
 
 So C1' and C3' must grow by about 5.5 fF at typical (0.2 % of gain a fF) before the
-extracted core meets the residue rows. The slow shift comes from the start of the run
-rather than from C2: the plain run's first measured conversion still carries it (its residue differs from the
-skewed run's by 0.17 mV, the next one by 0.01 mV), and earlier versions of the same layout
-read 0.002 % to 0.003 % there. The runs start from ngspice's transient fallback.
+extracted core meets the residue rows. At slow the shift moved between 0.003 % and
+0.050 % over small revisions of this layout, and single conversions of the plain and the
+skewed run differ by up to 0.6 mV. The stage does not settle fully at slow (the settle row
+is missed there on the schematic as well), so the row sits close to its limit at slow until
+the settling is mended.
 
-In a copy of `signoff/basim.toml` with the core's layout key, the settle deck at typical
-reads 0.056 % FS at -40 C and 0.058 % FS at 85 C on the extracted core against 0.018 % and
-0.031 % on the schematic. The difference between the fast and the slow run follows D. Taking
-the wiring of gn and gp out of the netlist brings it to 0.047 % and 0.052 %; taking out that
-of o1 and o3, of the outputs or of the step-plate controls changes it by 0.002 % or less,
-and the kit's pre-layout MOS overlap instead of the post-layout one makes it 0.099 %. So
-no single group of wires accounts for the rest, and the figure is sensitive to the
-switches' overlap charge; the cause is not found yet.
+The settling itself suffers from the load on x1 and x3. In a copy of `signoff/basim.toml`
+with the core's layout key, the settle deck at typical reads 0.049 % FS at -40 C and
+0.052 % FS at 85 C on the extracted core, against 0.018 % and 0.031 % on the schematic.
+The wiring of x1 and x3 sits across the middle of the stack in p2 and takes feedback away
+from the amplifier: with the x1 and x3 couplings taken out of the netlist (an earlier
+version of this layout, 120 fF on each) the same run reads 0.023 % and 0.036 %, while
+taking out those of gn and gp, o1 and o3, the outputs or the step-plate controls moves it
+by 0.009 % or less. Each fF on x1 must therefore be paid for, and the drawn core cut it
+from 120 fF to 89 fF: the DAC switches stand under the x1 riser, the step units have x1
+under them only where they stand, and the bus has no neighbour but the grounded ring.
 
 ![basim_core as drawn](../basim_core_layout.png)
 
