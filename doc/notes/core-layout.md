@@ -80,7 +80,8 @@ version of this layout, 120 fF on each) the same run reads 0.023 % and 0.036 %, 
 taking out those of gn and gp, o1 and o3, the outputs or the step-plate controls moves it
 by 0.009 % or less. Each fF on x1 must therefore be paid for, and the drawn core cut it
 from 120 fF to 89 fF: the DAC switches stand under the x1 riser, the step units have x1
-under them only where they stand, and the bus has no neighbour but the grounded ring.
+under them only where they stand, and no grounded lines run between the plates. The
+rest of the difference is still open.
 
 ![basim_core as drawn](../basim_core_layout.png)
 
@@ -115,3 +116,13 @@ bus ran on Metal4 under the other's plates. *Fix:* the buses run under the ring'
 **Buried layer beside a tap.** *Seen:* NBL.a at a run of 4 um PMOS sharing one well.
 *Cause:* the deck grows nBuLay inside any well wider than 3 um, and the ntap's own nBuLay
 met it in a sliver. *Fix:* each wide PMOS keeps its own well and tap.
+
+**A control beside an unrelated one.** *Seen:* 36 to 44 fF between neighbouring tracks of
+unrelated selects and step-plate controls (sz_b beside sp_on of the fixed plate), each
+driven by a minimum gate. *Cause:* 0.5 um between tracks that run 400 um side by side.
+*Fix:* a grounded track between the selects and after each complementary pair of controls.
+
+**Settling slowed by the load on x1.** *Seen:* 0.056 % FS at typical in the settle deck on
+the first extraction. *Cause:* 120 fF of wiring on x1, across the middle of the stack.
+*Fix:* DAC switches under the x1 riser, x1 only under the step units, no grounded Metal5
+lines beside the plates, 89 fF and 0.049 % FS; not met yet at 85 C.
