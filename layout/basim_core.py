@@ -634,7 +634,7 @@ NORTH_ROW_Y = 64.0
 NORTH_TRACKS = [("vss",), ("vdd",), ("vcm",), ("rst",), ("rst_b",), ("rst_mid",), ("p1_b",),
                 ("pd_b",), ("gn", "gp")]
 
-# Metal5 risers west of the ring: x1 and the step plates, then the nets of both bands
+# Metal5 risers west of the ring: the step plates, then the nets of both bands
 PLATE_RISERS = {"fixed": -57.5, "trim2": -59.0, "trim0": -60.5, "trim1": -62.0}
 SHARED_RISERS = {"vdd": -65.0, "vss": -66.0, "vcm": -67.0, "p1_b": -68.0}
 NORTH_START = 77.0
@@ -736,8 +736,9 @@ def draw_devices(drawing):
         if row.cursor > SOUTH_END:
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
-        # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above
-        # x1 leaves its bus on a Metal4 stub south, clear of the ring, and drops on Metal5
+        # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above.
+        # x1 leaves its bus on a Metal4 stub south, clear of the ring, and drops on Metal5;
+        # x3's stub comes down from the north row under its own plates of the step region.
         bus = x_bus_y(half)
         drop = row_y(0) - M5_OVER_MIM - 1.5
         half.box("metal4", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
