@@ -73,10 +73,23 @@ xpn_cm fn cm_off vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 * Stack
 * Bottom plates (MINUS) go on x1 and x3, which hold their level from pd into p2,
 * so their parasitics cost nothing to first order.
-xc1 o1 x1 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc2 gn x1 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc3 o3 x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
-xc4 gp x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
+* Each is four units of the common-centroid array, 4 x 125.1 fF = 500.5 fF, set by kT/C.
+xc1_1 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_2 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_3 o1 x1 cap_cmim w=9.08u l=9.08u
+xc1_4 o1 x1 cap_cmim w=9.08u l=9.08u
+xc2_1 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_2 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_3 gn x1 cap_cmim w=9.08u l=9.08u
+xc2_4 gn x1 cap_cmim w=9.08u l=9.08u
+xc3_1 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_2 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_3 o3 x3 cap_cmim w=9.08u l=9.08u
+xc3_4 o3 x3 cap_cmim w=9.08u l=9.08u
+xc4_1 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_2 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_3 gp x3 cap_cmim w=9.08u l=9.08u
+xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 
 * Input-path compensation
 * o1 floats in pd while it moves by Vin/2 - D VDAC/2, and its own load Cx to fixed
@@ -88,9 +101,9 @@ xc4 gp x3 cap_cmim w=18.2u l=18.2u ; 499.8 fF, 500 fF set by kT/C
 * off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
 * minimum MIM takes the rest. The mix keeps the gain flat over process.
 xc1c outn x1 outn vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; 2.9 fF of overlap, sized on the input gain at typical
-xc1m outn x1 cap_cmim w=1.14u l=1.14u ; 2.13 fF, MIM share of C1'
+xc1m outn x1 cap_cmim w=1.15u l=1.14u ; 2.13 fF, MIM share of C1'
 xc3c outp x3 outp vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; as xc1c
-xc3m outp x3 cap_cmim w=1.14u l=1.14u ; as xc1m
+xc3m outp x3 cap_cmim w=1.15u l=1.14u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
 * Every unit is a minimum MIM with one plate on x1 (x3) and a free plate that goes
@@ -105,72 +118,72 @@ xplate_trim1 trim1 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim1 fn_trim1 vdd vss 
 xplate_trim2 trim2 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim2 fn_trim2 vdd vss basim_core_plate
 
 * fixed step units
-xunit_x1_fixed_1 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_2 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_3 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_4 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_5 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_6 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_7 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_8 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_9 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_10 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_11 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_fixed_12 fp_fixed x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x1_fixed_1 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_2 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_3 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_4 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_5 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_6 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_7 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_8 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_9 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_10 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_11 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_12 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim0, 2 units
-xunit_x1_trim0_1 fp_trim0 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim0_2 fp_trim0 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x1_trim0_1 fp_trim0 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim0_2 fp_trim0 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim1, 4 units
-xunit_x1_trim1_1 fp_trim1 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim1_2 fp_trim1 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim1_3 fp_trim1 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim1_4 fp_trim1 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x1_trim1_1 fp_trim1 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim1_2 fp_trim1 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim1_3 fp_trim1 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim1_4 fp_trim1 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim2, 8 units
-xunit_x1_trim2_1 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_2 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_3 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_4 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_5 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_6 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_7 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x1_trim2_8 fp_trim2 x1 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x1_trim2_1 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_2 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_3 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_4 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_5 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_6 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_7 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_trim2_8 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * fixed step units
-xunit_x3_fixed_1 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_2 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_3 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_4 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_5 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_6 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_7 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_8 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_9 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_10 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_11 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_fixed_12 fn_fixed x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x3_fixed_1 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_2 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_3 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_4 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_5 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_6 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_7 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_8 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_9 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_10 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_11 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_12 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim0, 2 units
-xunit_x3_trim0_1 fn_trim0 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim0_2 fn_trim0 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x3_trim0_1 fn_trim0 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim0_2 fn_trim0 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim1, 4 units
-xunit_x3_trim1_1 fn_trim1 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim1_2 fn_trim1 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim1_3 fn_trim1 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim1_4 fn_trim1 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x3_trim1_1 fn_trim1 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim1_2 fn_trim1 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim1_3 fn_trim1 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim1_4 fn_trim1 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim2, 8 units
-xunit_x3_trim2_1 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_2 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_3 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_4 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_5 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_6 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_7 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
-xunit_x3_trim2_8 fn_trim2 x3 cap_cmim w=1.14u l=1.14u ; minimum MIM
+xunit_x3_trim2_1 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_2 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_3 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_4 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_5 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_6 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_7 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_trim2_8 fn_trim2 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * DAC select complements
 xinv_sp sp sp_b vdd vss basim_core_buf_inv
@@ -220,23 +233,4 @@ xsp3 o3 p2_b outn outn sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u
 xon outp p2_b outn vss sg13_lv_nmos w=8u l=0.35u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; with xop, 0.24k tt, 0.74k slow at vcm
 xop outp p2 outn vcm sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u ; 2.75k for 8 um at slow with the well on vcm, 8.6k on vdd
 
-* Estimated plate and wire loads
-co1_top o1 vss 0.36f ; C1 top plate fringe 72.8 um * 5 aF/um
-co1_wire o1 vss 1.5f ; wire 30 um * 0.05 fF/um
-cx1_c1 x1 vss 2.39f ; C1 bottom plate 331 um2 * 5 aF/um2 + 72.8 um * 10 aF/um
-cx1_c2 x1 vss 2.39f ; C2 bottom plate, as C1
-cx1_units x1 vss 1.35f ; 26 unit bottom plates * (1.3 um2 * 5 aF/um2 + 4.56 um * 10 aF/um)
-cx1_wire x1 vss 4f ; wire 80 um * 0.05 fF/um
-cgn_top gn vss 0.36f ; C2 top plate fringe 72.8 um * 5 aF/um
-cgn_wire gn vss 2f ; wire 40 um * 0.05 fF/um
-coutp_wire outp vss 3f ; wire 60 um * 0.05 fF/um
-co3_top o3 vss 0.36f ; C3 top plate, as C1
-co3_wire o3 vss 1.5f ; as o1
-cx3_c3 x3 vss 2.39f ; as x1
-cx3_c4 x3 vss 2.39f ; as x1
-cx3_units x3 vss 1.35f ; as x1
-cx3_wire x3 vss 4f ; as x1
-cgp_top gp vss 0.36f ; as gn
-cgp_wire gp vss 2f ; as gn
-coutn_wire outn vss 3f ; as outp
 .ends basim_core
