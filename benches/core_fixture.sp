@@ -6,6 +6,7 @@ xsampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd 0 basim_sampler
 xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sp sz sn trim0 trim1 trim2
 + p1 p1_b pd pd_b pdd pdd_b p2 p2_b vdd 0 basim_core
 xota gp gn outp outn vcm ibias p2 p2_b vdd 0 basim_ota
+xcore_wires o1 x1 o3 x3 gp gn outp outn 0 basim_core_wires
 vtrim0 trim0 0 {trim0*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim2 trim2 0 {trim2*vdd}

@@ -43,6 +43,7 @@ xsubadc inp inn vrefp vrefn strobe hi_n lo_n vtrp vtrn vdd 0 basim_subadc
 xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sel_off sel_zero sel_off sel_off sel_off trim2
 + p1 p1_b pd pd_b pdd pdd_b p2 p2_b vdd 0 basim_core
 xota gp gn outp_a outn_a vcm ibias p2 p2_b vdd 0 basim_ota
+xcore_wires o1 x1 o3 x3 gp gn outp outn 0 basim_core_wires
 
 * next stage sampling in this p2
 .include next_stage.sp

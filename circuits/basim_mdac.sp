@@ -15,4 +15,5 @@ xlogic hi_n lo_n pdd p2 rst_n sp sz sn code0 code1 vdd vss basim_logic
 xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sp sz sn trim0 trim1 trim2
 + p1 p1_b pd pd_b pdd pdd_b p2 p2_b vdd vss basim_core
 xota gp gn outp outn vcm ibias p2 p2_b vdd vss basim_ota
+xcore_wires o1 x1 o3 x3 gp gn outp outn vss basim_core_wires
 .ends basim_mdac
