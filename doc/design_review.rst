@@ -127,3 +127,143 @@ Second review
      - ``ramp`` at every corner reads the edges of every conversion: rows
        ``reset_before_selects`` (at least 0.3 ns), ``selects_before_p2`` (at least 0.8 ns),
        ``phase_gaps`` (at least 0.8 ns) and the p1d and pdd delays (0.3 to 1 ns).
+
+Review of the first landing
+---------------------------
+
+The first whole-stage circuit was rerun block by block. The technique held (C2 skewed by 1 %
+moved the gain by 0.0005 to 0.008 %), and these faults were measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The input-path gain drifted with process, supply and temperature (2.0006 at tt, 2.0203
+       at ss, 1.08 V, -40 C), which the DAC-path trim cannot reach, so ``residue_error`` read
+       0.32 % FS at slow.
+     - serious
+     - L2 fixed first. The rest was the MIM corner of an all-MIM C1'/C3' and the o1/o3
+       dummies, whose channel sits near threshold. The dummies are gone, and C1'/C3' is the
+       gate overlap of an NMOS beside a MIM, mixed so that the two corner effects cancel
+       (design notes, input-path gain against the process corner). C1'/C3' were then
+       re-sized on the extracted core.
+     - ``skew`` prints ``input_gain_error_pct`` at -40 C and 85 C of every corner, held
+       within 0.1 % by the project row ``input_gain``; the note gives the twelve process,
+       supply and temperature points run on the schematic.
+   * - L2
+     - At slow the outputs held about half of the last residue when p2 began (0.106 V after
+       a 0.2 V residue), because the first-stage equaliser (about 200 kohm at slow) and the
+       output short (4.25 kohm) were too weak at their voltages.
+     - serious
+     - A 60 um NMOS equaliser with half-size dummies in the amplifier, and an output short
+       of 8 um NMOS with 24 um PMOS whose well is on vcm (0.74 kohm at slow).
+     - ``skew`` and ``settle`` print ``p2_start_mv``, held at 5 mV by the project rows
+       ``p2_start`` and ``p2_start_settle`` at both temperatures of every corner; ``settling``.
+   * - L3
+     - 80 % of the output noise lay above 300 MHz with a peak near 450 MHz, the bench's next
+       stage was a minimum TG, and the sampled noise was a 2kT/C assumption.
+     - serious
+     - The next stage is this macro's sampler at half size. The noise is read across its
+       capacitors, its own switch noise apart. The sampled noise is derived from ``.noise``
+       of the p1, pd and pdd networks (``doc/noise.rst``: kT/C, not 2kT/C). The peak came
+       from the light old load and, at slow, the Miller-zero resistors (now 0.86 kohm); the
+       first stage runs at three times the current with 1.37 pF Miller capacitors.
+     - ``noise`` prints each part and ``in_uvrms``; the project row ``output_noise_1ghz``
+       holds the output noise to 1 GHz.
+   * - L4
+     - Comparator sigma 9.3 mV against 10 mV, itself uncertain by about 13 % over 30 seeds.
+     - minor
+     - A 2.5 um tail and 4 um / 0.8 um latch NMOS: 6.7 and 5.9 mV over the same seeds, with
+       the systematic part within 5 mV (design notes, comparator offset).
+     - ``cmp`` at typical in CI; at slow and fast in ``make mismatch``.
+   * - L5
+     - CI took 168 core-minutes before any layout, model or flow.
+     - serious
+     - The phase generator is a Johnson counter of 178 transistors instead of 292, the
+       settle reference stretches only the conversions it judges, and the trim runs bound
+       their step at 500 ps.
+     - ``.ci/run`` prints its wall and CPU time; ``scripts/run_shares.py`` gives each bench's
+       share, listed in the README.
+   * - L6
+     - The gain, skew and settle decks reached their operating point through the transient
+       fallback, so their first conversion started from an undefined state.
+     - minor
+     - They start from an operating point one clock period into p1, with the boost
+       capacitors set by ``.ic``, and the first conversion is dropped from every figure.
+     - No core deck's log shows the fallback (design notes, core testbench operating point).
+   * - L7
+     - The reltol check had covered the gain deck only.
+     - minor
+     - Settle, skew and ramp were run once at half the reltol.
+     - Design notes, reltol check: every figure moved by under a tenth of its limit.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - Extracted coupling moves the input-path gain (gn or gp to an output 0.4 % a fF, x1 or
+       x3 to an output 0.2 % a fF, o1 or o3 to a held node 0.1 % a fF), and mirror routing
+       does not cancel it.
+     - serious
+     - outp and outn run as a pair, gn and gp leave over the grounded ring between grounded
+       lines, x1 and x3 run under the ring's rows, and the wires to the undrawn blocks keep
+       estimated loads (``basim_core_wires``). C1'/C3' were re-sized on the extracted core.
+     - ``imbalance`` in ``signoff/basim_core.toml`` reads the couplings from the extracted
+       netlist and its rows hold them; ``skew`` on the extracted core (``input_gain``).
+   * - R3-2
+     - 100 core-minutes was below what the rows need.
+     - serious
+     - The budget is 150 core-minutes with everything, no run over 30 minutes, a share per
+       bench written down.
+     - ``.ci/run`` prints its wall and CPU time.
+   * - R3-3
+     - A minimum-TG next stage held 17 % of the amplifier's high-frequency noise, where this
+       macro's own sampler would hold 44 to 76 %.
+     - serious
+     - The noise, settle and whole-stage decks load the outputs with this macro's sampler at
+       half size.
+     - ``noise``; ``output_noise_1ghz``.
+   * - R3-4
+     - An ideal model agrees with the transistors at typical with the best code.
+     - serious
+     - Model rows at trim codes 0 and 7 at every corner.
+     - Not yet: the model is not built in this release.
+   * - R3-5
+     - The input-path gain had three budgets.
+     - serious
+     - One budget: 0.1 % of gain, of which finite loop gain takes at most 0.03 % (70 dB at
+       every corner) and uncancelled capacitance the rest.
+     - ``input_gain`` row; ``stab`` prints the loop gain (``loop_dm_db``).
+   * - R3-6
+     - The logic's reset test fails while the selects ignore rst_n.
+     - minor
+     - Gate the selects with rst_n.
+     - Not yet: the logic testbench and reset test are not built in this release.
+   * - R3-7
+     - Noise in the model's agreement ramp moves it by 0.05 to 0.065 % FS.
+     - minor
+     - A noiseless agreement ramp, noise in the SNDR record only.
+     - Not yet: the model is not built in this release.
+   * - R3-8
+     - A wrong C3' in the layout script alone is caught by LVS, so it cannot be the circuit
+       fault that moves the model.
+     - minor
+     - The model-moving fault goes in an undrawn block, or in the schematic and the layout
+       together. The layout fault (C1' taken to outp) stands as the layout's own fault.
+     - ``c1_comp_on_outp`` in ``signoff/basim_core.toml`` is caught by LVS; the model fault
+       is not built yet.
