@@ -101,9 +101,9 @@ xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 * off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
 * minimum MIM takes the rest. The mix keeps the gain flat over process.
 xc1c outn x1 outn vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; 2.9 fF of overlap, sized on the input gain at typical
-xc1m outn x1 cap_cmim w=1.15u l=1.14u ; 2.13 fF, MIM share of C1'
+xc1m outn x1 cap_cmim w=2.07u l=2.07u ; 6.76 fF, MIM share of C1', sized on the extracted core's input gain at typical
 xc3c outp x3 outp vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; as xc1c
-xc3m outp x3 cap_cmim w=1.15u l=1.14u ; as xc1m
+xc3m outp x3 cap_cmim w=2.07u l=2.07u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
 * Every unit is a minimum MIM with one plate on x1 (x3) and a free plate that goes

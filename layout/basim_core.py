@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (1.15, 1.14)  # C1', C3' (w, l), x1 to outn
+COMP_MIM = (2.07, 2.07)  # C1', C3' (w, l), x1 to outn
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
