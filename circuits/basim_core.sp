@@ -95,15 +95,15 @@ xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 * o1 floats in pd while it moves by Vin/2 - D VDAC/2, and its own load Cx to fixed
 * nodes loses charge. C1' from x1 to outn returns that charge in p2 and cancels the
 * input-gain error -Cx/2C. A DAC-gain error of +Cx/2C is left.
-* Cx is junction, overlap and channel charge of the main and stack switches, none of
-* which follows the MIM corner (+-10 %), so a MIM-only C1' moved the input gain by
+* Cx is junction, overlap and channel charge of the main and stack switches and the
+* drawn wiring on o1, none of which follows the MIM corner (+-10 %), so a MIM-only C1' moved the input gain by
 * +-0.13 %. Most of C1' is therefore the gate overlap of an NMOS whose channel stays
 * off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
-* minimum MIM takes the rest. The mix keeps the gain flat over process.
-xc1c outn x1 outn vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; 2.9 fF of overlap, sized on the input gain at typical
-xc1m outn x1 cap_cmim w=2.07u l=2.07u ; 6.76 fF, MIM share of C1', sized on the extracted core's input gain at typical
-xc3c outp x3 outp vss sg13_lv_nmos w=3.4u l=0.13u ng=4 ad=0.646p as=0.901p pd=4.92u ps=7.32u ; as xc1c
-xc3m outp x3 cap_cmim w=2.07u l=2.07u ; as xc1m
+* MIM takes the rest. The mix keeps the gain flat over process.
+xc1c outn x1 outn vss sg13_lv_nmos w=6.08u l=0.13u ng=4 ad=1.155p as=1.611p pd=7.6u ps=11.24u ; about 6 fF of overlap, with xc1m sized on the extracted core's input gain at tt, slow and fast
+xc1m outn x1 cap_cmim w=1.63u l=1.63u ; 4.25 fF, MIM share of C1'
+xc3c outp x3 outp vss sg13_lv_nmos w=6.08u l=0.13u ng=4 ad=1.155p as=1.611p pd=7.6u ps=11.24u ; as xc1c
+xc3m outp x3 cap_cmim w=1.63u l=1.63u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
 * Every unit is a minimum MIM with one plate on x1 (x3) and a free plate that goes

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (2.07, 2.07)  # C1', C3' (w, l), x1 to outn
+COMP_MIM = (1.63, 1.63)  # C1', C3' (w, l), x1 to outn
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
@@ -24,7 +24,7 @@ STACK_P = (6, 0.13, 2)      # xsp1, xsp3
 SHORT_N = (8, 0.35, 2)      # xon
 SHORT_P = (24, 0.13, 4)     # xop
 SHORT_P_BODY = "vcm"
-COMP_MOS = (3.4, 0.13, 4) # a replica NMOS beside C1' (C3'), gate on x1, source and drain on outn
+COMP_MOS = (6.08, 0.13, 4) # a replica NMOS beside C1' (C3'), gate on x1, source and drain on outn
 RESET_N = (8, 0.35, 2)      # xrn_gn, xrn_gp
 RESET_P = (16, 0.13, 4)     # xrp_gn, xrp_gp
 DAC_N = (3, 0.25, 1)        # xdn1, xdn3
