@@ -217,7 +217,7 @@ class Row:
             half.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             half.box("metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
-    def mos(self, kind, size, drain, gate, source, body, tap=True, spread=1.0):
+    def mos(self, kind, size, drain, gate, source, body, tap=True, spread=1.0, joined=False):
         w, l, ng = size
         half = self.half
         drawing = half.drawing
@@ -235,9 +235,10 @@ class Row:
         fingers = centres("gatpoly")
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
-        gate_lane = source_lane + spread
+        gate_lane = source_lane + (0.0 if joined else spread)
         left = gate_lane + 0.5
-        drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
+        if not joined:
+            drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
 
         # gate bar with a contact over every finger, out to the gate lane
@@ -255,9 +256,17 @@ class Row:
             half.box("metal1", left + centre - 0.08, y - 0.6, left + centre + 0.08, y)
             half.box("via1", left + centre - 0.095, y - 0.55, left + centre + 0.095, y - 0.36)
             half.box("metal1", left + centre - 0.145, y - 0.6, left + centre + 0.145, y - 0.31)
-        half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145, y - 0.31)
-        self.pad(source_lane, y - 0.455, metal1=False)
-        self.lane(source, source_lane, y - 0.455)
+        if joined:
+            # source and drain on one lane east of the device, so that the track of that
+            # net starts east of the gate lane and never crosses it
+            drain_lane = self.snap(left + width + 0.45)
+            half.box("metal2", left + sources[0] - 0.145, y - 0.6, drain_lane + 0.145, y - 0.31)
+            self.pad(drain_lane, y - 0.455, metal1=False)
+        else:
+            half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145,
+                     y - 0.31)
+            self.pad(source_lane, y - 0.455, metal1=False)
+            self.lane(source, source_lane, y - 0.455)
 
         # drains strapped across the middle
         middle = y + finger / 2
@@ -667,8 +676,8 @@ def south_half(row, net):
     middle = (first + row.cursor) / 2
     row.ptap()
     if COMP_MOS:
-        # its gate lane (x1) kept well clear of its source and drain lanes (outn)
-        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", spread=4.0)
+        # x1 on the west lane, outn's source and drain joined on the east one
+        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", joined=True)
         row.ptap()
     row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
     row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
