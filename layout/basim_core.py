@@ -56,6 +56,8 @@ STEP_PITCH = 1.75       # step units along a strip, MIM space 0.6
 STRIP_TM1 = 2.0         # strip top metal, wide enough for TopVia2
 STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
+STRIP_COUNT = 5
+COMP_NECK = 0.3         # x1 from the bar to the island under C1'
 
 # Column order of the stack: the P half (C1, C2) and the N half (C3, C4) share
 # their centroid, and the N half is the mirror image of the P half. C1 (C3) takes
@@ -236,13 +238,18 @@ class Row:
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
         gate_lane = source_lane + (0.0 if joined else spread)
-        left = gate_lane + 0.5
+        left = gate_lane + (1.5 if joined else 0.5)
         if not joined:
             drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
 
         # gate bar with a contact over every finger, out to the gate lane
         top = y + finger + 0.18
+        if joined:
+            # the bar lifted off the ends of the source and drain strips
+            top += 0.4
+            for centre in fingers:
+                half.box("gatpoly", left + centre - l / 2, y + finger, left + centre + l / 2, top)
         half.box("gatpoly", left + fingers[0] - 0.15, top, left + fingers[-1] + 0.15, top + 0.36)
         for centre in fingers:
             half.box("cont", left + centre - 0.08, top + 0.1, left + centre + 0.08, top + 0.26)
@@ -250,8 +257,9 @@ class Row:
         self.pad(gate_lane, top + 0.18, height=0.6)
         self.lane(gate, gate_lane, top + 0.18)
 
-        # sources strapped below the active area
-        sources = strips[0::2]
+        # sources strapped below the active area, and the drains as well when joined, so
+        # that no strap crosses the gates
+        sources = strips if joined else strips[0::2]
         for centre in sources:
             half.box("metal1", left + centre - 0.08, y - 0.6, left + centre + 0.08, y)
             half.box("via1", left + centre - 0.095, y - 0.55, left + centre + 0.095, y - 0.36)
@@ -262,6 +270,7 @@ class Row:
             drain_lane = self.snap(left + width + 0.45)
             half.box("metal2", left + sources[0] - 0.145, y - 0.6, drain_lane + 0.145, y - 0.31)
             self.pad(drain_lane, y - 0.455, metal1=False)
+            self.lane(drain, drain_lane, y - 0.455)
         else:
             half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145,
                      y - 0.31)
@@ -270,15 +279,16 @@ class Row:
 
         # drains strapped across the middle
         middle = y + finger / 2
-        for centre in strips[1::2]:
+        for centre in ([] if joined else strips[1::2]):
             half.box("via1", left + centre - 0.095, middle - 0.095, left + centre + 0.095,
                      middle + 0.095)
             half.box("metal1", left + centre - 0.145, middle - 0.145, left + centre + 0.145,
                      middle + 0.145)
-        half.box("metal2", left + strips[1] - 0.145, middle - 0.145, drain_lane + 0.145,
-                 middle + 0.145)
-        self.pad(drain_lane, middle, metal1=False)
-        self.lane(drain, drain_lane, middle)
+        if not joined:
+            half.box("metal2", left + strips[1] - 0.145, middle - 0.145, drain_lane + 0.145,
+                     middle + 0.145)
+            self.pad(drain_lane, middle, metal1=False)
+            self.lane(drain, drain_lane, middle)
         self.cursor = drain_lane + 0.7
 
         if kind == "pmos" and not tap:
@@ -482,9 +492,10 @@ def column_groups(nets):
 
 
 def draw_half(half):
-    # Step region: x1 on a bar along its foot under C1', and a column up each strip of
-    # units (draw_steps), so that x1 has no plate where no unit stands
-    half.box("metal5", column_x(-2) - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
+    # Step region: x1 on a bar along its foot, and a column up each strip of units
+    # (draw_steps), so that x1 has no plate where no unit stands
+    west_strip = STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH - STEP_WIDTH / 2
+    half.box("metal5", west_strip - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
              column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 3.6)
 
     # x1 bus on Metal4 under the ring's south row, out to the west switches, with a stub up
@@ -552,11 +563,14 @@ def draw_steps(half):
         half.via("topvia2", centre - 0.45, track + 0.55, centre + 0.45, track + 1.45)
         half.box("topmetal2", west_end, track, centre + 0.95, track + 2.0)
 
-    # C1' in the plate's south-west corner, where the least of x1 surrounds it, its top plate
-    # taken south to outn
+    # C1' west of the strips on its own island of x1, no wider than MIM.c asks, joined to the
+    # bar by a neck along its foot, its top plate taken south to outn
     centre = column_x(-2) + comp_width / 2
     y = region_bottom
     half.place(comp, centre - comp_width / 2, y)
+    island = centre + comp_width / 2 + M5_OVER_MIM
+    half.box("metal5", island, y - M5_OVER_MIM, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
+             y - M5_OVER_MIM + COMP_NECK)
     middle = y + comp_length / 2
     # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
     # outn crosses x1 only at the edge of the plate
