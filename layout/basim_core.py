@@ -58,6 +58,7 @@ STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
 STRIP_COUNT = 5
 COMP_NECK = 0.3         # x1 from the bar to the island under C1'
+COMP_DROP_X = -4.0  # C1' strap down to outn, east of the x1 riser
 
 # Column order of the stack: the P half (C1, C2) and the N half (C3, C4) share
 # their centroid, and the N half is the mirror image of the P half. C1 (C3) takes
@@ -238,7 +239,7 @@ class Row:
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
         gate_lane = source_lane + (0.0 if joined else spread)
-        left = gate_lane + (1.5 if joined else 0.5)
+        left = gate_lane + (2.5 if joined else 0.5)
         if not joined:
             drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
@@ -247,7 +248,7 @@ class Row:
         top = y + finger + 0.18
         if joined:
             # the bar lifted off the ends of the source and drain strips
-            top += 0.4
+            top += 0.8
             for centre in fingers:
                 half.box("gatpoly", left + centre - l / 2, y + finger, left + centre + l / 2, top)
         half.box("gatpoly", left + fingers[0] - 0.15, top, left + fingers[-1] + 0.15, top + 0.36)
@@ -579,6 +580,13 @@ def draw_steps(half):
     half.via("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
     middle = pad
     net = half.net("outn")
+    # east over the ring's south row, whose grounded plates shield the x1 bus beneath, and
+    # south to the output line only past the x1 riser
+    run = row_y(0) + STACK_UNIT / 2
+    half.box("topmetal2", centre - 1.0, run - 1.0, centre + 1.0, middle + 0.95)
+    half.box("topmetal2", centre - 1.0, run - 1.0, COMP_DROP_X + 1.0, run + 1.0)
+    centre = COMP_DROP_X
+    middle = run
     half.drawing.output_taps.append((net, half.x(centre)))
     line = OUT_PAIR_Y[net]
     other = min(y for name, y in OUT_PAIR_Y.items() if name != net)
@@ -756,6 +764,8 @@ def draw_devices(drawing):
 
         row = Row(half, SOUTH_START, SOUTH_ROW_Y, south, "metal3")
         dac_x = south_half(row, net)
+        if dac_x > COMP_DROP_X - 3.0:
+            raise ValueError(f"x1 riser at {dac_x:.2f} under the C1' strap")
         if row.cursor > SOUTH_END:
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
