@@ -58,7 +58,7 @@ STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
 STRIP_COUNT = 5
 COMP_NECK = 0.3         # x1 from the bar to the island under C1'
-COMP_DROP_X = -4.0  # C1' strap down to outn, east of the x1 riser
+COMP_DROP_X = -4.0      # C1' strap down to outn, east of the x1 riser
 
 # Column order of the stack: the P half (C1, C2) and the N half (C3, C4) share
 # their centroid, and the N half is the mirror image of the P half. C1 (C3) takes
@@ -565,13 +565,14 @@ def draw_steps(half):
         half.box("topmetal2", west_end, track, centre + 0.95, track + 2.0)
 
     # C1' west of the strips on its own island of x1, no wider than MIM.c asks, joined to the
-    # bar by a neck along its foot, its top plate taken south to outn
+    # bar by a neck along its head, away from the strap that takes its top plate south to outn
     centre = column_x(-2) + comp_width / 2
     y = region_bottom
     half.place(comp, centre - comp_width / 2, y)
     island = centre + comp_width / 2 + M5_OVER_MIM
-    half.box("metal5", island, y - M5_OVER_MIM, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
-             y - M5_OVER_MIM + COMP_NECK)
+    head = y + comp_length + M5_OVER_MIM
+    half.box("metal5", island, head - COMP_NECK, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
+             head)
     middle = y + comp_length / 2
     # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
     # outn crosses x1 only at the edge of the plate
