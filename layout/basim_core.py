@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (1.63, 1.63)  # C1', C3' (w, l), x1 to outn
+COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), x1 to outn
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
@@ -239,7 +239,7 @@ class Row:
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
         gate_lane = source_lane + (0.0 if joined else spread)
-        left = gate_lane + (2.5 if joined else 0.5)
+        left = gate_lane + (8.0 if joined else 0.5)
         if not joined:
             drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
@@ -248,7 +248,7 @@ class Row:
         top = y + finger + 0.18
         if joined:
             # the bar lifted off the ends of the source and drain strips
-            top += 0.8
+            top += 3.0
             for centre in fingers:
                 half.box("gatpoly", left + centre - l / 2, y + finger, left + centre + l / 2, top)
         half.box("gatpoly", left + fingers[0] - 0.15, top, left + fingers[-1] + 0.15, top + 0.36)
@@ -577,7 +577,8 @@ def draw_steps(half):
     # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
     # outn crosses x1 only at the edge of the plate
     pad = row_y(0) + STACK_UNIT - 0.13 + 1.64 + 1.05
-    half.box("topmetal1", centre - 0.82, pad, centre + 0.82, middle + 0.82)
+    plate = pya.Region(comp.begin_shapes_rec(drawing.layer("topmetal1"))).bbox()
+    half.box("topmetal1", centre - 0.82, pad, centre + 0.82, y + plate.top * drawing.layout.dbu)
     half.via("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
     middle = pad
     net = half.net("outn")
