@@ -48,7 +48,7 @@ NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
-X_BUS_WIDTH = 0.6       # narrow, because it runs under the grounded ring
+X_BUS_WIDTH = 0.3       # narrow, because it runs under the grounded ring
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -508,7 +508,7 @@ def draw_half(half):
     bus_y = x_bus_y(half)
     stubs = [half.x(STRIP_EAST - X_BUS_WIDTH / 2)]
     stubs += [column_x(first) + 2.0 for first, _ in groups]
-    ends = stubs + [stub + X_BUS_WIDTH for stub in stubs] + [half.x(column_x(-4))]
+    ends = stubs + [stub + X_BUS_WIDTH for stub in stubs]
     drawing.box("metal4", min(ends), bus_y, max(ends), bus_y + X_BUS_WIDTH)
     if half.mirrored:
         inside = (row_y(2) + STACK_UNIT - 3.0, row_y(2) + STACK_UNIT - 1.0)
@@ -518,7 +518,7 @@ def draw_half(half):
         drawing.box("metal4", x, min(bus_y, inside[0]), x + X_BUS_WIDTH,
                     max(bus_y + X_BUS_WIDTH, inside[1]))
         drawing.via("via4", x, inside[0], x + X_BUS_WIDTH, inside[1])
-    half.label("metal4", "x1", column_x(-4) + 1.0, bus_y + X_BUS_WIDTH / 2)
+    half.label("metal4", "x1", STRIP_EAST, bus_y + X_BUS_WIDTH / 2)
 
 
 def x_bus_y(half):
@@ -778,6 +778,7 @@ def draw_devices(drawing):
         drop = row_y(0) - M5_OVER_MIM - 1.5
         half.box("metal4", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
                  bus + X_BUS_WIDTH)
+        half.box("metal4", dac_x - X_BUS_WIDTH / 2, bus, STRIP_EAST, bus + X_BUS_WIDTH)
         half.via("via4", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
         south.riser(net("x1"), half.x(dac_x), drop)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
