@@ -49,6 +49,7 @@ NAND4_P = (1, 0.13, 1)
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
 X_BUS_WIDTH = 0.3       # narrow, because it runs under the grounded ring
+X_BUS_OFFSET = 0.3
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -522,8 +523,11 @@ def draw_half(half):
 
 
 def x_bus_y(half):
-    """Lower edge of the x1 (x3) bus under the ring's south (north) row."""
-    return row_y(3 if half.mirrored else 0) + 2.0
+    """Lower edge of the x1 (x3) bus in the gap between the stack and the ring's south
+    (north) row."""
+    if half.mirrored:
+        return row_y(3) - M5_OVER_MIM - X_BUS_OFFSET - X_BUS_WIDTH
+    return row_y(0) + STACK_UNIT + M5_OVER_MIM + X_BUS_OFFSET
 
 
 def group_centre(first, last):
@@ -612,6 +616,9 @@ def draw_south(half):
     centre = group_centre(first, last)
     drawing.via("topvia2", centre - 0.45, row_y(1) + 1.0, centre + 0.45, row_y(1) + 1.9)
     drawing.box("topmetal2", centre - 1.0, O_DROP_Y - 1.0, centre + 1.0, row_y(1) + 2.4)
+    # grounded under the drop where it crosses the x1 bus in the gap above the ring
+    drawing.box("topmetal1", centre - 1.5, row_y(0) + STACK_UNIT - 1.0, centre + 1.5,
+                row_y(1) + 0.13 - 1.64)
     rise_to_top(drawing, centre, O_DROP_Y)
     drawing.label("topmetal2", half.net("o1"), centre, O_DROP_Y + 3.0)
 
@@ -627,6 +634,9 @@ def draw_north(half):
                     row_y(2) + STACK_UNIT - 1.1)
         drawing.box("topmetal2", centre - 1.0, row_y(2) + STACK_UNIT - 2.55, centre + 1.0,
                     bus + 2.0)
+        # grounded under the exit where it crosses the x3 bus in the gap below the ring
+        drawing.box("topmetal1", centre - 1.5, row_y(2) + STACK_UNIT - 0.13 + 1.64,
+                    centre + 1.5, row_y(3) + 1.0)
     drawing.box("topmetal2", min(centres) - 1.0, bus, max(centres) + 1.0, bus + 2.0)
     port = half.x(GN_PORT_X)
     drawing.box("topmetal2", port - 1.0, bus, port + 1.0, G_PORT_Y)
@@ -776,10 +786,15 @@ def draw_devices(drawing):
         # x3's stub comes down from the north row under its own plates of the step region.
         bus = x_bus_y(half)
         drop = row_y(0) - M5_OVER_MIM - 1.5
-        half.box("metal4", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
+        # on Metal3 under the ring, where Metal4 would see its grounded plate
+        half.box("metal3", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
                  bus + X_BUS_WIDTH)
         half.box("metal4", dac_x - X_BUS_WIDTH / 2, bus, STRIP_EAST, bus + X_BUS_WIDTH)
+        half.via("via3", dac_x - 0.095, bus + X_BUS_WIDTH / 2 - 0.095, dac_x + 0.095,
+                 bus + X_BUS_WIDTH / 2 + 0.095)
+        half.via("via3", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
         half.via("via4", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
+        half.box("metal4", dac_x - 0.2, drop - 0.2, dac_x + 0.2, drop + 0.2)
         south.riser(net("x1"), half.x(dac_x), drop)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
         for plate, x in PLATE_RISERS.items():
