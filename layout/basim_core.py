@@ -49,7 +49,7 @@ NAND4_P = (1, 0.13, 1)
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
 X_BUS_WIDTH = 0.3       # narrow, because it runs under the grounded ring
-X_BUS_OFFSET = 0.3
+X_BUS_OFFSET = 1.0
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -406,8 +406,10 @@ class Band:
                         raise ValueError(f"lanes of {net} and {other} meet near x = {x:.2f}")
         for net, x, y_from in self.risers:
             track = self.track_y(net)
-            drawing.box("metal5", x - 0.25, min(y_from, track) - 0.25, x + 0.25,
-                        max(y_from, track) + 0.25)
+            # x1 and x3 narrow, because every fF on them slows the settling
+            half_width = 0.15 if net in ("x1", "x3") else 0.25
+            drawing.box("metal5", x - half_width, min(y_from, track) - half_width,
+                        x + half_width, max(y_from, track) + half_width)
             drawing.via("via4", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
 
 
