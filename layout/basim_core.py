@@ -664,8 +664,8 @@ PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2
 SOUTH_ROW_Y = -32.0
 SHIELD = ("vss shield",)
 SOUTH_TRACKS = (
-    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",), (),
-     ("x1", "x3"), (), ("vtrn",)]
+    [("o1", "o3"), (), ("x1", "x3"), (), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",),
+     ("p2_b",), ("vrefp",), ("vtrn",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
     + [("vtrp",), SHIELD]
     + [track for select in ("sp", "sn", "sz", "sp_b", "sn_b", "sz_b") for track in ((select,), SHIELD)]
