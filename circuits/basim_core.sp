@@ -100,9 +100,9 @@ xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 * +-0.13 %. Most of C1' is therefore the gate overlap of an NMOS whose channel stays
 * off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
 * MIM takes the rest. The mix keeps the gain flat over process.
-xc1c outn x1 outn vss sg13_lv_nmos w=6.72u l=0.13u ng=4 ad=1.277p as=1.781p pd=8.24u ps=12.2u ; about 6 fF of overlap, with xc1m sized on the extracted core's input gain at tt, slow and fast
+xc1c outn x1 outn vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; about 6 fF of overlap, with xc1m sized on the extracted core's input gain at tt, slow and fast
 xc1m outn x1 cap_cmim w=2.0u l=1.33u ; 4.25 fF, MIM share of C1'
-xc3c outp x3 outp vss sg13_lv_nmos w=6.72u l=0.13u ng=4 ad=1.277p as=1.781p pd=8.24u ps=12.2u ; as xc1c
+xc3c outp x3 outp vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; as xc1c
 xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
