@@ -95,13 +95,14 @@ xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 * o1 floats in pd while it moves by Vin/2 - D VDAC/2, and its own load Cx to fixed
 * nodes loses charge. C1' from x1 to outn returns that charge in p2 and cancels the
 * input-gain error -Cx/2C. A DAC-gain error of +Cx/2C is left.
-* Cx is junction, overlap and channel charge of the main and stack switches and the
-* drawn wiring on o1, none of which follows the MIM corner (+-10 %), so a MIM-only C1' moved the input gain by
-* +-0.13 %. Most of C1' is therefore the gate overlap of an NMOS whose channel stays
-* off (gate on x1, source and drain on outn, within 0.375 V of each other), and one
-* MIM takes the rest. The mix keeps the gain flat over process.
-xc1c outn x1 outn vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; about 6 fF of overlap, with xc1m sized on the extracted core's input gain at tt, slow and fast
-xc1m outn x1 cap_cmim w=2.0u l=1.33u ; 4.25 fF, MIM share of C1'
+* Cx is junction, overlap and channel charge of the main and stack switches, and the
+* drawn wiring on o1, none of which follows the MIM corner (+-10 %), so a MIM-only C1'
+* moved the input gain by +-0.13 %. Most of C1' is therefore the gate overlap of an NMOS
+* whose channel stays off (gate on x1, source and drain on outn, within 0.375 V of each
+* other), and a MIM takes the rest. The mix keeps the gain flat over process, and both
+* were sized on the drawn core (extracted), with its wiring between x1 and outn.
+xc1c outn x1 outn vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; overlap share of C1', set on the input gain at tt
+xc1m outn x1 cap_cmim w=2.0u l=1.33u ; 4.26 fF, wider than the strap that leaves its top plate
 xc3c outp x3 outp vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; as xc1c
 xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), x1 to outn
+COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wider than the 1.64 um strap that leaves it
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
@@ -48,8 +48,8 @@ NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
-X_BUS_WIDTH = 0.3       # narrow, because it runs under the grounded ring
-X_BUS_OFFSET = 1.0
+X_BUS_WIDTH = 0.3       # narrow, because every fF on x1 slows the settling
+X_BUS_OFFSET = 1.0      # off the ring's Metal5, which is grounded
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -190,7 +190,10 @@ class Row:
 
     A slot holds a source lane, a gate lane, the device and a drain lane, then
     the well tap of a PMOS with its own lane; spread widens the gate lane's
-    clearance where the gate must not see the source and drain. Lanes sit on a 1 um grid and run
+    clearance where the gate must not see the source and drain. A joined device (the C1'
+    replica) has its source and drain on one lane east of it and its gate lane and gate
+    bar held well off them, because the gate to source and drain wiring counts against the
+    coupling rows. Lanes sit on a 1 um grid and run
     straight to the Metal4 tracks of a band, on Metal3 (offset 0.04 um) or, for
     the rows under a band, on Metal2 (offset 0.54 um), so lanes of two rows that
     share a band never meet.
@@ -502,9 +505,9 @@ def draw_half(half):
     half.box("metal5", west_strip - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
              column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 3.6)
 
-    # x1 bus on Metal4 under the ring's south row, out to the west switches, with a stub up
-    # into each x1 plate; x3's runs under the north row. Neither passes under the other's
-    # plates.
+    # x1 bus on Metal4 in the gap between the ring's south row and the stack, with a short
+    # stub up into each x1 plate; x3's runs in the gap below the north row. Neither passes
+    # under the other's plates, and neither runs under the grounded ring.
     drawing = half.drawing
     groups = [(first, last) for first, last, net in column_groups(BOTTOM_NET)
               if net == half.net("x1")]
@@ -655,10 +658,10 @@ PORTS = {"vrefp", "vcm", "vrefn", "vtrp", "vtrn", "sp", "sz", "sn", "trim0", "tr
 UNUSED_PORTS = ["p1", "pd", "pdd", "pdd_b"]
 PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2"}
 
-# Bands of tracks, nearest the devices above them first. o1 and o3 share a track with
-# a reference below it on both sides; the output pair and x1/x3 sit between quiet lines,
-# away from the clocks, because a clock beside one output only kicks the pair apart and
-# x1 and x3 float in p2. Grounded lines part the selects, and each complementary pair of
+# Bands of tracks, nearest the devices above them first. x1/x3 comes second, between two
+# empty tracks, so that its lanes cross only o1's track (C1's own pair) and stay short.
+# The output pair sits between quiet lines, away from the clocks, because a clock beside
+# one output only kicks the pair apart. Grounded lines part the selects, and each complementary pair of
 # step-plate controls from the next, because a control that switches would otherwise kick
 # its quiet neighbour, driven by a minimum gate, half way to a threshold.
 SOUTH_ROW_Y = -32.0
@@ -784,8 +787,8 @@ def draw_devices(drawing):
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
         # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above.
-        # x1 leaves its bus on a Metal4 stub south, clear of the ring, and drops on Metal5;
-        # x3's stub comes down from the north row under its own plates of the step region.
+        # x1 leaves its bus on a Metal3 stub south under the ring and drops on Metal5; x3's
+        # stub comes down from the north gap under its own plates of the step region.
         bus = x_bus_y(half)
         drop = row_y(0) - M5_OVER_MIM - 1.5
         # on Metal3 under the ring, where Metal4 would see its grounded plate
