@@ -14,22 +14,36 @@ The P half (C1, C2) and the N half (C3, C4) share their centroid between columns
 and the N half is the mirror image of the P half, so every net of one half is drawn as the
 mirror of its partner (o1 and o3, x1 and x3, gn and gp). The ring's rows stand as far from
 the stack as the columns stand apart (4.9 um between MIMs), so the outer units see the same
-surroundings as the inner ones. The step units and C1' sit on their own x1 plate inside
-the ring west of column 0, with C3' and the x3 units mirrored east.
+surroundings as the inner ones. The step units sit on their own x1 plate inside the ring
+west of column 0, with the MIM of C1' beside them, and the x3 units and C3' mirrored east.
 
 o1 leaves its two columns straight south on TopMetal2, and gn leaves its two columns over
 the ring's north row, which is the grounded plane under it, then north between two
 grounded lines. Grounded TopMetal1 lines run between top plates that must not see each
-other, and grounded Metal5 lines between bottom plates of x1 and x3. The x1 bus runs under
-the ring's south row and the x3 bus under its north row, with a short stub up into each
-plate, so neither passes under the other's plates. The switches and the local gates stand
-in rows south and north of the array, each device with straight lanes to one Metal4 track
-per net. outp and outn run side by side wherever both pass, and the tracks of o1/o3, of the
-outputs and of x1/x3 have references rather than clocks beside them.
+other. The x1 bus runs on Metal4 in the gap between the ring's south row and the stack,
+the x3 bus in the gap below the north row, each with a short stub up into its plates, so
+neither passes under the other's plates or under the grounded ring. Where o1 and o3 drop
+south, and gn and gp leave north, across a bus, a grounded TopMetal1 patch lies between
+them. The switches and the local gates stand in rows south and north of the array, each
+device with straight lanes to one Metal4 track per net. The x1/x3 track is the second
+from the devices, between two empty tracks, so its lanes cross only the track of o1 (C1's
+own pair). outp and outn run side by side wherever both pass, and the tracks of the
+outputs have references rather than clocks beside them.
+
+C1' (C3') is an NMOS in the south row (6.28 um, gate on x1, source and drain on outn) and
+a 2.0 um by 1.33 um MIM in the step region. The NMOS is drawn with its source and drain on
+one lane east of it, strapped below the active area, and with its gate lane 8 um west of
+it and its gate bar 3 um above the strips, so that little wiring of x1 faces outn. The MIM
+sits on its own island of x1, no larger than the 0.6 um that MIM.c asks around it, joined
+to the step region's bar by a 0.3 um neck along its head. Its top plate leaves south on a
+TopMetal1 strap to a TopVia2 above the ring, then runs east on TopMetal2 over the ring's
+south row, where the grounded plates shield the x1 wiring below, and turns south to outn
+only east of the x1 riser. The MIM is wider than the 1.64 um strap, so the strap stays
+inside the plate's edges.
 
 We read the couplings that move the gain from the extracted netlist with
 `scripts/core_imbalance.py`, and the rows of `signoff/basim_core.toml` hold them. With
-the core as committed (`signoff extract signoff/basim_core.toml basim_core`, Magic,
+the core as committed (`signoff sim signoff/basim_core.toml imbalance`, Magic,
 capacitance only) they are:
 
 | figure | extracted | limit |
@@ -38,50 +52,44 @@ capacitance only) they are:
 | C(gp, outp) - C(gp, outn) | under 0.001 fF | 0.25 fF |
 | C(x1, outn) - C(x1, outp), besides C1' | 0.39 fF | 0.5 fF |
 | C(x3, outp) - C(x3, outn), besides C3' | 0.38 fF | 0.5 fF |
-| load of o1 less that of o3, held in pd | 0.007 fF | 1 fF |
+| load of o1 less that of o3, held in pd | 0.005 fF | 1 fF |
 
-The x1 figure is almost all between C1' and its strap to outn: a lone 2.15 um MIM shows
-0.15 fF between its plates beside the MIM, and the strap that takes its top plate off the
-x1 plate to TopMetal2 adds the rest.
+Of the 0.39 fF on x1, about 0.22 fF is the MIM of C1' and its strap (0.13 fF between
+its plates beside the MIM, 0.06 fF where the strap crosses the island's edge, the rest
+below it), 0.12 fF is inside the NMOS (its poly beside the source and drain contacts, which
+grows with its width), and about 0.04 fF is between x1's bus and the top plate of C3. We
+found the parts by cutting outn into pieces in a copy of the layout and extracting it again.
 
 The wiring of the critical nets, from the same extraction:
 
 | net | wiring | mostly to |
 |---|---|---|
-| o1, o3 | 13.2 fF to nodes held in pd, 7.6 fF more to x1 (x3) | vss 10.1 fF, outp 1.4 fF, vrefn 1.3 fF |
-| x1, x3 | 89 fF, 90 fF | vss 57 fF, o1 (o3) 7.6 fF, gn (gp) 4 fF |
-| gn, gp | 26 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
-| outp, outn | 26 fF, 28 fF | vss 13 fF, outn/outp 3.4 fF, vrefn or vcm 4 to 6 fF |
+| o1, o3 | 12.3 fF to nodes held in pd, 7.7 fF more to x1 (x3) | vss 10.1 fF, outp 1.5 fF |
+| x1, x3 | 65 fF, 68 fF | vss 37 fF, o1 (o3) 7.7 fF, gn (gp) 4 fF, the fixed step plate 3.2 fF, vcm 3.2 fF, x3 (x1) 2.7 fF |
+| gn, gp | 27 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
+| outp, outn | 38 fF | vss 15 fF, outn/outp 10.9 fF, vrefn or vcm 6.6 fF |
 | selects, step-plate controls | 50 to 145 fF each | the grounded tracks beside them |
 
-The schematic had estimated 1.9 fF on o1 and 10 fF on x1. In the skew deck (the
-`signoff run` of `signoff/basim_core.toml`) the extracted core gives these input-path
-gains, and these shifts with C2 skewed by 1 % (skew_insensitivity_drawn, limit 0.05 %):
+C1' and C3' were sized on the extracted core with the skew deck of `signoff/basim.toml`
+(`signoff sim signoff/basim.toml skew --corner CORNER`), which simulates the extracted core
+with the schematic sampler and amplifier. The plain run's input-path gain error
+(skew.input_gain_error_pct, limit +-0.1 %) and the shift with C2 skewed by 1 %
+(skew_insensitivity, limit 0.05 %) read:
 
-| corner | gain, extracted | gain, schematic | shift, extracted |
-|---|---|---|---|
-| tt | 1.9824 | 2.0041 | 0.0023 % |
-| slow | 2.0045 | 2.0237 | 0.039 % |
-| fast | 1.9754 | | 0.0014 % |
+| corner | -40 C | 27 C | 85 C | shift |
+|---|---|---|---|---|
+| tt | +0.036 % | +0.006 % | -0.021 % | under 0.001 % |
+| slow (ss, 1.08 V) | -0.013 % | | -0.006 % | 0.004 % |
+| fast (ff, 1.32 V) | -0.005 % | | -0.063 % | under 0.001 % |
 
-So C1' and C3' must grow by about 5.5 fF at typical (0.2 % of gain a fF) before the
-extracted core meets the residue rows. At slow the shift moved between 0.003 % and
-0.050 % over small revisions of this layout, and single conversions of the plain and the
-skewed run differ by up to 0.6 mV. The stage does not settle fully at slow (the settle row
-is missed there on the schematic as well), so the row sits close to its limit at slow until
-the settling is mended.
+Before C1' was resized the same deck read -0.93 % at typical.
 
-The settling itself suffers from the load on x1 and x3. In a copy of `signoff/basim.toml`
-with the core's layout key, the settle deck at typical reads 0.049 % FS at -40 C and
-0.052 % FS at 85 C on the extracted core, against 0.018 % and 0.031 % on the schematic.
-The wiring of x1 and x3 sits across the middle of the stack in p2 and takes feedback away
-from the amplifier: with the x1 and x3 couplings taken out of the netlist (an earlier
-version of this layout, 120 fF on each) the same run reads 0.023 % and 0.036 %, while
-taking out those of gn and gp, o1 and o3, the outputs or the step-plate controls moves it
-by 0.009 % or less. Each fF on x1 must therefore be paid for, and the drawn core cut it
-from 120 fF to 89 fF: the DAC switches stand under the x1 riser, the step units have x1
-under them only where they stand, and no grounded lines run between the plates. The
-rest of the difference is still open.
+The settling suffers from the load on x1 and x3, which sits across the middle of the stack
+in p2 and takes feedback away from the amplifier. The settle deck of `signoff/basim.toml`
+at typical (`signoff sim signoff/basim.toml settle --corner tt`) reads 0.045 % FS at -40 C
+and 0.0495 % FS at 85 C on this core (limit 0.05 %), against 0.052 % FS at 85 C on the
+core before the x1 and x3 wiring was trimmed (91 fF on x1). The 20 MS/s row of the same
+deck is still missed (0.137 % FS at -40 C, 0.081 % FS at 85 C).
 
 ![basim_core as drawn](../basim_core_layout.png)
 
@@ -125,4 +133,33 @@ driven by a minimum gate. *Cause:* 0.5 um between tracks that run 400 um side by
 **Settling slowed by the load on x1.** *Seen:* 0.056 % FS at typical in the settle deck on
 the first extraction. *Cause:* 120 fF of wiring on x1, across the middle of the stack.
 *Fix:* DAC switches under the x1 riser, x1 only under the step units, no grounded Metal5
-lines beside the plates, 89 fF and 0.049 % FS; not met yet at 85 C.
+lines beside the plates, 89 fF and 0.049 % FS; 0.052 % FS at 85 C until the bus was moved
+(below).
+
+**Input gain on the extracted core.** *Seen:* -0.93 % at typical in the skew deck, with
+C1' sized on the schematic. *Cause:* the drawn wiring on o1 (12.9 fF to nodes held in pd,
+against 1.9 fF estimated) loses charge in pd as the switches' own load does. *Fix:* C1'
+grown by about 5 fF, which the next entry splits between its two parts.
+
+**C1' grown as a MIM alone.** *Seen:* with the MIM of C1' at 2.07 um (6.76 fF) the skew
+deck read -0.015 % at typical, but -0.148 % at fast and 85 C. *Cause:* the wiring on o1 is
+a fixed capacitance in the extracted netlist, while C1 to C4 and a MIM C1' follow the MIM
+corner (-10 % at fast), so the part of C1' that cancels the wiring must not be MIM.
+*Fix:* most of the growth in the overlap of the NMOS (3.4 um to 6.28 um) and the MIM at
+4.26 fF, chosen between the MIM-only case and an NMOS-only case (+0.03 % from typical at
+fast, -0.10 % at slow and -40 C), -0.063 % to +0.036 % over the three corners.
+
+**x1 facing the wiring of C1'.** *Seen:* 0.85 fF from x1 to outn besides C1'. *Cause:* the
+replica NMOS had its gate lane between its source and drain lanes, so outn's track crossed
+it, a drain strap across its gates and its gate bar 0.2 um from the strips, about 0.45 fF
+in all. The MIM sat in the corner of the wide x1 bar, with the strap crossing the bar's
+edge and the outn line passing over the x1 riser. *Fix:* the NMOS and the MIM drawn as
+described above, 0.39 fF.
+
+**x1 bus under the grounded ring.** *Seen:* 34 fF from the x1 bus to vss, a third of the
+wiring on x1. *Cause:* the bus ran 0.6 um wide on Metal4 right under the ring's grounded
+Metal5, and 43 um further west than the DAC riser to carry its label. *Fix:* the bus
+0.3 um wide, only from the riser east, in the gap between the ring and the stack (1 um off
+the ring's Metal5), the riser's stub on Metal3 under the ring and 0.3 um wide risers.
+With the x1 track moved next to the devices, x1 carries 65 fF instead of 91 fF and the
+settle deck reads 0.0495 % FS at typical and 85 C.
