@@ -503,7 +503,7 @@ def draw_half(half):
     # (draw_steps), so that x1 has no plate where no unit stands
     west_strip = STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH - STEP_WIDTH / 2
     half.box("metal5", west_strip - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
-             column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 3.6)
+             column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 0.4)
 
     # x1 bus on Metal4 in the gap between the ring's south row and the stack, with a short
     # stub up into each x1 plate; x3's runs in the gap below the north row. Neither passes
