@@ -65,7 +65,7 @@ The wiring of the critical nets, from the same extraction:
 | net | wiring | mostly to |
 |---|---|---|
 | o1, o3 | 12.3 fF to nodes held in pd, 7.7 fF more to x1 (x3) | vss 10.1 fF, outp 1.5 fF |
-| x1, x3 | 65 fF, 68 fF | vss 37 fF, o1 (o3) 7.7 fF, gn (gp) 4 fF, the fixed step plate 3.2 fF, vcm 3.2 fF, x3 (x1) 2.7 fF |
+| x1, x3 | 65 fF, 67 fF | vss 37 fF, o1 (o3) 7.7 fF, gn (gp) 4 fF, vcm 3.2 fF, the fixed step plate 2.8 fF, x3 (x1) 2.7 fF |
 | gn, gp | 27 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
 | outp, outn | 38 fF | vss 15 fF, outn/outp 10.9 fF, vrefn or vcm 6.6 fF |
 | selects, step-plate controls | 50 to 145 fF each | the grounded tracks beside them |
@@ -78,18 +78,26 @@ with the schematic sampler and amplifier. The plain run's input-path gain error
 
 | corner | -40 C | 27 C | 85 C | shift |
 |---|---|---|---|---|
-| tt | +0.036 % | +0.006 % | -0.021 % | under 0.001 % |
-| slow (ss, 1.08 V) | -0.013 % | | -0.006 % | 0.004 % |
+| tt | +0.036 % | +0.005 % | -0.022 % | under 0.001 % |
+| slow (ss, 1.08 V) | -0.017 % | | -0.006 % | 0.003 % |
 | fast (ff, 1.32 V) | -0.005 % | | -0.063 % | under 0.001 % |
 
 Before C1' was resized the same deck read -0.93 % at typical.
 
 The settling suffers from the load on x1 and x3, which sits across the middle of the stack
 in p2 and takes feedback away from the amplifier. The settle deck of `signoff/basim.toml`
-at typical (`signoff sim signoff/basim.toml settle --corner tt`) reads 0.045 % FS at -40 C
-and 0.0495 % FS at 85 C on this core (limit 0.05 %), against 0.052 % FS at 85 C on the
-core before the x1 and x3 wiring was trimmed (91 fF on x1). The 20 MS/s row of the same
-deck is still missed (0.137 % FS at -40 C, 0.081 % FS at 85 C).
+reads (`signoff sim signoff/basim.toml settle --corner CORNER`, settling row, limit
+0.05 % FS):
+
+| corner | -40 C | 85 C | 85 C, before the x1 wiring was trimmed |
+|---|---|---|---|
+| tt | 0.045 % FS | 0.049 % FS | 0.052 % FS |
+| slow | 0.076 % FS | 0.013 % FS | |
+| fast | 0.032 % FS | 0.052 % FS | 0.055 % FS |
+
+The rows still missed at slow and -40 C and at fast and 85 C need the amplifier; the layout
+has little wiring left on x1 that is not part of C1, C2 or the step units. The 20 MS/s row
+of the same deck is missed at every corner (0.138 % FS at typical and -40 C).
 
 ![basim_core as drawn](../basim_core_layout.png)
 
@@ -161,5 +169,5 @@ wiring on x1. *Cause:* the bus ran 0.6 um wide on Metal4 right under the ring's 
 Metal5, and 43 um further west than the DAC riser to carry its label. *Fix:* the bus
 0.3 um wide, only from the riser east, in the gap between the ring and the stack (1 um off
 the ring's Metal5), the riser's stub on Metal3 under the ring and 0.3 um wide risers.
-With the x1 track moved next to the devices, x1 carries 65 fF instead of 91 fF and the
-settle deck reads 0.0495 % FS at typical and 85 C.
+With the x1 track moved next to the devices and the step region's bar cut to 1 um, x1
+carries 65 fF instead of 91 fF and the settle deck reads 0.049 % FS at typical and 85 C.
