@@ -54,7 +54,7 @@ capacitance only) they are:
 | C(x3, outp) - C(x3, outn), besides C3' | 0.38 fF | 0.5 fF |
 | load of o1 less that of o3, held in pd | 0.005 fF | 1 fF |
 
-Of the 0.39 fF on x1, about 0.22 fF is the MIM of C1' and its strap (0.13 fF between
+Of the 0.39 fF on x1, about 0.22 fF is the MIM of C1' and its strap (0.11 fF between
 its plates beside the MIM, 0.06 fF where the strap crosses the island's edge, the rest
 below it), 0.12 fF is inside the NMOS (its poly beside the source and drain contacts, which
 grows with its width), and about 0.04 fF is between x1's bus and the top plate of C3. We
