@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wider than the 1.64 um strap that leaves it
+COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wide enough to hold the TopVia2 of its strap
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
@@ -583,12 +583,12 @@ def draw_steps(half):
     half.box("metal5", island, head - COMP_NECK, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
              head)
     middle = y + comp_length / 2
-    # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
-    # outn crosses x1 only at the edge of the plate
-    pad = row_y(0) + STACK_UNIT - 0.13 + 1.64 + 1.05
-    plate = pya.Region(comp.begin_shapes_rec(drawing.layer("topmetal1"))).bbox()
-    half.box("topmetal1", centre - 0.82, pad, centre + 0.82, y + plate.top * drawing.layout.dbu)
-    half.via("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
+    # TopVia2 straight on the plate, with the least TopMetal1 that encloses it. What the
+    # 1.33 um plate lacks of its 1.9 um lies over the island's own rim, not beyond it.
+    top_edge = y + comp_length
+    pad = top_edge - 0.5 - 0.45
+    half.box("topmetal1", centre - 0.95, top_edge - 1.9, centre + 0.95, top_edge)
+    half.box("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
     middle = pad
     net = half.net("outn")
     # east over the ring's south row, whose grounded plates shield the x1 bus beneath, and
