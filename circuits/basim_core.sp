@@ -101,9 +101,9 @@ xc4_4 gp x3 cap_cmim w=9.08u l=9.08u
 * whose channel stays off (gate on x1, source and drain on outn, within 0.375 V of each
 * other), and a MIM takes the rest. The mix keeps the gain flat over process, and both
 * were sized on the drawn core (extracted), with its wiring between x1 and outn.
-xc1c outn x1 outn vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; overlap share of C1', set on the input gain at tt
+xc1c outn x1 outn vss sg13_lv_nmos w=6.36u l=0.13u ng=4 ad=1.208p as=1.685p pd=7.88u ps=11.66u ; overlap share of C1', set on the input gain at tt
 xc1m outn x1 cap_cmim w=2.0u l=1.33u ; 4.26 fF, 2 um wide to hold the TopVia2 of its strap
-xc3c outp x3 outp vss sg13_lv_nmos w=6.28u l=0.13u ng=4 ad=1.193p as=1.664p pd=7.8u ps=11.54u ; as xc1c
+xc3c outp x3 outp vss sg13_lv_nmos w=6.36u l=0.13u ng=4 ad=1.208p as=1.685p pd=7.88u ps=11.66u ; as xc1c
 xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
