@@ -30,16 +30,16 @@ from the devices, between two empty tracks, so its lanes cross only the track of
 own pair). outp and outn run side by side wherever both pass, and the tracks of the
 outputs have references rather than clocks beside them.
 
-C1' (C3') is an NMOS in the south row (6.28 um, gate on x1, source and drain on outn) and
+C1' (C3') is an NMOS in the south row (6.36 um, gate on x1, source and drain on outn) and
 a 2.0 um by 1.33 um MIM in the step region. The NMOS is drawn with its source and drain on
 one lane east of it, strapped below the active area, and with its gate lane 8 um west of
 it and its gate bar 3 um above the strips, so that little wiring of x1 faces outn. The MIM
 sits on its own island of x1, no larger than the 0.6 um that MIM.c asks around it, joined
-to the step region's bar by a 0.3 um neck along its head. Its top plate leaves south on a
-TopMetal1 strap to a TopVia2 above the ring, then runs east on TopMetal2 over the ring's
-south row, where the grounded plates shield the x1 wiring below, and turns south to outn
-only east of the x1 riser. The MIM is wider than the 1.64 um strap, so the strap stays
-inside the plate's edges.
+to the step region's bar by a 0.3 um neck along its head. Its top plate goes up to
+TopMetal2 through a TopVia2 on the plate itself, whose 1.9 um of TopMetal1 overhang the
+1.33 um plate only over the island's rim. The strap runs south, then east on TopMetal2 over
+the ring's south row, where the grounded plates shield the x1 wiring below, and turns
+south to outn only east of the x1 riser.
 
 We read the couplings that move the gain from the extracted netlist with
 `scripts/core_imbalance.py`, and the rows of `signoff/basim_core.toml` hold them. With
@@ -50,13 +50,13 @@ capacitance only) they are:
 |---|---|---|
 | C(gn, outn) - C(gn, outp), read in p2 | under 0.001 fF | 0.25 fF |
 | C(gp, outp) - C(gp, outn) | under 0.001 fF | 0.25 fF |
-| C(x1, outn) - C(x1, outp), besides C1' | 0.39 fF | 0.5 fF |
-| C(x3, outp) - C(x3, outn), besides C3' | 0.38 fF | 0.5 fF |
+| C(x1, outn) - C(x1, outp), besides C1' | 0.38 fF | 0.5 fF |
+| C(x3, outp) - C(x3, outn), besides C3' | 0.37 fF | 0.5 fF |
 | load of o1 less that of o3, held in pd | 0.005 fF | 1 fF |
 
-Of the 0.39 fF on x1, about 0.22 fF is the MIM of C1' and its strap (0.11 fF between
-its plates beside the MIM, 0.06 fF where the strap crosses the island's edge, the rest
-below it), 0.12 fF is inside the NMOS (its poly beside the source and drain contacts, which
+Of the 0.38 fF on x1, about 0.21 fF is the MIM of C1' and its strap (0.11 fF between
+its plates beside the MIM, the rest where the TopMetal1 of its TopVia2 overhangs the
+island's rim), 0.12 fF is inside the NMOS (its poly beside the source and drain contacts, which
 grows with its width), and about 0.04 fF is between x1's bus and the top plate of C3. We
 found the parts by cutting outn into pieces in a copy of the layout and extracting it again.
 
@@ -78,9 +78,9 @@ with the schematic sampler and amplifier. The plain run's input-path gain error
 
 | corner | -40 C | 27 C | 85 C | shift |
 |---|---|---|---|---|
-| tt | +0.036 % | +0.005 % | -0.022 % | under 0.001 % |
-| slow (ss, 1.08 V) | -0.017 % | | -0.006 % | 0.003 % |
-| fast (ff, 1.32 V) | -0.005 % | | -0.063 % | under 0.001 % |
+| tt | +0.049 % | +0.019 % | -0.008 % | under 0.001 % |
+| slow (ss, 1.08 V) | -0.004 % | | +0.006 % | 0.004 % |
+| fast (ff, 1.32 V) | +0.010 % | | -0.048 % | 0.002 % |
 
 Before C1' was resized the same deck read -0.93 % at typical.
 
@@ -92,8 +92,8 @@ reads (`signoff sim signoff/basim.toml settle --corner CORNER`, settling row, li
 | corner | -40 C | 85 C | 85 C, before the x1 wiring was trimmed |
 |---|---|---|---|
 | tt | 0.045 % FS | 0.049 % FS | 0.052 % FS |
-| slow | 0.076 % FS | 0.013 % FS | |
-| fast | 0.032 % FS | 0.052 % FS | 0.055 % FS |
+| slow | 0.075 % FS | 0.013 % FS | |
+| fast | 0.031 % FS | 0.052 % FS | 0.055 % FS |
 
 The rows still missed at slow and -40 C and at fast and 85 C need the amplifier; the layout
 has little wiring left on x1 that is not part of C1, C2 or the step units. The 20 MS/s row
@@ -153,16 +153,16 @@ grown by about 5 fF, which the next entry splits between its two parts.
 deck read -0.015 % at typical, but -0.148 % at fast and 85 C. *Cause:* the wiring on o1 is
 a fixed capacitance in the extracted netlist, while C1 to C4 and a MIM C1' follow the MIM
 corner (-10 % at fast), so the part of C1' that cancels the wiring must not be MIM.
-*Fix:* most of the growth in the overlap of the NMOS (3.4 um to 6.28 um) and the MIM at
+*Fix:* most of the growth in the overlap of the NMOS (3.4 um to 6.36 um) and the MIM at
 4.26 fF, chosen between the MIM-only case and an NMOS-only case (+0.03 % from typical at
-fast, -0.10 % at slow and -40 C), -0.063 % to +0.036 % over the three corners.
+fast, -0.10 % at slow and -40 C), -0.048 % to +0.049 % over the three corners.
 
 **x1 facing the wiring of C1'.** *Seen:* 0.85 fF from x1 to outn besides C1'. *Cause:* the
 replica NMOS had its gate lane between its source and drain lanes, so outn's track crossed
 it, a drain strap across its gates and its gate bar 0.2 um from the strips, about 0.45 fF
 in all. The MIM sat in the corner of the wide x1 bar, with the strap crossing the bar's
 edge and the outn line passing over the x1 riser. *Fix:* the NMOS and the MIM drawn as
-described above, 0.39 fF.
+described above, 0.38 fF.
 
 **x1 bus under the grounded ring.** *Seen:* 34 fF from the x1 bus to vss, a third of the
 wiring on x1. *Cause:* the bus ran 0.6 um wide on Metal4 right under the ring's grounded
