@@ -786,20 +786,19 @@ def draw_devices(drawing):
         if row.cursor > SOUTH_END:
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
-        # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above.
-        # x1 leaves its bus on a Metal3 stub south under the ring and drops on Metal5; x3's
-        # stub comes down from the north gap under its own plates of the step region.
-        bus = x_bus_y(half)
+        # risers: x1 from the step region, the plates from their TopMetal2 tracks, o1 and outp
+        # from above. x1 leaves the foot of the step region on a Metal3 stub south under the
+        # ring and drops on Metal5, and x3 alike in the N half.
         drop = row_y(0) - M5_OVER_MIM - 1.5
-        # on Metal3 under the ring, where Metal4 would see its grounded plate
+        # on Metal3 under the ring, where Metal4 would see its grounded plate, up to the
+        # step region's bar, which reaches the bus through the first strip
+        bar = row_y(1) - M5_OVER_MIM + 0.5
         half.box("metal3", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
-                 bus + X_BUS_WIDTH)
-        half.box("metal4", dac_x - X_BUS_WIDTH / 2, bus, STRIP_EAST, bus + X_BUS_WIDTH)
-        half.via("via3", dac_x - 0.095, bus + X_BUS_WIDTH / 2 - 0.095, dac_x + 0.095,
-                 bus + X_BUS_WIDTH / 2 + 0.095)
-        half.via("via3", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
-        half.via("via4", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
-        half.box("metal4", dac_x - 0.2, drop - 0.2, dac_x + 0.2, drop + 0.2)
+                 bar + 0.2)
+        for y in (drop, bar):
+            half.via("via3", dac_x - 0.1, y - 0.1, dac_x + 0.1, y + 0.1)
+            half.via("via4", dac_x - 0.1, y - 0.1, dac_x + 0.1, y + 0.1)
+            half.box("metal4", dac_x - 0.2, y - 0.2, dac_x + 0.2, y + 0.2)
         south.riser(net("x1"), half.x(dac_x), drop)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
         for plate, x in PLATE_RISERS.items():
