@@ -27,8 +27,9 @@ south, and gn and gp leave north, across a bus, a grounded TopMetal1 patch lies 
 them. The switches and the local gates stand in rows south and north of the array, each
 device with straight lanes to one Metal4 track per net. The x1/x3 track is the second
 from the devices, between two empty tracks, so its lanes cross only the track of o1 (C1's
-own pair). outp and outn run side by side wherever both pass, and the tracks of the
-outputs have references rather than clocks beside them.
+own pair). x1 comes down to the DAC switches from the foot of the step region, on
+Metal3 under the ring and a narrow Metal5 riser. outp and outn run side by side wherever
+both pass, and the tracks of the outputs have references rather than clocks beside them.
 
 C1' (C3') is an NMOS in the south row (6.36 um, gate on x1, source and drain on outn) and
 a 2.0 um by 1.33 um MIM in the step region. The NMOS is drawn with its source and drain on
@@ -65,7 +66,7 @@ The wiring of the critical nets, from the same extraction:
 | net | wiring | mostly to |
 |---|---|---|
 | o1, o3 | 12.3 fF to nodes held in pd, 7.7 fF more to x1 (x3) | vss 10.1 fF, outp 1.5 fF |
-| x1, x3 | 65 fF, 67 fF | vss 37 fF, o1 (o3) 7.7 fF, gn (gp) 4 fF, vcm 3.2 fF, the fixed step plate 2.8 fF, x3 (x1) 2.7 fF |
+| x1, x3 | 64 fF, 65 fF | vss 37 fF, o1 (o3) 7.7 fF, gn (gp) 4 fF, vcm 3.2 fF, the fixed step plate 2.8 fF, x3 (x1) 2.7 fF |
 | gn, gp | 27 fF | vss 18 fF, x1 4 fF, vcm 3 fF |
 | outp, outn | 38 fF | vss 15 fF, outn/outp 10.9 fF, vrefn or vcm 6.6 fF |
 | selects, step-plate controls | 50 to 145 fF each | the grounded tracks beside them |
@@ -78,9 +79,9 @@ with the schematic sampler and amplifier. The plain run's input-path gain error
 
 | corner | -40 C | 27 C | 85 C | shift |
 |---|---|---|---|---|
-| tt | +0.049 % | +0.019 % | -0.008 % | under 0.001 % |
-| slow (ss, 1.08 V) | -0.004 % | | +0.006 % | 0.004 % |
-| fast (ff, 1.32 V) | +0.010 % | | -0.048 % | 0.002 % |
+| tt | +0.048 % | +0.018 % | -0.009 % | 0.001 % |
+| slow (ss, 1.08 V) | -0.007 % | | +0.006 % | 0.002 % |
+| fast (ff, 1.32 V) | +0.010 % | | -0.049 % | 0.001 % |
 
 Before C1' was resized the same deck read -0.93 % at typical.
 
@@ -92,12 +93,12 @@ reads (`signoff sim signoff/basim.toml settle --corner CORNER`, settling row, li
 | corner | -40 C | 85 C | 85 C, before the x1 wiring was trimmed |
 |---|---|---|---|
 | tt | 0.045 % FS | 0.049 % FS | 0.052 % FS |
-| slow | 0.075 % FS | 0.013 % FS | |
-| fast | 0.031 % FS | 0.052 % FS | 0.055 % FS |
+| slow | 0.076 % FS | 0.014 % FS | |
+| fast | 0.030 % FS | 0.052 % FS | 0.055 % FS |
 
 The rows still missed at slow and -40 C and at fast and 85 C need the amplifier; the layout
 has little wiring left on x1 that is not part of C1, C2 or the step units. The 20 MS/s row
-of the same deck is missed at every corner (0.138 % FS at typical and -40 C).
+of the same deck is missed at every corner (0.139 % FS at typical and -40 C).
 
 ![basim_core as drawn](../basim_core_layout.png)
 
@@ -155,7 +156,7 @@ a fixed capacitance in the extracted netlist, while C1 to C4 and a MIM C1' follo
 corner (-10 % at fast), so the part of C1' that cancels the wiring must not be MIM.
 *Fix:* most of the growth in the overlap of the NMOS (3.4 um to 6.36 um) and the MIM at
 4.26 fF, chosen between the MIM-only case and an NMOS-only case (+0.03 % from typical at
-fast, -0.10 % at slow and -40 C), -0.048 % to +0.049 % over the three corners.
+fast, -0.10 % at slow and -40 C), -0.049 % to +0.048 % over the three corners.
 
 **x1 facing the wiring of C1'.** *Seen:* 0.85 fF from x1 to outn besides C1'. *Cause:* the
 replica NMOS had its gate lane between its source and drain lanes, so outn's track crossed
@@ -167,7 +168,7 @@ described above, 0.38 fF.
 **x1 bus under the grounded ring.** *Seen:* 34 fF from the x1 bus to vss, a third of the
 wiring on x1. *Cause:* the bus ran 0.6 um wide on Metal4 right under the ring's grounded
 Metal5, and 43 um further west than the DAC riser to carry its label. *Fix:* the bus
-0.3 um wide, only from the riser east, in the gap between the ring and the stack (1 um off
-the ring's Metal5), the riser's stub on Metal3 under the ring and 0.3 um wide risers.
-With the x1 track moved next to the devices and the step region's bar cut to 1 um, x1
-carries 65 fF instead of 91 fF and the settle deck reads 0.049 % FS at typical and 85 C.
+0.3 um wide, in the gap between the ring and the stack (1 um off the ring's Metal5), the
+DAC riser's stub on Metal3 under the ring and up to the foot of the step region only, and
+0.3 um wide risers. With the x1 track moved next to the devices and the step region's bar
+cut to 1 um, x1 carries 64 fF instead of 91 fF and the settle deck reads 0.049 % FS at typical and 85 C.
