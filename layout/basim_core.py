@@ -582,7 +582,6 @@ def draw_steps(half):
     head = y + comp_length + M5_OVER_MIM
     half.box("metal5", island, head - COMP_NECK, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
              head)
-    middle = y + comp_length / 2
     # TopVia2 straight on the plate, with the least TopMetal1 that encloses it. What the
     # 1.33 um plate lacks of its 1.9 um lies over the island's own rim, not beyond it.
     top_edge = y + comp_length
@@ -661,9 +660,10 @@ PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2
 # Bands of tracks, nearest the devices above them first. x1/x3 comes second, between two
 # empty tracks, so that its lanes cross only o1's track (C1's own pair) and stay short.
 # The output pair sits between quiet lines, away from the clocks, because a clock beside
-# one output only kicks the pair apart. Grounded lines part the selects, and each complementary pair of
-# step-plate controls from the next, because a control that switches would otherwise kick
-# its quiet neighbour, driven by a minimum gate, half way to a threshold.
+# one output only kicks the pair apart. Grounded lines part the selects, and each
+# complementary pair of step-plate controls from the next, because a control that switches
+# would otherwise kick its quiet neighbour, driven by a minimum gate, half way to a
+# threshold.
 SOUTH_ROW_Y = -32.0
 SHIELD = ("vss shield",)
 SOUTH_TRACKS = (
