@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Device sizes, in step with circuits/basim_core.sp
 STACK_UNIT = 9.08       # C1..C4, four units each (4 x 125.1 fF)
 STACK_UNITS = 4
-COMP_MIM = (1.15, 1.14)  # C1', C3' (w, l), x1 to outn
+COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wide enough to hold the TopVia2 of its strap
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
@@ -24,7 +24,7 @@ STACK_P = (6, 0.13, 2)      # xsp1, xsp3
 SHORT_N = (8, 0.35, 2)      # xon
 SHORT_P = (24, 0.13, 4)     # xop
 SHORT_P_BODY = "vcm"
-COMP_MOS = (3.4, 0.13, 4) # a replica NMOS beside C1' (C3'), gate on x1, source and drain on outn
+COMP_MOS = (6.36, 0.13, 4) # a replica NMOS beside C1' (C3'), gate on x1, source and drain on outn
 RESET_N = (8, 0.35, 2)      # xrn_gn, xrn_gp
 RESET_P = (16, 0.13, 4)     # xrp_gn, xrp_gp
 DAC_N = (3, 0.25, 1)        # xdn1, xdn3
@@ -48,7 +48,8 @@ NAND4_P = (1, 0.13, 1)
 
 # Array grid
 PITCH = 11.28           # row pitch, 1 um between bottom plates of different nets
-X_BUS_WIDTH = 0.6       # narrow, because it runs under the grounded ring
+X_BUS_WIDTH = 0.3       # narrow, because every fF on x1 slows the settling
+X_BUS_OFFSET = 1.0      # off the ring's Metal5, which is grounded
 RING_GAP = 2.72         # ring rows as far from the stack rows as the columns are apart
 COLUMN_PITCH = 14.0     # room for a grounded TopMetal1 line between top plates
 M5_OVER_MIM = 0.6
@@ -56,6 +57,9 @@ STEP_PITCH = 1.75       # step units along a strip, MIM space 0.6
 STRIP_TM1 = 2.0         # strip top metal, wide enough for TopVia2
 STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
+STRIP_COUNT = 5
+COMP_NECK = 0.3         # x1 from the bar to the island under C1'
+COMP_DROP_X = -4.0      # C1' strap down to outn, east of the x1 riser
 
 # Column order of the stack: the P half (C1, C2) and the N half (C3, C4) share
 # their centroid, and the N half is the mirror image of the P half. C1 (C3) takes
@@ -186,7 +190,10 @@ class Row:
 
     A slot holds a source lane, a gate lane, the device and a drain lane, then
     the well tap of a PMOS with its own lane; spread widens the gate lane's
-    clearance where the gate must not see the source and drain. Lanes sit on a 1 um grid and run
+    clearance where the gate must not see the source and drain. A joined device (the C1'
+    replica) has its source and drain on one lane east of it and its gate lane and gate
+    bar held well off them, because the gate to source and drain wiring counts against the
+    coupling rows. Lanes sit on a 1 um grid and run
     straight to the Metal4 tracks of a band, on Metal3 (offset 0.04 um) or, for
     the rows under a band, on Metal2 (offset 0.54 um), so lanes of two rows that
     share a band never meet.
@@ -217,7 +224,7 @@ class Row:
             half.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             half.box("metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
-    def mos(self, kind, size, drain, gate, source, body, tap=True, spread=1.0):
+    def mos(self, kind, size, drain, gate, source, body, tap=True, spread=1.0, joined=False):
         w, l, ng = size
         half = self.half
         drawing = half.drawing
@@ -235,13 +242,19 @@ class Row:
         fingers = centres("gatpoly")
         y = self.y
         source_lane = self.snap(self.cursor + 0.3)
-        gate_lane = source_lane + spread
-        left = gate_lane + 0.5
-        drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
+        gate_lane = source_lane + (0.0 if joined else spread)
+        left = gate_lane + (8.0 if joined else 0.5)
+        if not joined:
+            drain_lane = self.snap(left + width + 0.45 + spread - 1.0)
         half.place(cell, left, y)
 
         # gate bar with a contact over every finger, out to the gate lane
         top = y + finger + 0.18
+        if joined:
+            # the bar lifted off the ends of the source and drain strips
+            top += 3.0
+            for centre in fingers:
+                half.box("gatpoly", left + centre - l / 2, y + finger, left + centre + l / 2, top)
         half.box("gatpoly", left + fingers[0] - 0.15, top, left + fingers[-1] + 0.15, top + 0.36)
         for centre in fingers:
             half.box("cont", left + centre - 0.08, top + 0.1, left + centre + 0.08, top + 0.26)
@@ -249,27 +262,38 @@ class Row:
         self.pad(gate_lane, top + 0.18, height=0.6)
         self.lane(gate, gate_lane, top + 0.18)
 
-        # sources strapped below the active area
-        sources = strips[0::2]
+        # sources strapped below the active area, and the drains as well when joined, so
+        # that no strap crosses the gates
+        sources = strips if joined else strips[0::2]
         for centre in sources:
             half.box("metal1", left + centre - 0.08, y - 0.6, left + centre + 0.08, y)
             half.box("via1", left + centre - 0.095, y - 0.55, left + centre + 0.095, y - 0.36)
             half.box("metal1", left + centre - 0.145, y - 0.6, left + centre + 0.145, y - 0.31)
-        half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145, y - 0.31)
-        self.pad(source_lane, y - 0.455, metal1=False)
-        self.lane(source, source_lane, y - 0.455)
+        if joined:
+            # source and drain on one lane east of the device, so that the track of that
+            # net starts east of the gate lane and never crosses it
+            drain_lane = self.snap(left + width + 0.45)
+            half.box("metal2", left + sources[0] - 0.145, y - 0.6, drain_lane + 0.145, y - 0.31)
+            self.pad(drain_lane, y - 0.455, metal1=False)
+            self.lane(drain, drain_lane, y - 0.455)
+        else:
+            half.box("metal2", source_lane - 0.145, y - 0.6, left + sources[-1] + 0.145,
+                     y - 0.31)
+            self.pad(source_lane, y - 0.455, metal1=False)
+            self.lane(source, source_lane, y - 0.455)
 
         # drains strapped across the middle
         middle = y + finger / 2
-        for centre in strips[1::2]:
+        for centre in ([] if joined else strips[1::2]):
             half.box("via1", left + centre - 0.095, middle - 0.095, left + centre + 0.095,
                      middle + 0.095)
             half.box("metal1", left + centre - 0.145, middle - 0.145, left + centre + 0.145,
                      middle + 0.145)
-        half.box("metal2", left + strips[1] - 0.145, middle - 0.145, drain_lane + 0.145,
-                 middle + 0.145)
-        self.pad(drain_lane, middle, metal1=False)
-        self.lane(drain, drain_lane, middle)
+        if not joined:
+            half.box("metal2", left + strips[1] - 0.145, middle - 0.145, drain_lane + 0.145,
+                     middle + 0.145)
+            self.pad(drain_lane, middle, metal1=False)
+            self.lane(drain, drain_lane, middle)
         self.cursor = drain_lane + 0.7
 
         if kind == "pmos" and not tap:
@@ -385,8 +409,10 @@ class Band:
                         raise ValueError(f"lanes of {net} and {other} meet near x = {x:.2f}")
         for net, x, y_from in self.risers:
             track = self.track_y(net)
-            drawing.box("metal5", x - 0.25, min(y_from, track) - 0.25, x + 0.25,
-                        max(y_from, track) + 0.25)
+            # x1 and x3 narrow, because every fF on them slows the settling
+            half_width = 0.15 if net in ("x1", "x3") else 0.25
+            drawing.box("metal5", x - half_width, min(y_from, track) - half_width,
+                        x + half_width, max(y_from, track) + half_width)
             drawing.via("via4", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
 
 
@@ -473,21 +499,22 @@ def column_groups(nets):
 
 
 def draw_half(half):
-    # Step region: x1 on a bar along its foot under C1', and a column up each strip of
-    # units (draw_steps), so that x1 has no plate where no unit stands
-    half.box("metal5", column_x(-2) - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
-             column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 3.6)
+    # Step region: x1 on a bar along its foot, and a column up each strip of units
+    # (draw_steps), so that x1 has no plate where no unit stands
+    west_strip = STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH - STEP_WIDTH / 2
+    half.box("metal5", west_strip - M5_OVER_MIM, row_y(1) - M5_OVER_MIM,
+             column_x(-1) + STACK_UNIT + M5_OVER_MIM, row_y(1) + 0.4)
 
-    # x1 bus on Metal4 under the ring's south row, out to the west switches, with a stub up
-    # into each x1 plate; x3's runs under the north row. Neither passes under the other's
-    # plates.
+    # x1 bus on Metal4 in the gap between the ring's south row and the stack, with a short
+    # stub up into each x1 plate; x3's runs in the gap below the north row. Neither passes
+    # under the other's plates, and neither runs under the grounded ring.
     drawing = half.drawing
     groups = [(first, last) for first, last, net in column_groups(BOTTOM_NET)
               if net == half.net("x1")]
     bus_y = x_bus_y(half)
     stubs = [half.x(STRIP_EAST - X_BUS_WIDTH / 2)]
     stubs += [column_x(first) + 2.0 for first, _ in groups]
-    ends = stubs + [stub + X_BUS_WIDTH for stub in stubs] + [half.x(column_x(-4))]
+    ends = stubs + [stub + X_BUS_WIDTH for stub in stubs]
     drawing.box("metal4", min(ends), bus_y, max(ends), bus_y + X_BUS_WIDTH)
     if half.mirrored:
         inside = (row_y(2) + STACK_UNIT - 3.0, row_y(2) + STACK_UNIT - 1.0)
@@ -497,12 +524,15 @@ def draw_half(half):
         drawing.box("metal4", x, min(bus_y, inside[0]), x + X_BUS_WIDTH,
                     max(bus_y + X_BUS_WIDTH, inside[1]))
         drawing.via("via4", x, inside[0], x + X_BUS_WIDTH, inside[1])
-    half.label("metal4", "x1", column_x(-4) + 1.0, bus_y + X_BUS_WIDTH / 2)
+    half.label("metal4", "x1", STRIP_EAST, bus_y + X_BUS_WIDTH / 2)
 
 
 def x_bus_y(half):
-    """Lower edge of the x1 (x3) bus under the ring's south (north) row."""
-    return row_y(3 if half.mirrored else 0) + 2.0
+    """Lower edge of the x1 (x3) bus in the gap between the stack and the ring's south
+    (north) row."""
+    if half.mirrored:
+        return row_y(3) - M5_OVER_MIM - X_BUS_OFFSET - X_BUS_WIDTH
+    return row_y(0) + STACK_UNIT + M5_OVER_MIM + X_BUS_OFFSET
 
 
 def group_centre(first, last):
@@ -543,19 +573,30 @@ def draw_steps(half):
         half.via("topvia2", centre - 0.45, track + 0.55, centre + 0.45, track + 1.45)
         half.box("topmetal2", west_end, track, centre + 0.95, track + 2.0)
 
-    # C1' in the plate's south-west corner, where the least of x1 surrounds it, its top plate
-    # taken south to outn
+    # C1' west of the strips on its own island of x1, no wider than MIM.c asks, joined to the
+    # bar by a neck along its head, away from the strap that takes its top plate south to outn
     centre = column_x(-2) + comp_width / 2
     y = region_bottom
     half.place(comp, centre - comp_width / 2, y)
-    middle = y + comp_length / 2
-    # TopVia2 off the plate, in the gap above the ring's south row, so that the strap to
-    # outn crosses x1 only at the edge of the plate
-    pad = row_y(0) + STACK_UNIT - 0.13 + 1.64 + 1.05
-    half.box("topmetal1", centre - 0.82, pad, centre + 0.82, middle + 0.82)
-    half.via("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
+    island = centre + comp_width / 2 + M5_OVER_MIM
+    head = y + comp_length + M5_OVER_MIM
+    half.box("metal5", island, head - COMP_NECK, STRIP_EAST - (STRIP_COUNT - 1) * STRIP_PITCH,
+             head)
+    # TopVia2 straight on the plate, with the least TopMetal1 that encloses it. What the
+    # 1.33 um plate lacks of its 1.9 um lies over the island's own rim, not beyond it.
+    top_edge = y + comp_length
+    pad = top_edge - 0.5 - 0.45
+    half.box("topmetal1", centre - 0.95, top_edge - 1.9, centre + 0.95, top_edge)
+    half.box("topvia2", centre - 0.45, pad - 0.45, centre + 0.45, pad + 0.45)
     middle = pad
     net = half.net("outn")
+    # east over the ring's south row, whose grounded plates shield the x1 bus beneath, and
+    # south to the output line only past the x1 riser
+    run = row_y(0) + STACK_UNIT / 2
+    half.box("topmetal2", centre - 1.0, run - 1.0, centre + 1.0, middle + 0.95)
+    half.box("topmetal2", centre - 1.0, run - 1.0, COMP_DROP_X + 1.0, run + 1.0)
+    centre = COMP_DROP_X
+    middle = run
     half.drawing.output_taps.append((net, half.x(centre)))
     line = OUT_PAIR_Y[net]
     other = min(y for name, y in OUT_PAIR_Y.items() if name != net)
@@ -579,6 +620,9 @@ def draw_south(half):
     centre = group_centre(first, last)
     drawing.via("topvia2", centre - 0.45, row_y(1) + 1.0, centre + 0.45, row_y(1) + 1.9)
     drawing.box("topmetal2", centre - 1.0, O_DROP_Y - 1.0, centre + 1.0, row_y(1) + 2.4)
+    # grounded under the drop where it crosses the x1 bus in the gap above the ring
+    drawing.box("topmetal1", centre - 1.5, row_y(0) + STACK_UNIT - 1.0, centre + 1.5,
+                row_y(1) + 0.13 - 1.64)
     rise_to_top(drawing, centre, O_DROP_Y)
     drawing.label("topmetal2", half.net("o1"), centre, O_DROP_Y + 3.0)
 
@@ -594,6 +638,9 @@ def draw_north(half):
                     row_y(2) + STACK_UNIT - 1.1)
         drawing.box("topmetal2", centre - 1.0, row_y(2) + STACK_UNIT - 2.55, centre + 1.0,
                     bus + 2.0)
+        # grounded under the exit where it crosses the x3 bus in the gap below the ring
+        drawing.box("topmetal1", centre - 1.5, row_y(2) + STACK_UNIT - 0.13 + 1.64,
+                    centre + 1.5, row_y(3) + 1.0)
     drawing.box("topmetal2", min(centres) - 1.0, bus, max(centres) + 1.0, bus + 2.0)
     port = half.x(GN_PORT_X)
     drawing.box("topmetal2", port - 1.0, bus, port + 1.0, G_PORT_Y)
@@ -610,17 +657,18 @@ PORTS = {"vrefp", "vcm", "vrefn", "vtrp", "vtrn", "sp", "sz", "sn", "trim0", "tr
 UNUSED_PORTS = ["p1", "pd", "pdd", "pdd_b"]
 PLATE_BIT = {"fixed": "vdd", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2"}
 
-# Bands of tracks, nearest the devices above them first. o1 and o3 share a track with
-# a reference below it on both sides; the output pair and x1/x3 sit between quiet lines,
-# away from the clocks, because a clock beside one output only kicks the pair apart and
-# x1 and x3 float in p2. Grounded lines part the selects, and each complementary pair of
-# step-plate controls from the next, because a control that switches would otherwise kick
-# its quiet neighbour, driven by a minimum gate, half way to a threshold.
+# Bands of tracks, nearest the devices above them first. x1/x3 comes second, between two
+# empty tracks, so that its lanes cross only o1's track (C1's own pair) and stay short.
+# The output pair sits between quiet lines, away from the clocks, because a clock beside
+# one output only kicks the pair apart. Grounded lines part the selects, and each
+# complementary pair of step-plate controls from the next, because a control that switches
+# would otherwise kick its quiet neighbour, driven by a minimum gate, half way to a
+# threshold.
 SOUTH_ROW_Y = -32.0
 SHIELD = ("vss shield",)
 SOUTH_TRACKS = (
-    [("o1", "o3"), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",), ("p2_b",), ("vrefp",), (),
-     ("x1", "x3"), (), ("vtrn",)]
+    [("o1", "o3"), (), ("x1", "x3"), (), ("vrefn",), ("outp",), ("outn",), ("vcm",), ("p2",),
+     ("p2_b",), ("vrefp",), ("vtrn",)]
     + [(f"fp_{plate}", f"fn_{plate}") for plate in PLATES]
     + [("vtrp",), SHIELD]
     + [track for select in ("sp", "sn", "sz", "sp_b", "sn_b", "sz_b") for track in ((select,), SHIELD)]
@@ -667,8 +715,8 @@ def south_half(row, net):
     middle = (first + row.cursor) / 2
     row.ptap()
     if COMP_MOS:
-        # its gate lane (x1) kept well clear of its source and drain lanes (outn)
-        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", spread=4.0)
+        # x1 on the west lane, outn's source and drain joined on the east one
+        row.mos("nmos", COMP_MOS, net("outn"), net("x1"), net("outn"), "vss", joined=True)
         row.ptap()
     row.mos("pmos", STACK_P, net("o1"), "p2_b", net("outp"), net("outp"))
     row.mos("nmos", STACK_N, net("o1"), "p2", net("outp"), "vss")
@@ -733,17 +781,24 @@ def draw_devices(drawing):
 
         row = Row(half, SOUTH_START, SOUTH_ROW_Y, south, "metal3")
         dac_x = south_half(row, net)
+        if dac_x > COMP_DROP_X - 3.0:
+            raise ValueError(f"x1 riser at {dac_x:.2f} under the C1' strap")
         if row.cursor > SOUTH_END:
             raise ValueError(f"south row runs to {row.cursor:.2f}, past {SOUTH_END}")
 
-        # risers: x1 from its bus, the plates from their TopMetal2 tracks, o1 and outp from above.
-        # x1 leaves its bus on a Metal4 stub south, clear of the ring, and drops on Metal5;
-        # x3's stub comes down from the north row under its own plates of the step region.
-        bus = x_bus_y(half)
+        # risers: x1 from the step region, the plates from their TopMetal2 tracks, o1 and outp
+        # from above. x1 leaves the foot of the step region on a Metal3 stub south under the
+        # ring and drops on Metal5, and x3 alike in the N half.
         drop = row_y(0) - M5_OVER_MIM - 1.5
-        half.box("metal4", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
-                 bus + X_BUS_WIDTH)
-        half.via("via4", dac_x - 0.1, drop - 0.1, dac_x + 0.1, drop + 0.1)
+        # on Metal3 under the ring, where Metal4 would see its grounded plate, up to the
+        # step region's bar, which reaches the bus through the first strip
+        bar = row_y(1) - M5_OVER_MIM + 0.5
+        half.box("metal3", dac_x - X_BUS_WIDTH / 2, drop - 0.3, dac_x + X_BUS_WIDTH / 2,
+                 bar + 0.2)
+        for y in (drop, bar):
+            half.via("via3", dac_x - 0.1, y - 0.1, dac_x + 0.1, y + 0.1)
+            half.via("via4", dac_x - 0.1, y - 0.1, dac_x + 0.1, y + 0.1)
+            half.box("metal4", dac_x - 0.2, y - 0.2, dac_x + 0.2, y + 0.2)
         south.riser(net("x1"), half.x(dac_x), drop)
         tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
         for plate, x in PLATE_RISERS.items():
