@@ -51,20 +51,20 @@ xnand_cm p1_b p2_b sz_b bit cm_on vdd vss basim_core_nand4
 xinv_cm cm_on cm_off vdd vss basim_core_inv
 
 * x1 side, vtrn for sp and vtrp for sn
-xnp_trn fp sp_on vtrn vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 0.35 um beats minimum length mid-rail
-xpp_trn fp sp_off vtrn vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; TG 7.3k tt, 48k slow, tau < 2 ns on 38 fF
-xnp_trp fp sn_on vtrp vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnp_trn
-xpp_trp fp sn_off vtrp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpp_trn
-xnp_cm fp cm_on vcm vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnp_trn
-xpp_cm fp cm_off vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpp_trn
+xnp_trn fp sp_on vtrn vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.35 um beats minimum length mid-rail, 4x for slow and cold
+xpp_trn fp sp_off vtrn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; TG 1.8k tt, 12k slow, so the plate reaches vtrn within pd at slow
+xnp_trp fp sn_on vtrp vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
+xpp_trp fp sn_off vtrp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
+xnp_cm fp cm_on vcm vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
+xpp_cm fp cm_off vcm vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
 
 * x3 side, mirrored
-xnn_trp fn sp_on vtrp vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnp_trn
-xpn_trp fn sp_off vtrp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpp_trn
-xnn_trn fn sn_on vtrn vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnp_trn
-xpn_trn fn sn_off vtrn vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpp_trn
-xnn_cm fn cm_on vcm vss sg13_lv_nmos w=0.5u l=0.35u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as xnp_trn
-xpn_cm fn cm_off vcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xpp_trn
+xnn_trp fn sp_on vtrp vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
+xpn_trp fn sp_off vtrp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
+xnn_trn fn sn_on vtrn vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
+xpn_trn fn sn_off vtrn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
+xnn_cm fn cm_on vcm vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
+xpn_cm fn cm_off vcm vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
 .ends basim_core_plate
 
 .subckt basim_core o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sp sz sn trim0 trim1 trim2
@@ -196,22 +196,23 @@ xinv_sn sn sn_b vdd vss basim_core_buf_inv
 * which leaves only a DAC-gain error that the trim takes up.
 * The reset's opening kicks x1 and x3 by about 10 mV through C2 and C4 only 0.8 ns
 * before the selects fall. Both sides must settle that kick equally, or what is left
-* is a differential error of sign D, so the PMOS is as strong as the NMOS.
-xdn1 x1 sp vrefn vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; Ron 0.57k tt, 0.9k slow at 0.35 V
-xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.5k tt, 0.6k slow at 0.85 V, settles the reset's kick as fast as xdn1
+* is a differential error of sign D, so both switches are wide and the PMOS
+* about as fast as the NMOS.
+xdn1 x1 sp vrefn vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; Ron 0.29k tt, 0.45k slow at 0.35 V
+xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.5k tt, 0.6k slow at 0.85 V
 xdzn1 x1 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; with xdzp1, TG 0.4k tt, 1.4k slow at 0.6 V
 xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; well on vcm, removes body effect
 
 * half-size dummies, driven by the opposite select edge
-xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of xdn1
+xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half of xdn1
 xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp1
 
 * DAC switches on x3
-xdn3 x3 sn vrefn vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; as xdn1
+xdn3 x3 sn vrefn vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as xdn1
 xdp3 x3 sp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xdp1
 xdzn3 x3 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xdzn1
 xdzp3 x3 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; as xdzp1
-xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half of xdn3
+xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half of xdn3
 xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp3
 
 * Reset of gn and gp, on for p1 or pd
