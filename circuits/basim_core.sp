@@ -196,23 +196,24 @@ xinv_sn sn sn_b vdd vss basim_core_buf_inv
 * which leaves only a DAC-gain error that the trim takes up.
 * The reset's opening kicks x1 and x3 by about 10 mV through C2 and C4 only 0.8 ns
 * before the selects fall. Both sides must settle that kick equally, or what is left
-* is a differential error of sign D, so both switches are wide and the PMOS
-* about as fast as the NMOS.
-xdn1 x1 sp vrefn vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; Ron 0.29k tt, 0.45k slow at 0.35 V
-xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.5k tt, 0.6k slow at 0.85 V
+* is a differential error of sign D, so the NMOS and the PMOS are sized for equal
+* on resistance over the corners. They are no wider than that because the NMOS
+* dummy sits on through p2 and its gate current, about 0.4 nA at ff and 85 C, charges x1.
+xdn1 x1 sp vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; Ron 0.41k tt, 0.63k slow, 0.78k ss 85 C at 0.35 V
+xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.52k tt, 0.62k slow, 0.62k ss 85 C at 0.85 V
 xdzn1 x1 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; with xdzp1, TG 0.4k tt, 1.4k slow at 0.6 V
 xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; well on vcm, removes body effect
 
 * half-size dummies, driven by the opposite select edge
-xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half of xdn1
+xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn1
 xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp1
 
 * DAC switches on x3
-xdn3 x3 sn vrefn vss sg13_lv_nmos w=6u l=0.25u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; as xdn1
+xdn3 x3 sn vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xdn1
 xdp3 x3 sp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xdp1
 xdzn3 x3 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xdzn1
 xdzp3 x3 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; as xdzp1
-xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=3u l=0.25u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; half of xdn3
+xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn3
 xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp3
 
 * Reset of gn and gp, on for p1 or pd
