@@ -359,7 +359,7 @@ end
 SETTLE_PROBE_NODES = ("x1", "x3", "gn", "gp", "o1", "o3", "vtrp", "vtrn", "vrefp", "vrefn", "vcm", "pd", "pdd",
                       "xcore.fp_fixed", "xcore.fn_fixed", "xcore.fp_trim2", "xcore.fn_trim2")
 SETTLE_PROBES = "save " + " ".join(f"v({node})" for node in SETTLE_PROBE_NODES)
-SETTLE_PROBE_RECORD = "wrdata settle_probe " + " ".join(f"v({node})" for node in SETTLE_PROBE_NODES)
+SETTLE_PROBE_RECORD = "wrdata dac_path " + " ".join(f"v({node})" for node in SETTLE_PROBE_NODES)
 
 
 def settle_deck():
@@ -373,7 +373,7 @@ def settle_deck():
 tran 20p $&tstop 0 200p
 {RECORD}
 wrdata settle_0 vin res p1 p2 code0 code1
-{SETTLE_PROBE_RECORD.replace("settle_probe", "settle_probe_0")}
+{SETTLE_PROBE_RECORD.replace("dac_path", "dac_path_0")}
 
 * reference: the warm-up conversion at the nominal rate, the judged ones {SLOW} times slower
 alterparam slow={SLOW}
@@ -381,7 +381,7 @@ reset
 tran 20p $&tstop_slow 0 {200 * SLOW}p
 {RECORD}
 wrdata settle_1 vin res p1 p2 code0 code1
-{SETTLE_PROBE_RECORD.replace("settle_probe", "settle_probe_1")}
+{SETTLE_PROBE_RECORD.replace("dac_path", "dac_path_1")}
 .endc
 .end
 """

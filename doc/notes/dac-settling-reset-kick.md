@@ -73,5 +73,5 @@ happened to settle alike there. With only the PMOS widened, tt read 0.0027 and
 slower side. The rows at 20 MS/s are still missed (0.04 to 0.28 % FS), where the selects
 fall 0.4 ns after pd.
 
-The settle testbench writes settle_probe_0 and settle_probe_1 beside its judged records,
+The settle testbench writes dac_path_0 and dac_path_1 beside its judged records,
 with the DAC-path nodes above, for this kind of comparison.
