@@ -206,7 +206,7 @@ xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76
 
 * half-size dummies, driven by the opposite select edge
 xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn1
-xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp1
+xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5/8 of xdp1, brings the DAC gain back to that of the 4 um switch
 
 * DAC switches on x3
 xdn3 x3 sn vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xdn1
@@ -214,7 +214,7 @@ xdp3 x3 sp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=
 xdzn3 x3 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xdzn1
 xdzp3 x3 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; as xdzp1
 xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn3
-xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp3
+xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; as xdp1_dummy
 
 * Reset of gn and gp, on for p1 or pd
 * It opens with pd, before pdd removes the DAC selects, so its charge stays common mode.
