@@ -10,7 +10,7 @@ two of the step plates in both runs of the settle testbench (tt, 85 C, extracted
 and compared them at the same point of each conversion. At the fall of pd every one of
 them agreed between the nominal run and the slowed reference within 0.02 mV, and the
 trim levels and step plates within 0.3 mV, so nothing in the DAC path was still moving
-when pd ended. The 2 mV seen on x1 - x3 at the fall of pdd only reflects the longer time
+when pd ended. The 2 mV difference on x1 - x3 at the fall of pdd only reflects the longer time
 after pd in the reference (pdd falls 0.5 ns after pd at 10 MS/s and 2 ns in the reference).
 Replacing the 6.3 kohm trim-level sources with 10 ohm, or taking the wiring off the
 step-plate controls, moved the error by under 0.01 mV. The runs parted between the fall
@@ -39,7 +39,7 @@ within the 0.8 ns and settle alike at every corner:
 |---|---|---|---|
 | xdp1, xdp3 | 4 um / 0.13 um | 8 um / 0.13 um | 0.52k / 0.62k / 0.62k at 0.85 V |
 | xdn1, xdn3 | 3 um / 0.25 um | 4 um / 0.25 um | 0.41k / 0.63k / 0.78k at 0.35 V |
-| xdp1_dummy, xdp3_dummy | 2 um | 4 um | half of the switch |
+| xdp1_dummy, xdp3_dummy | 2 um | 5 um | 5/8 of the switch |
 | xdn1_dummy, xdn3_dummy | 1.5 um | 2 um | half of the switch |
 | step-plate switches | 0.5 um NMOS, 1 um PMOS | 2 um, 4 um | a quarter of the former 48 kohm at slow |
 
@@ -56,22 +56,31 @@ whose well is on vcm and so sits 0.25 V below x3. The reference's p2 is 143 ns l
 so about 1 nA between the halves moves its residue by 0.4 mV. With a 6 um NMOS the
 testbench read 0.043 % FS at fast and 85 C, almost all of it from this leakage. With
 4 um it reads 0.035 %, and slow at 85 C is about as good as it gets before the NMOS
-becomes the slower side.
+becomes the slower side there.
+
+The wider switches inject more charge when they open. With half-size dummies the DAC
+gain at slow fell by 0.14 % (1.2 trim steps) and the trim testbench's best code moved
+from 5 to 7, the end of its range. PMOS dummies of 5/8 of the switch take the extra
+charge back. At slow the trim testbench now picks code 4, which is also its best
+(trim.steps_from_best 0, production error 0.224 % FS against 0.229 % FS at code 5
+before, extracted core), and its DAC gain at every code is about 0.1 % above what it
+was. The skew testbench at tt reads an input-path gain error of -0.926 % against
+-0.93 % before, so the input path did not move.
 
 The settle testbench now reads (settle.error_pct_fs, `signoff sim` of the settle bench,
 extracted core, in % FS):
 
 | corner | -40 C before | -40 C after | 85 C before | 85 C after |
 |---|---|---|---|---|
-| tt | 0.0508 | 0.0099 | 0.0523 | 0.0151 |
-| slow | 0.0766 | 0.0202 | 0.0149 | 0.0353 |
-| fast | | 0.0111 | | 0.0346 |
+| tt | 0.0508 | 0.0089 | 0.0523 | 0.0154 |
+| slow | 0.0766 | 0.0197 | 0.0149 | 0.0358 |
+| fast | | 0.0109 | | 0.0353 |
 
 The 85 C figure at slow was low before only because the 3 um NMOS and the 4 um PMOS
 happened to settle alike there. With only the PMOS widened, tt read 0.0027 and
 0.0056 % FS but slow read 0.098 and 0.084 % FS, because the NMOS was then the
-slower side. The rows at 20 MS/s are still missed (0.04 to 0.28 % FS), where the selects
-fall 0.4 ns after pd.
+slower side. The rows at 20 MS/s, where the selects fall 0.4 ns after pd, are still
+missed (0.03 to 0.29 % FS, against 0.09 to 0.29 % FS at tt and slow before).
 
 The settle testbench writes dac_path_0 and dac_path_1 beside its judged records,
 with the DAC-path nodes above, for this kind of comparison.
