@@ -52,7 +52,7 @@ xinv_cm cm_on cm_off vdd vss basim_core_inv
 
 * x1 side, vtrn for sp and vtrp for sn
 xnp_trn fp sp_on vtrn vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.35 um beats minimum length mid-rail, 4x for slow and cold
-xpp_trn fp sp_off vtrn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; TG 1.8k tt, 12k slow, so the plate reaches vtrn within pd at slow
+xpp_trn fp sp_off vtrn vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; TG about 1.8k tt, 12k slow, so the plate reaches vtrn within pd at slow
 xnp_trp fp sn_on vtrp vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
 xpp_trp fp sn_off vtrp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xpp_trn
 xnp_cm fp cm_on vcm vss sg13_lv_nmos w=2u l=0.35u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; as xnp_trn
@@ -204,7 +204,7 @@ xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=
 xdzn1 x1 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; with xdzp1, TG 0.4k tt, 1.4k slow at 0.6 V
 xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; well on vcm, removes body effect
 
-* half-size dummies, driven by the opposite select edge
+* dummies, driven by the opposite select edge
 xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn1
 xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5/8 of xdp1, brings the DAC gain back to that of the 4 um switch
 
