@@ -111,7 +111,7 @@ xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 * to vtrn (vtrp) in pd for sp, to vtrp (vtrn) for sn, and back to vcm in p2. The
 * return injects Cu D VDAC/16 into the floating x1, which adds Cu/8C to the DAC
 * gain, 0.054% for one unit. About 4 Cx of units cancel the Cx/2C left above.
-* 12 fixed units (25.6 fF) put the typical best code near 3.5, and
+* 22 fixed units (47 fF) put the best code of the extracted core near 5 to 7, and
 * trim0..2 add 2, 4 and 8 units (about 0.1% a step, 0.75% range).
 xplate_fixed vdd sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_fixed fn_fixed vdd vss basim_core_plate
 xplate_trim0 trim0 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim0 fn_trim0 vdd vss basim_core_plate
@@ -131,6 +131,16 @@ xunit_x1_fixed_9 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x1_fixed_10 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x1_fixed_11 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x1_fixed_12 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_13 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_14 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_15 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_16 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_17 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_18 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_19 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_20 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_21 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_22 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim0, 2 units
 xunit_x1_trim0_1 fp_trim0 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
@@ -165,6 +175,16 @@ xunit_x3_fixed_9 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x3_fixed_10 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x3_fixed_11 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x3_fixed_12 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_13 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_14 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_15 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_16 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_17 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_18 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_19 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_20 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_21 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_22 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * trim0, 2 units
 xunit_x3_trim0_1 fn_trim0 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM

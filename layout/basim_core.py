@@ -16,7 +16,7 @@ COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wide enough to hold the TopVia2 of it
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
-STEP_GROUPS = [("fixed", 12), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
+STEP_GROUPS = [("fixed", 22), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
 
 # Transistors: (w, l, fingers) in um, as in circuits/basim_core.sp
 STACK_N = (3, 0.35, 2)      # xsn1, xsn3
