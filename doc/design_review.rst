@@ -52,12 +52,12 @@ First review
        DAC-path trim cannot reach.
      - serious
      - C1' and C3' cross-coupled from x1 to outn and x3 to outp, C2' and C4' as always-on
-       DAC step units, both sized from the o1 capacitance estimate.
+       DAC step units. C1'/C3' are now an NMOS overlap device beside a MIM, sized on the
+       extracted core (see L1 and R3-1).
      - ``skew`` adds a minimum MIM on o1 and on x1 and prints the gain slope
-       (``o1_gain_slope_pct_per_ff``, ``x1_gain_slope_pct_per_ff``); ``gain``. The o1 slope
-       is first order (about -0.048 % per fF at every corner), because C1' is a MIM and
-       does not follow an added capacitance. The residue gain reads +1.0 % at slow, so the
-       cancellation does not yet hold to 1 fF at every corner; ``residue_error`` is pending.
+       (``o1_gain_slope_pct_per_ff``, ``x1_gain_slope_pct_per_ff``) and the input-path gain
+       (row ``input_gain``); ``gain``. The o1 slope stays first order (about -0.046 % per fF),
+       because no compensation can follow a capacitance added after sizing.
    * - DR5
      - A 0.1 % trim step needs about 0.25 fF, below the smallest legal MIM (about 2.15 fF).
      - serious
@@ -116,8 +116,8 @@ Second review
      - The code is chosen at the corner's process with 27 C and 1.2 V, then kept while the
        residue is measured at the corner's own supply and temperature.
      - ``trim`` (``residue_err_pct_fs`` at the corner with the production code). The case is
-       real: with the production code the residue error is 0.32 % FS at slow (0.084 % FS at
-       fast), and the row is pending.
+       real: on the extracted core the production code leaves 0.012 % FS at ff, 27 C and
+       1.2 V but 0.136 % FS at ff, 85 C and 1.32 V, and ``residue_error`` is pending there.
    * - R2-2
      - DAC selects gated by pd turn off on the same edge that opens the gp/gn reset, so the
        order depends on gate delays.
