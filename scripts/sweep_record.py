@@ -28,7 +28,7 @@ SWEEPS = {
                  for corner in MISMATCH_CORNERS for bench in MISMATCH_BENCHES],
 }
 
-FIGURES = re.compile(r"^(\w+) (\w+)( mismatch)?: (.+)$")
+FIGURES = re.compile(r"^(\w+) (\w+)((?: [\w.=-]+)*?)( mismatch)?: (.+)$")
 ROW = re.compile(r"^row (\w+), (.+)$")
 NUMBER = r"-?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 VALUE = re.compile(rf"^{NUMBER}(\.\.{NUMBER}\(sigma {NUMBER}\))?$")
@@ -48,12 +48,14 @@ def parse(output):
             rows.append((row.group(1), row.group(2)))
             continue
         found = FIGURES.match(line)
-        if found and "=" in found.group(4):
-            for item in found.group(4).split(", "):
+        if found and "=" in found.group(5):
+            where = found.group(3).strip()
+            for item in found.group(5).split(", "):
                 name, _, value = item.partition("=")
                 if not VALUE.match(value.strip()):
                     raise RecordError(f"unreadable figure '{item}'")
-                figures[name.strip()] = value.strip()
+                key = f"{name.strip()} ({where})" if where else name.strip()
+                figures[key] = value.strip()
     if not figures:
         raise RecordError("the run printed no figure")
     return figures, rows
@@ -65,12 +67,10 @@ def run(config, bench, corner, samples, jobs):
                "-j", str(jobs), "--out", out]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    if done.returncode != 0:
-        return None, [], f"signoff sim exited {done.returncode}: " + text.strip().splitlines()[-1]
     try:
         figures, rows = parse(text)
     except RecordError as error:
-        return None, [], str(error)
+        return None, [], f"{error} (signoff sim exited {done.returncode})"
     return figures, rows, ""
 
 

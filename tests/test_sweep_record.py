@@ -51,3 +51,11 @@ def test_no_figure_fails():
 def test_garbled_figure_fails():
     with pytest.raises(sweep_record.RecordError):
         sweep_record.parse("skew tt: gain_plain=2.0006, gain_shift_pct\n")
+
+
+def test_figures_at_other_temperatures_keep_their_place():
+    text = ("stab ss_high_cold temp=-40: pm_dm_deg=81.8, loop_dm_db=74.3\n"
+            "stab ss_high_cold temp=85: pm_dm_deg=71.3, loop_dm_db=71.4\n")
+    figures, _ = sweep_record.parse(text)
+    assert figures == {"pm_dm_deg (temp=-40)": "81.8", "loop_dm_db (temp=-40)": "74.3",
+                       "pm_dm_deg (temp=85)": "71.3", "loop_dm_db (temp=85)": "71.4"}

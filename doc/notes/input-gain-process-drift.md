@@ -47,3 +47,8 @@ The point at ss, 1.08 V and -40 C is the odd one. There the output common mode f
 about 8 mV through p2 and the differential residue drifts by 0.3 mV with it, with either
 output short. The same testbench run by hand at 2.5 MS/s reads +0.018 % there, so about
 0.1 % of that point is the amplifier's p2 behaviour at slow and cold, not charge.
+
+The sizes above are those of the schematic core. On the extracted core C1' and C3' were
+re-sized to a 6.36 um NMOS beside a 2.0 um by 1.33 um MIM, because the extra load on o1 is
+wiring, which follows neither the MIM corner nor the devices (design notes, drawn capacitor
+core).
