@@ -65,32 +65,42 @@ The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as
 
 ## Getting started
 
-A fresh machine needs ngspice (45 or later, with OSDI), Yosys with `read_slang`, the IHP SG13G2
-kit under `PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command. Only a
-run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the pending list in `signoff/pending`.
+A fresh machine needs ngspice (45 or later, with OSDI), Yosys with `read_slang`, KLayout with its
+Python module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pip, and
+`signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
 The main job simulates the typical ramp on transistors and plots input, code and residue to
 `build/ramp_tt.png`:
 
     make ramp
 
+The capacitor core is drawn by a KLayout script into `build/layout/basim_core.gds`, and its
+picture is made from that GDS:
+
+    make layout layout_png
+
 The tests run the project's own Python tests, then `signoff run` on each configuration in
 `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. While designing, one bench at one
-corner is run with `signoff sim signoff/basim.toml BENCH --corner tt`.
+`.ci/run` installs what is missing, calls `make test` and prints its wall and CPU time.
+While designing, one bench at one corner is run with
+`signoff sim signoff/basim.toml BENCH --corner tt`. Two sweeps run outside CI and write
+committed records: `make crossings` (each block's shortest bench at the crossings of the
+ranges) and `make mismatch` (the 30-seed gain and comparator benches at slow and fast).
 
 ## Files
 
 | path | contents |
 |---|---|
-| `circuits/` | one subcircuit per block, and `basim_mdac.sp`, the top level (wiring only) |
+| `circuits/` | one subcircuit per block, `basim_core_wires.sp` (estimated loads of the wires between the drawn core and the other blocks) and `basim_mdac.sp`, the top level (wiring only) |
+| `layout/` | `basim_core.py`, the KLayout script that draws the capacitor core from the kit's PCells |
 | `logic/` | `basim_logic.sv` and the Yosys script that maps it onto kit cells |
 | `benches/` | ngspice testbenches run by sign-off; whole-stage decks include `stage_fixture.sp` |
-| `scripts/` | measurements of the whole-stage decks, the trim procedure and testbench, the logic netlister |
-| `signoff/` | `basim.toml`, the locked limits, and `pending`, the rows not met yet |
-| `doc/` | the design review table and the design notes |
-| `tests/` | Python tests of the measurements, the trim procedure and the netlister |
+| `scripts/` | measurements of the decks, the trim procedure and testbench, the logic netlister, the core's coupling read-out, the layout picture, the sweep records and the run-time shares |
+| `signoff/` | `basim.toml` (the stage), `basim_core.toml` (the drawn core), the locked limits, and `pending`, the rows not met yet |
+| `sweeps/` | the crossing corners of `make crossings` |
+| `doc/` | the design review table, the noise derivation, the sweep records and the design notes |
+| `tests/` | Python tests of the measurements, the trim procedure, the netlister and the layout scripts; planted faults in `tests/faults/` |
