@@ -20,7 +20,7 @@ def main(argv=None):
     parser.add_argument("waveform", help="wrdata file of the ramp deck")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="BASIM ramp, typical corner, schematic")
+    parser.add_argument("--title", default="BASIM ramp, typical corner, extracted core")
     args = parser.parse_args(argv)
     try:
         time, waves = read_wrdata(args.waveform, ["vin", "res", "p1", "p2", "code0", "code1"])

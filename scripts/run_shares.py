@@ -2,7 +2,8 @@
 """Core-minutes of each bench in a sign-off build folder, from the times of its run folders.
 
 Every ngspice run is one thread, so the time from a run's command file to its newest file is
-the core time it took. Runs are grouped by configuration, check group and bench.
+the core time it took. A command bench that runs two simulations at a time is counted once, so
+its share is a lower bound. Runs are grouped by configuration, check group and bench.
 """
 
 import argparse
@@ -12,14 +13,16 @@ import sys
 
 def run_folders(top):
     for folder, _, files in os.walk(top):
-        if "run.log.cmd" in files:
-            yield folder, files
+        for command in ("run.log.cmd", "command.log.cmd"):
+            if command in files:
+                yield folder, files, command
+                break
 
 
 def shares(top):
     totals = {}
-    for folder, files in run_folders(top):
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
+    for folder, files, command in run_folders(top):
+        start = os.path.getmtime(os.path.join(folder, command))
         end = max(os.path.getmtime(os.path.join(folder, name)) for name in files)
         parts = os.path.relpath(folder, top).split(os.sep)
         if len(parts) < 3:

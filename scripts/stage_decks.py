@@ -274,7 +274,7 @@ echo "total_mw = $&total_mw"
 """
 
 
-def startup_deck(count=12):
+def startup_deck(count=24):
     return f"""* BASIM startup: supply ramp from every node at zero, then conversions until the stage has settled
 {GENERATED}
 {STAGE_INCLUDES}

@@ -34,3 +34,15 @@ def test_shallow_run_folder_fails(tmp_path):
     make_run(tmp_path, ["loose"], 1000, 1060)
     with pytest.raises(ValueError):
         run_shares.shares(tmp_path)
+
+
+def test_command_bench_counts(tmp_path):
+    folder = tmp_path / "basim" / "spec" / "trim" / "tt"
+    folder.mkdir(parents=True)
+    command = folder / "command.log.cmd"
+    log = folder / "command.log"
+    command.write_text("python3 scripts/trim_bench.py\n")
+    log.write_text("done\n")
+    os.utime(command, (1000, 1000))
+    os.utime(log, (1180, 1180))
+    assert run_shares.shares(tmp_path)[("basim", "spec", "trim")] == pytest.approx((3.0, 1))

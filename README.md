@@ -25,43 +25,82 @@ Yosys onto the kit's standard cells and simulated as transistors in every whole-
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated junction
-and wire loads); nothing is drawn or extracted yet. They come from the `signoff run
-signoff/basim.toml` that `make test` makes on a clean clone (tt: typical, 1.2 V, 27 C; slow:
-ss, 1.08 V, -40 C; fast: ff, 1.32 V, 85 C). It ends in SIGNOFF OPEN, and its spec check takes
-about 33 minutes on 8 cores. Mismatch rows use 30 fixed seeds at typical, and their means
-are given beside the sigma.
+The capacitor core is drawn and extracted: every bench of `signoff/basim.toml` simulates the
+extracted netlist of basim_core (Magic, capacitance only) with the other blocks as hand-written
+schematics, which carry junction areas and estimated wire loads (`basim_core_wires` for the
+wires between the core and the undrawn blocks). Rows marked "extracted" below are such runs,
+"schematic" rows involve no part of the core. The figures come from the `signoff run` that
+`make test` makes on a clean clone (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast:
+ff, 1.32 V, 85 C). Sign-off reports both configurations as open, because the rows below that
+are not met and the parts not built stand in `signoff/pending`. Mismatch rows use 30 fixed
+seeds at typical, and their means are given beside the sigma.
+
+| row | limit | netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| function: bad points of the 17-point ramp | 0 | extracted | 0 | 0 | 0 |
+| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | extracted | 0.00003 % | 0.0039 % | 0.0010 % |
+| residue_error after production trim | at most 0.1 % FS | extracted | 0.015 % FS | 0.050 % FS | 0.136 % FS, not met |
+| trim_choice | at most 1 step | extracted | 0 (code 6) | 0 (code 5) | 0 (code 7) |
+| settling at -40 C / 85 C | at most 0.05 % FS | extracted | 0.012 / 0.018 | 0.030 / 0.039 | 0.013 / 0.037 |
+| gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0053 %, mean 0.019 % | | |
+| pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 74 / 64 |
+| pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 88 | 83 / 82 | 91 / 90 |
+| comparator_offset_hi | sigma at most 10 mV | schematic | sigma 6.7 mV, mean -3.1 mV | | |
+| comparator_offset_lo | sigma at most 10 mV | schematic | sigma 5.9 mV, mean +4.1 mV | | |
+| input_noise | at most 200 uVrms | extracted | 156 uVrms | | |
+| power | at most 3.6 mW | extracted | 1.32 mW | | |
+| startup | at most 20 conversions | extracted | STARTUP_TT | STARTUP_SLOW | STARTUP_FAST |
+| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | extracted | 0.078 / 0.126 | 0.142 / 0.176 | 0.082 / 0.056 |
+
+The project's own rows of the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| function: bad points of the 17-point ramp | 0 | 0 | 0 | 0 |
-| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | 0.0005 % | 0.0083 % | 0.0010 % |
-| residue_error after trim, at the corner's supply and temperature | at most 0.1 % FS | 0.023 % FS | 0.32 % FS, not met | 0.084 % FS |
-| trim_choice | at most 1 step | 0 | 0 | 1 |
-| settling at -40 C / 85 C | at most 0.05 % FS | 0.020 / 0.033 | 0.142 / 0.016, not met | 0.021 / 0.043 |
-| gain_error_mismatch | sigma at most 0.05 % | sigma 0.0083 %, mean 0.028 % | | |
-| pm_differential at -40 C / 85 C | at least 55 deg | 92 / 84 | 79 / 91 | 84 / 73 |
-| pm_common_mode at -40 C / 85 C | at least 55 deg | 97 / 101 | 99 / 97 | 101 / 102 |
-| comparator_offset_hi | sigma at most 10 mV | sigma 9.3 mV, mean +3.7 mV | | |
-| comparator_offset_lo | sigma at most 10 mV | sigma 8.0 mV, mean -2.9 mV | | |
-| input_noise | at most 200 uVrms | 342 uVrms, not met | | |
-| power | at most 3.6 mW | 1.01 mW | | |
-| startup | at most 20 conversions | 7 | 8 | 7 |
-| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | 0.136 / 0.117 | 0.75 / 0.37 | 0.085 / 0.087 |
+| input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | +0.049 / -0.007 % | -0.198 / +0.010 %, not met | +0.011 / -0.048 % |
+| p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | 0.09 / 0.04 mV | 0.36 / 0.14 mV | 0.04 / 0.20 mV |
+| p2_start_settle: the same in the settle testbench | at most 5 mV | 0.12 / 0.14 mV | 0.89 / 0.16 mV | 0.19 / 0.27 mV |
+| output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 269 uVrms | | |
+| phase_gaps | at least 0.8 ns | 1.49 ns | 1.75 ns | 1.27 ns |
+| reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 0.90 / 1.15 ns | 1.26 / 1.19 ns | 0.73 / 1.10 ns |
+| p1d and pdd delays | 0.3 to 1 ns | 0.67 / 0.57 ns | 0.90 / 0.76 ns | 0.55 / 0.46 ns |
 
-The slow and fast residue figures are taken with the code that production trim picks at
-27 C and 1.2 V on that process corner, so they include the drift of the gains with supply
-and temperature. At typical the trim testbench also prints the DAC-gain step per code
-(0.109 %), the trim range (0.77 %) and the DAC-level error not linear in D (0.0004 % FS).
-The phase order holds at every corner: the DAC selects fall 0.58 ns or more after pd opens
-the gp/gn reset, and p2 rises 1.26 ns or more after them. As a cross-check of the loop-gain
-margins, the overshoot of the residue in the settle runs reads as 67 to 72 degrees for a
-second-order loop. `signoff/pending` lists every row that is not met and every part that is
-not built yet (the model, the logic testbench and flow, the layout).
+The residue figures are taken with the code that production trim picks at 27 C and 1.2 V on
+that process corner, so they include the drift of the gains with supply and temperature. At
+fast that code leaves 0.012 % FS at 27 C and 1.2 V but 0.136 % FS at 85 C and 1.32 V (design
+notes, residue error at the fast corner). The trim testbench also prints the DAC-gain step per
+code (0.116 % at tt), the trim range (0.82 %) and the DAC-level error not linear in D
+(0.0004 % FS). The noise testbench gives 156 uVrms at the input in parts: amplifier, stage
+switches, the next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
+
+The drawn core (`signoff/basim_core.toml`) has no DRC error in the kit's deck and matches its
+schematic in LVS. Its couplings that move the gain, read from the extracted netlist, are
+0.375 fF between x1 and the outputs besides C1' (0.368 fF for x3, limit 0.5 fF), under 0.001 fF
+between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3
+(limit 1 fF). The planted layout fault, C1' drawn onto outp, is caught by LVS. Its own skew
+row reads CORE_SKEW on the extracted core, but sign-off counts it on the schematic only while
+the sampler and amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
 
 ![Ramp at typical](doc/ramp_tt.png)
 
 The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as `make ramp` does.
+
+![basim_core as drawn](doc/basim_core_layout.png)
+
+The layout picture is made by `scripts/layout_png.py` from the GDS, as `make layout_png` does.
+
+Two sweeps ran once outside CI, and their records are committed with every figure, misses
+too: `doc/records/mismatch.md` (30 seeds of the gain and comparator testbenches at slow and
+fast, all rows met; comparator sigma 8.2 and 7.6 mV at fast) and `doc/records/crossings.md`
+(skew, stab, cmp and phases at ss with 1.32 V, ff with 1.08 V, and both with the passives of
+the other extreme). At three crossings the input-path gain leaves its 0.1 % row, which is
+listed in `signoff/pending`.
+
+CI time is held to 150 core-minutes, with no run over 30 minutes, because a later machine may
+have 2 cores. CI_TIME_LINE Each bench's share, from `scripts/run_shares.py` on that run's build folder
+(core-minutes summed over its ngspice runs; the trim testbench runs two simulations at a time,
+so its share is a lower bound):
+
+SHARES_TABLE
 
 ## Getting started
 
