@@ -6,10 +6,10 @@ from the fifth conversion on, but the output common mode was still rising by 2 t
 conversion at the twelfth and last one (0.565, 0.570, 0.574 and 0.576 V), against the
 5 mV that the measurement asks of it. At tt it came within 5 mV at about the ninth.
 
-**Cause.** The switched-capacitor CMFB moves the load gates by a share of the error each
-cycle, and after the amplifier grew for noise and loop gain (larger load devices, three
-times the first-stage current) that share is smaller, so the common mode creeps up over
-more conversions. The first cut settled in 7 to 8. We have not measured the share itself.
+**Cause.** Not measured yet. The switched-capacitor CMFB moves the load gates by a share
+of the error each cycle, and the load devices are larger since the amplifier grew for noise
+and loop gain, so we expect that share to be smaller and the common mode to creep over more
+conversions. The first cut settled in 7 to 8.
 
 **Fix.** The testbench now runs 24 conversions after the supply ramp, so a stage that
 settles within the 20 conversions of the row is seen to stay settled. At slow it reads 11
