@@ -97,3 +97,8 @@ The differential output noise from 10 kHz to 1 GHz (``out_1ghz_uvrms``) is 268 u
 ``output_noise_1ghz``, takes the budget of the 200 uVrms input row: with 102 uVrms of sampled
 noise, 172 uVrms is left for the continuous parts, which is 344 uVrms at the outputs, taken
 as 340 uVrms.
+
+On the extracted core the clean-clone sign-off run reads, at typical, 102.3 uVrms from the
+amplifier, 40.9 uVrms from the stage switches, 38.9 uVrms from the next stage's switches and
+102.8 uVrms of sampled noise (C1 60.4, C2 73.8, DAC release 38.3), 155.6 uVrms in total, with
+269 uVrms at the outputs to 1 GHz. The DAC release grows with the extracted wiring on x1 and x3.

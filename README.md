@@ -49,7 +49,7 @@ seeds at typical, and their means are given beside the sigma.
 | comparator_offset_lo | sigma at most 10 mV | schematic | sigma 5.9 mV, mean +4.1 mV | | |
 | input_noise | at most 200 uVrms | extracted | 156 uVrms | | |
 | power | at most 3.6 mW | extracted | 1.32 mW | | |
-| startup | at most 20 conversions | extracted | STARTUP_TT | STARTUP_SLOW | STARTUP_FAST |
+| startup | at most 20 conversions | extracted | 10 | 11 | 10 |
 | settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | extracted | 0.078 / 0.126 | 0.142 / 0.176 | 0.082 / 0.056 |
 
 The project's own rows of the same run:
@@ -77,7 +77,7 @@ schematic in LVS. Its couplings that move the gain, read from the extracted netl
 0.375 fF between x1 and the outputs besides C1' (0.368 fF for x3, limit 0.5 fF), under 0.001 fF
 between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3
 (limit 1 fF). The planted layout fault, C1' drawn onto outp, is caught by LVS. Its own skew
-row reads CORE_SKEW on the extracted core, but sign-off counts it on the schematic only while
+row reads 0.00003 % at tt, 0.0039 % at slow and 0.0010 % at fast on the extracted core, but sign-off counts it on the schematic only while
 the sampler and amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
 
 ![Ramp at typical](doc/ramp_tt.png)
@@ -96,11 +96,27 @@ the other extreme). At three crossings the input-path gain leaves its 0.1 % row,
 listed in `signoff/pending`.
 
 CI time is held to 150 core-minutes, with no run over 30 minutes, because a later machine may
-have 2 cores. CI_TIME_LINE Each bench's share, from `scripts/run_shares.py` on that run's build folder
+have 2 cores. The clean-clone run of `.ci/run` that made these figures took 14.2 minutes of wall time on 8 cores and 86.7 core-minutes, as it printed. Each bench's share, from `scripts/run_shares.py` on that run's build folder
 (core-minutes summed over its ngspice runs; the trim testbench runs two simulations at a time,
 so its share is a lower bound):
 
-SHARES_TABLE
+| configuration | group | bench | runs | core-minutes |
+|---|---|---|---|---|
+| basim | spec | ramp | 3 | 20.4 |
+| basim | spec | startup | 3 | 20.3 |
+| basim | spec | trim | 3 | 12.5 |
+| basim | spec | settle | 12 | 11.4 |
+| basim | spec | skew | 9 | 8.0 |
+| basim | spec | gain | 30 | 6.3 |
+| basim | spec | power | 1 | 3.0 |
+| basim_core | spec | skew | 3 | 2.1 |
+| basim | spec | cmp | 30 | 2.0 |
+| basim | faults | small_miller_cap | 7 | 0.5 |
+| basim | spec | stab | 6 | 0.4 |
+| basim | spec | noise | 1 | 0.1 |
+| basim_core | faults | c1_comp_on_outp | 1 | 0.0 |
+| basim_core | spec | imbalance | 3 | 0.0 |
+| all | | | 112 | 87.0 |
 
 ## Getting started
 
