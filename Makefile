@@ -53,7 +53,7 @@ crossings: setup logic
 	$(PYTHON) scripts/sweep_record.py crossings doc/records/crossings.md
 
 mismatch: setup logic
-	$(PYTHON) scripts/sweep_record.py mismatch doc/records/mismatch.md -j 6
+	$(PYTHON) scripts/sweep_record.py mismatch doc/records/mismatch.md -j $(shell nproc)
 
 clean:
 	rm -rf build

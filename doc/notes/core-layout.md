@@ -172,3 +172,11 @@ Metal5, and 43 um further west than the DAC riser to carry its label. *Fix:* the
 DAC riser's stub on Metal3 under the ring and up to the foot of the step region only, and
 0.3 um wide risers. With the x1 track moved next to the devices and the step region's bar
 cut to 1 um, x1 carries 64 fF instead of 91 fF and the settle deck reads 0.049 % FS at typical and 85 C.
+
+**After this layout.** The figures above are those of the layout before two later circuit
+changes: the wider DAC and step-plate switches (design notes, DAC levels left unsettled by
+the reset's kick) and 22 fixed step units instead of 12 (design notes, residue error at the
+fast corner). With both, x1 carries 66.0 fF and x3 66.7 fF of wiring (`signoff extract`),
+with the same couplings within 0.001 fF, and the clean-clone sign-off run reads settling
+of 0.012 to 0.039 % FS at every corner and an input-path gain error of -0.198 % at slow
+and -40 C (every other corner within 0.05 %), as the README lists.

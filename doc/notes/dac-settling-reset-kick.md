@@ -84,3 +84,7 @@ missed (0.03 to 0.29 % FS, against 0.09 to 0.29 % FS at tt and slow before).
 
 The settle testbench writes dac_path_0 and dac_path_1 beside its judged records,
 with the DAC-path nodes above, for this kind of comparison.
+
+These runs predate the resized C1' and the 22 fixed step units. With both, the clean-clone
+sign-off run reads 0.012 / 0.018 % FS at tt, 0.030 / 0.039 at slow and 0.013 / 0.037 at fast
+(-40 / 85 C, extracted core).
