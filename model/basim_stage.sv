@@ -71,7 +71,9 @@ endpackage
 
 
 // Two comparators against the ladder's thresholds, each with its own offset folded in.
-// Outputs are active low and return high while the strobe is low. A comparator named in
+// hi_n falls for vin above threshold_hi and lo_n for vin below threshold_lo, as in the
+// sub-ADC, whose lower comparator has its inputs swapped. Both return high while the
+// strobe is low. A comparator named in
 // undecided keeps its reset level through the strobe, as a StrongARM that has not resolved.
 module basim_subadc_model (
     input  real        vin,
@@ -87,7 +89,7 @@ module basim_subadc_model (
     always @(strobe) begin
         if (strobe === 1'b1) begin
             hi_n = undecided[1] ? 1'b1 : !(vin > threshold_hi);
-            lo_n = undecided[0] ? 1'b1 : !(vin > threshold_lo);
+            lo_n = undecided[0] ? 1'b1 : !(vin < threshold_lo);
         end else begin
             hi_n = 1'b1;
             lo_n = 1'b1;
