@@ -15,6 +15,8 @@ PROBE_INPUTS = (-0.31, 0.06, 0.33)  # one in each code, gaps of 0.37 V and 0.27 
 START_CODES = (3, 4)
 STEP_RANGE = (2e-4, 1e-2)  # plausible DAC-gain change per code
 RAMP = tuple(-0.48 + 0.12 * index for index in range(9))
+READINGS_COLUMNS = ("code", "vin", "digit", "residue")
+SAME_INPUT = 0.005  # a sampled input lies within this of the wanted one
 
 
 class TrimError(RuntimeError):
@@ -123,3 +125,96 @@ def best_code(errors):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise TrimError(f"code {code}: error {value!r} is not a figure")
     return min(CODES, key=lambda code: (errors[code], code))
+
+
+def write_readings(path, runs, comments):
+    """Write a readings file; runs maps each code to its (vin, digit, residue) readings."""
+    with open(path, "w") as handle:
+        for line in comments:
+            handle.write(f"# {line}\n")
+        handle.write(",".join(READINGS_COLUMNS) + "\n")
+        for code in sorted(runs):
+            for vin, digit, res in runs[code]:
+                handle.write(f"{code},{float(vin)!r},{digit},{float(res)!r}\n")
+
+
+def load_readings(path, vdac):
+    """Readings of a file by code, in the file's order."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise TrimError(f"cannot read the readings: {error}") from None
+    table = {}
+    header = False
+    with handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            where = f"{path}:{number}"
+            fields = [field.strip() for field in text.split(",")]
+            if not header:
+                if tuple(fields) != READINGS_COLUMNS:
+                    raise TrimError(f"{where}: header {text!r}, expected {','.join(READINGS_COLUMNS)}")
+                header = True
+                continue
+            if len(fields) != len(READINGS_COLUMNS):
+                raise TrimError(f"{where}: {len(fields)} columns, expected {len(READINGS_COLUMNS)}")
+            code, vin, digit, res = _parse(fields, where)
+            try:
+                check_reading(vin, digit, res, vdac)
+            except TrimError as error:
+                raise TrimError(f"{where}: {error}") from None
+
+            # Readings closer than two match widths count as one input, so that a wanted
+            # input can never match two of them.
+            for other, _, _ in table.get(code, []):
+                if abs(other - vin) < 2 * SAME_INPUT:
+                    raise TrimError(f"{where}: code {code} repeats its reading at {other:+.4f} V")
+            table.setdefault(code, []).append((vin, digit, res))
+    if not header:
+        raise TrimError(f"{path}: no header line")
+    if not table:
+        raise TrimError(f"{path}: no readings")
+    return table
+
+
+def _parse(fields, where):
+    try:
+        code = int(fields[0])
+    except ValueError:
+        code = None
+    if code not in CODES:
+        raise TrimError(f"{where}: code {fields[0]!r} is not a trim code")
+    try:
+        digit = int(fields[2])
+    except ValueError:
+        raise TrimError(f"{where}: digit {fields[2]!r} is not -1, 0 or +1") from None
+    numbers = []
+    for name, field in (("input", fields[1]), ("residue", fields[3])):
+        try:
+            numbers.append(float(field))
+        except ValueError:
+            raise TrimError(f"{where}: {name} {field!r} is not a number") from None
+    return code, numbers[0], digit, numbers[1]
+
+
+def file_reader(table):
+    """read(code, inputs) for choose, looking each input up in loaded readings."""
+
+    def read(code, inputs):
+        if code not in table:
+            raise TrimError(f"the readings hold no code {code}")
+        found = []
+        for wanted in inputs:
+            near = [reading for reading in table[code] if abs(reading[0] - wanted) <= SAME_INPUT]
+            if not near:
+                raise TrimError(f"code {code}: no reading at {wanted:+.3f} V")
+            found.append(near[0])
+        return found
+
+    return read
+
+
+def choose_from_file(path, vdac):
+    return choose(file_reader(load_readings(path, vdac)), vdac)
