@@ -71,7 +71,8 @@ First review
      - serious
      - The procedure estimates a code from three unevenly spaced inputs, then reads that code
        and both neighbours and keeps the best.
-     - ``trim`` (``steps_from_best``) and ``tests/test_trim_procedure.py``.
+     - ``trim`` (``steps_from_best``) and ``tests/test_trim_procedure.py``, which also runs
+       the procedure on the trim testbench's recorded readings at every corner.
    * - DR7
      - A 3 sigma statistic judged about the mean fails a part with a small systematic offset.
      - serious

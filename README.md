@@ -69,7 +69,17 @@ that process corner, so they include the drift of the gains with supply and temp
 fast that code leaves 0.012 % FS at 27 C and 1.2 V but 0.136 % FS at 85 C and 1.32 V (design
 notes, residue error at the fast corner). The trim testbench also prints the DAC-gain step per
 code (0.116 % at tt), the trim range (0.82 %) and the DAC-level error not linear in D
-(0.0004 % FS). The noise testbench gives 156 uVrms at the input in parts: amplifier, stage
+(0.0004 % FS).
+
+The trim testbench writes the production readings of every code to `trim_readings.csv` in its
+run folder, one conversion a line (`code,vin,digit,residue`, the 9 ramp inputs and then the 3
+probe inputs). The procedure runs from such a file as it would on a tester, and
+`scripts/trim_cases.py` copies a run's files into `tests/cases/`. From the recorded readings of
+the clean-clone sign-off run of commit 16d6a64 (trim testbench, extracted core, 27 C and 1.2 V
+on each corner's process) it picks code 6 at tt, 5 at slow and 7 at fast, each the best of the
+eight codes on the ramp.
+
+The noise testbench gives 156 uVrms at the input in parts: amplifier, stage
 switches, the next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
 
 The drawn core (`signoff/basim_core.toml`) has no DRC error in the kit's deck and matches its
@@ -158,4 +168,4 @@ ranges) and `make mismatch` (the 30-seed gain and comparator benches at slow and
 | `signoff/` | `basim.toml` (the stage), `basim_core.toml` (the drawn core), the locked limits, and `pending`, the rows not met yet |
 | `sweeps/` | the crossing corners of `make crossings` |
 | `doc/` | the design review table, the noise derivation, the sweep records and the design notes |
-| `tests/` | Python tests of the measurements, the trim procedure, the netlister and the layout scripts; planted faults in `tests/faults/` |
+| `tests/` | Python tests of the measurements, the trim procedure, the netlister and the layout scripts; recorded trim readings and small input files in `tests/cases/`; planted faults in `tests/faults/` |
