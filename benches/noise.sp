@@ -38,6 +38,13 @@ set vdd_now = $&vdd_now
 * conversion removes slower drift. The upper ends take every held frequency.
 noise v(held) vnoise_ref dec 20 10k 100g 1
 
+* density of the held noise, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+setplot previous
+wrdata held_spectrum onoise_spectrum
+setplot next
+
 * Device parts of the held noise, from the run written out and read back, because
 * only then can a loop name the vectors. Every thermal source of the amplifier and
 * of the next stage is summed. The simulator names both 1/f sources of a device alike,
