@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup logic layout layout_png ramp test pytest signoff crossings mismatch clean
+.PHONY: all setup logic layout layout_png ramp test pytest signoff crossings mismatch datasheet clean
 
 all: logic
 
@@ -54,6 +54,29 @@ crossings: setup logic
 
 mismatch: setup logic
 	$(PYTHON) scripts/sweep_record.py mismatch doc/records/mismatch.md -j $(shell nproc)
+
+# datasheet tables and plots from one sign-off build (make datasheet SIGNOFF_BUILD=path/to/build/signoff)
+SIGNOFF_BUILD ?= build/signoff
+DATASHEET_RUN ?= sign-off run of commit $(shell git -C $(SIGNOFF_BUILD) describe --always --dirty 2>/dev/null)
+NOISE_BUILD ?= $(SIGNOFF_BUILD)/basim
+NOISE_RUN ?= noise testbench at tt of the $(DATASHEET_RUN)
+LAYOUT_GDS ?= $(SIGNOFF_BUILD)/../layout/basim_core.gds
+
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py ramp $(SIGNOFF_BUILD)/basim doc/datasheet_ramp.png
+	$(PYTHON) scripts/datasheet_plots.py settle $(SIGNOFF_BUILD)/basim doc/datasheet_settle.png
+	$(PYTHON) scripts/datasheet_plots.py noise $(NOISE_BUILD) doc/datasheet_noise.png
+	$(PYTHON) scripts/datasheet_plots.py offsets $(SIGNOFF_BUILD)/basim doc/datasheet_offsets.png
+	@# a build without the model testbench has no spectrum, and the datasheet says so
+	@if [ -d $(SIGNOFF_BUILD)/basim/spec/model ]; then \
+		echo "$(PYTHON) scripts/datasheet_plots.py model $(SIGNOFF_BUILD)/basim doc/datasheet_model.png"; \
+		$(PYTHON) scripts/datasheet_plots.py model $(SIGNOFF_BUILD)/basim doc/datasheet_model.png || exit 1; \
+	else \
+		echo "no model testbench in $(SIGNOFF_BUILD)"; rm -f doc/datasheet_model.png; \
+	fi
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/basim_core_layout.png
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_BUILD) doc/datasheet.rst.in doc/datasheet.rst \
+		--run "$(DATASHEET_RUN)" --noise-run "$(NOISE_RUN)"
 
 clean:
 	rm -rf build
