@@ -340,6 +340,19 @@ def checks_table(report):
     return list_table(["Check", "Status", "Result"], body, [15, 10, 75])
 
 
+def verdict_text(stage_report, core_report):
+    verdicts = []
+    for report in (stage_report, core_report):
+        verdict = report.get("verdict")
+        if verdict not in ("PASS", "OPEN", "FAIL", "PARTIAL"):
+            raise DatasheetError(f"the report's verdict is {verdict}")
+        verdicts.append(verdict)
+    text = f"Sign-off reports the stage as {verdicts[0]} and the drawn core as {verdicts[1]}."
+    if "OPEN" in verdicts:
+        text += " OPEN means that every failing row is on the project's pending list, with its reason."
+    return text
+
+
 # template
 
 def fill(template, fields):
@@ -366,8 +379,7 @@ def generate(build, template, output, run, noise_run=None, config="signoff/basim
                       f".. sign-off build of the {run}. Edit the template, not this file."),
         "RUN": run,
         "NOISE_RUN": noise_run or f"noise testbench at tt of the {run}",
-        "STAGE_VERDICT": stage_report.get("verdict", "none"),
-        "CORE_VERDICT": core_report.get("verdict", "none"),
+        "VERDICTS": verdict_text(stage_report, core_report),
         "SPECIFICATION_TABLE": rows_table(specification),
         "PROJECT_TABLE": rows_table(own),
         "CORE_TABLE": rows_table(core),

@@ -140,6 +140,11 @@ The tests run the project's own Python tests, then `signoff run` on each configu
 
     make test
 
+The datasheet, `doc/datasheet.rst`, is filled from `doc/datasheet.rst.in` with the tables and
+plots of one sign-off build folder (`build/signoff` unless given):
+
+    make datasheet SIGNOFF_BUILD=build/signoff
+
 `.ci/run` installs what is missing, calls `make test` and prints its wall and CPU time.
 While designing, one bench at one corner is run with
 `signoff sim signoff/basim.toml BENCH --corner tt`. Two sweeps run outside CI and write
@@ -154,8 +159,8 @@ ranges) and `make mismatch` (the 30-seed gain and comparator benches at slow and
 | `layout/` | `basim_core.py`, the KLayout script that draws the capacitor core from the kit's PCells |
 | `logic/` | `basim_logic.sv` and the Yosys script that maps it onto kit cells |
 | `benches/` | ngspice testbenches run by sign-off; whole-stage decks include `stage_fixture.sp` |
-| `scripts/` | measurements of the decks, the trim procedure and testbench, the logic netlister, the core's coupling read-out, the layout picture, the sweep records and the run-time shares |
+| `scripts/` | measurements of the decks, the trim procedure and testbench, the logic netlister, the core's coupling read-out, the layout picture, the sweep records, the run-time shares and the datasheet generator with its plots |
 | `signoff/` | `basim.toml` (the stage), `basim_core.toml` (the drawn core), the locked limits, and `pending`, the rows not met yet |
 | `sweeps/` | the crossing corners of `make crossings` |
-| `doc/` | the design review table, the noise derivation, the sweep records and the design notes |
+| `doc/` | the datasheet with its template and plots, the design review table, the noise derivation, the sweep records and the design notes |
 | `tests/` | Python tests of the measurements, the trim procedure, the netlister and the layout scripts; planted faults in `tests/faults/` |
