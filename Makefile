@@ -16,7 +16,7 @@ logic: build/logic/basim_logic.sp
 
 build/logic/basim_logic.sp: logic/basim_logic.sv logic/synth.ys scripts/logic_spice.py
 	mkdir -p build/logic
-	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s logic/synth.ys
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p 'script logic/synth.ys; write_json build/logic/basim_logic.json'
 	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp --cells build/logic/cells.txt
 
 # drawn capacitor core; the GDS stays in build/
