@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """basim_logic through the kit's stock OpenROAD flow: violations and slack at slow and fast."""
 
+import math
 import os
 import re
 import subprocess
@@ -77,9 +78,13 @@ def parse_slack(text):
     if len(setup) != 1 or len(hold) != 1:
         raise FlowError("the slack report lacks one worst setup and one worst hold slack")
     try:
-        return float(setup[0]), float(hold[0])
+        values = float(setup[0]), float(hold[0])
     except ValueError:
         raise FlowError(f"the slack report gives no number: {setup[0]} {hold[0]}")
+    # OpenSTA prints INF where no path is constrained
+    if not all(math.isfinite(value) for value in values):
+        raise FlowError(f"the slack report has an untimed check: {setup[0]} {hold[0]}")
+    return values
 
 
 def parse_derate(text):

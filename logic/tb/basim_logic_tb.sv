@@ -262,7 +262,9 @@ module basim_logic_tb;
         // both low, which the upper comparator's priority must resolve to D = +1.
         subadc.threshold_hi = -0.1;
         subadc.threshold_lo = 0.1;
+        convert(-0.05, 2'b00, 300, 600, NO_RESET);
         convert(0.0, 2'b00, 300, 600, NO_RESET);
+        convert(0.05, 2'b00, 2500, 300, NO_RESET);
         convert(0.0, 2'b01, 300, 600, NO_RESET);
         subadc.threshold_hi = get("threshold_hi");
         subadc.threshold_lo = get("threshold_lo");
