@@ -118,6 +118,52 @@ so its share is a lower bound):
 | basim_core | spec | imbalance | 3 | 0.0 |
 | all | | | 112 | 87.0 |
 
+## Decision logic
+
+basim_logic decodes the two comparator outputs (active low) into the DAC selects while pdd is
+high, and registers the decision as code = D + 1 when p2 rises. rst_n clears the register to 1
+and holds every select off. Two command benches of `signoff/basim.toml` judge it, each run
+once with no process corner.
+
+| bench | script | prints | row |
+|---|---|---|---|
+| logic | `scripts/logic_bench.py` | `failures = N` | logic_bench (at most 0) |
+| flow | `scripts/logic_flow.py` | `drc_violations`, `setup_slack_ns`, `hold_slack_ns` | logic_routing, logic_setup_slack, logic_hold_slack |
+
+The logic bench runs the testbench `logic/tb/basim_logic_tb.sv` and the reset test
+`logic/tb/basim_logic_reset_tb.sv` in Icarus, each on the RTL and on the netlist that Yosys
+maps onto kit cells (with the kit's cell models), and adds up their failed checks. The
+testbench places basim_logic between the sub-ADC model and the stage model of
+`model/basim_stage.sv`, with an ideal stage (`logic/tb/ideal_stage.txt`), and runs 304
+back-to-back conversions at the phase generator's timing: every input level around both
+thresholds, each comparator and both left undecided, decisions that arrive while pdd is
+high, pdd lagging pd by 0.3 to 1 ns, swapped thresholds (both comparators low), and rst_n
+asserted in p1, pd, the tail of pdd and p2. It checks the comparator outputs against the
+input, the selects against the comparator outputs (at most one, none outside pdd or in
+reset), the code register (D + 1 on p2, 1 in reset, held otherwise) and the model's digit
+and residue. Each failed check prints a line that says what failed. The reset test holds
+rst_n low with every other input unknown and fails on any unknown output from then on.
+
+The flow script runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from the
+RTL with `logic/flow/config.mk` and the constraints in `logic/flow/basim_logic.sdc`, then
+the kit's KLayout deck, and times the routed block in one OpenROAD session for each of the
+slow and fast Liberty corners with the extracted parasitics and a 5 % derate. It prints the
+worst slack of the two corners. drc_violations counts the router's violations and the
+deck's markers except its global density and fill coverage rules, which a 100 um block
+cannot meet and which hold for the filled chip (design notes, density rules on the routed
+logic). Its work folder is the bench's run folder.
+
+    signoff sim signoff/basim.toml logic --corner tt
+    signoff sim signoff/basim.toml flow --corner tt
+
+In the runs of this revision (`signoff sim`, tt) the flow gives no violation, a worst setup
+slack of 0.132 ns (slow, the path from pdd to sp, which the SDC gives 0.7 ns) and a worst
+hold slack of 0.161 ns (fast, the code outputs), in 0.6 core-minutes. The logic bench takes
+0.02 core-minutes and reports 570 failures, every one from the sub-ADC model's lower
+comparator, which falls above its threshold where basim_subadc falls below it. With that
+comparison turned round in a copy of the model it reports 0 failures, and 12 with the
+planted logic fault (`tests/faults/logic_priority_lost.patch`).
+
 ## Getting started
 
 A fresh machine needs ngspice (45 or later, with OSDI), Yosys with `read_slang`, KLayout with its
@@ -152,9 +198,9 @@ ranges) and `make mismatch` (the 30-seed gain and comparator benches at slow and
 |---|---|
 | `circuits/` | one subcircuit per block, `basim_core_wires.sp` (estimated loads of the wires between the drawn core and the other blocks) and `basim_mdac.sp`, the top level (wiring only) |
 | `layout/` | `basim_core.py`, the KLayout script that draws the capacitor core from the kit's PCells |
-| `logic/` | `basim_logic.sv` and the Yosys script that maps it onto kit cells |
+| `logic/` | `basim_logic.sv`, the Yosys script that maps it onto kit cells, its testbench and reset test (`tb/`) and its OpenROAD configuration and constraints (`flow/`) |
 | `benches/` | ngspice testbenches run by sign-off; whole-stage decks include `stage_fixture.sp` |
-| `scripts/` | measurements of the decks, the trim procedure and testbench, the logic netlister, the core's coupling read-out, the layout picture, the sweep records and the run-time shares |
+| `scripts/` | measurements of the decks, the trim procedure and testbench, the logic netlister, the logic bench and flow, the core's coupling read-out, the layout picture, the sweep records and the run-time shares |
 | `signoff/` | `basim.toml` (the stage), `basim_core.toml` (the drawn core), the locked limits, and `pending`, the rows not met yet |
 | `sweeps/` | the crossing corners of `make crossings` |
 | `doc/` | the design review table, the noise derivation, the sweep records and the design notes |
