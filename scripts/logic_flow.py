@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -122,6 +123,9 @@ def main():
     results = flow / "results" / design
     reports = flow / "reports" / design
     logs = flow / "logs" / design
+
+    # ORFS remakes only what it thinks stale, so every run starts afresh
+    shutil.rmtree(flow, ignore_errors=True)
 
     try:
         run(["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"BASIM_ROOT={ROOT}",

@@ -7,8 +7,10 @@ export VERILOG_FILES = $(BASIM_ROOT)/logic/basim_logic.sv
 export SDC_FILE = $(BASIM_ROOT)/logic/flow/basim_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow and fast Liberty, each timed and repaired
+# slow and fast Liberty, each timed and repaired; scripts/logic_flow.py times the same files
 export CORNERS = slow fast
+export SLOW_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Nine cells would fit in 20 um, but the kit's power grid needs a core of about
