@@ -175,7 +175,7 @@ cload_n outn 0 0.8p
 set num_threads=1
 option method=gear
 save v(outp) v(outn)
-tran 10p 20n 0 20p
+tran 10p 80n 0 20p
 let vd = v(outp) - v(outn)
 meas tran t_low when vd=0.05 cross=1
 meas tran t_high when vd=0.25 cross=1
