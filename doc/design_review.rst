@@ -242,29 +242,44 @@ Review of the plan for the drawn core
    * - R3-4
      - An ideal model agrees with the transistors at typical with the best code.
      - serious
-     - Model rows at trim codes 0 and 7 at every corner.
-     - Not yet: the model is not built in this release.
+     - Model rows at trim codes 0 and 7 at every corner, and the production code at every
+       corner. Every model parameter comes from block runs that the model testbench makes at
+       the corner. The model-moving fault is aimed at the typical row, the only one that
+       every corner leaves met (see below).
+     - ``model`` with ``model_agreement``, ``model_agreement_code0``,
+       ``model_agreement_code7`` and ``model_agreement_all_corners``. At slow the three
+       project rows read 0.11 % FS and stand in ``signoff/pending``: there the stage's input
+       gain depends on the digit, which the model's law cannot follow.
+       ``output_load_width`` (output loads 12 um instead of 128 um) moves the typical
+       agreement from 0.008 % FS to about 2.4 % FS.
    * - R3-5
      - The input-path gain had three budgets.
      - serious
      - One budget: 0.1 % of gain, of which finite loop gain takes at most 0.03 % (70 dB at
        every corner) and uncancelled capacitance the rest.
-     - ``input_gain`` row; ``stab`` prints the loop gain (``loop_dm_db``).
+     - ``input_gain`` row; ``stab`` prints the loop gain (``loop_dm_db``). In the
+       clean-clone run of 16d6a64 it reads 68.8 dB at slow and 85 C, 69.6 dB at fast and
+       85 C and 70.5 dB at typical and 85 C, so finite gain takes up to 0.036 % there, a
+       little over its share; the input_gain row holds the total.
    * - R3-6
      - The logic's reset test fails while the selects ignore rst_n.
      - minor
      - Gate the selects with rst_n.
-     - Not yet: the logic testbench and reset test are not built in this release.
+     - ``logic`` runs the self-checking testbench and the reset test on the RTL and on the
+       kit-cell netlist (``logic_bench``); the logic as it was before the gating gave 14
+       reset-test failures.
    * - R3-7
      - Noise in the model's agreement ramp moves it by 0.05 to 0.065 % FS.
      - minor
      - A noiseless agreement ramp, noise in the SNDR record only.
-     - Not yet: the model is not built in this release.
+     - ``model``: the ramp runs without noise; the 4096-point SNDR record adds seeded samples
+       of the input-referred noise from the model testbench's own noise run.
    * - R3-8
      - A wrong C3' in the layout script alone is caught by LVS, so it cannot be the circuit
        fault that moves the model.
      - minor
      - The model-moving fault goes in an undrawn block, or in the schematic and the layout
        together. The layout fault (C1' taken to outp) stands as the layout's own fault.
-     - ``c1_comp_on_outp`` in ``signoff/basim_core.toml`` is caught by LVS; the model fault
-       is not built yet.
+     - ``c1_comp_on_outp`` in ``signoff/basim_core.toml`` is caught by LVS;
+       ``output_load_width`` in basim_ota, which is not drawn, is aimed at
+       ``model_agreement``.
