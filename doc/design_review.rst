@@ -251,7 +251,7 @@ Review of the plan for the drawn core
        project rows read 0.11 % FS and stand in ``signoff/pending``: there the stage's input
        gain depends on the digit, which the model's law cannot follow.
        ``output_load_width`` (output loads 12 um instead of 128 um) moves the typical
-       agreement from 0.008 % FS to about 2.4 % FS.
+       agreement from 0.008 % FS to 1.87 % FS (``signoff sim`` at tt with the patch applied).
    * - R3-5
      - The input-path gain had three budgets.
      - serious
