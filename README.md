@@ -169,15 +169,53 @@ logic). Its work folder is the bench's run folder.
 In the runs of this revision (`signoff sim`, tt) the flow gives no violation, a worst setup
 slack of 0.132 ns (slow, the path from pdd to sp, which the SDC gives 0.7 ns) and a worst
 hold slack of 0.161 ns (fast, the code outputs), in 0.6 core-minutes. The logic bench takes
-0.02 core-minutes and reports 570 failures, every one from the sub-ADC model's lower
-comparator, which falls above its threshold where basim_subadc falls below it. With that
-comparison turned round in a copy of the model it reports 0 failures, and 12 with the
-planted logic fault (`tests/faults/logic_priority_lost.patch`).
+0.02 core-minutes and reports 0 failures, and 12 with the planted logic fault
+(`tests/faults/logic_priority_lost.patch`, applied to a copy).
+
+## Model
+
+`model/basim_stage.sv` is a real-number model of the stage for Icarus. The stage samples
+the input as p1 falls, the sub-ADC model decides on the strobe with its two thresholds, the
+decision logic (the RTL of basim_logic) raises one select in pd, and in p2 the residue
+
+    vres = offset + g (2 (1 + eps ct/4 - ct^2/2) + e_in_rest) vin
+                  - g (1 + 2 alpha eps + eps ct - 2 ct^2 + e_dac_rest + trim_step trim) D vdac
+
+slews from zero and then settles with a single pole. The capacitor terms are those of the
+compensated series stack (Ashraf and Yavari, Section 4, their equation 8) with ct = Ct/C,
+alpha = Cb/C and eps = C2/C1 - 1, and g = T/(1 + T) for a loop gain T. The rest terms carry
+what the compensation and the switches' charge leave over. Whatever error the settling
+leaves as p2 falls stays in vres.
+
+The model testbench (`scripts/model_bench.py`, bench `model`) takes every parameter from
+block runs that it makes at the same corner through sign-off's header and netlist:
+
+| parameter | block run |
+|---|---|
+| ct, alpha, eps | AC run of the sampler, the core and its wires frozen in pd, every port on a source |
+| T and the pole | the stability deck of the p2 network (DC loop gain, crossover) |
+| slew rate | the amplifier alone, open loop in p2, with a 0.2 V input step (design notes, slew-rate run) |
+| thresholds | the comparator deck without mismatch |
+| offset, rest terms, trim step | the core testbench at the three trim probe inputs at codes 0 and 7, at the corner's supply and temperature |
+| input-referred noise | the noise deck |
+
+It then runs the production trim procedure on the transistors at 27 C and 1.2 V, the 9-point
+ramp of the core testbench at the corner with the chosen code and with codes 0 and 7, and
+the same ramps through the model with no noise. It prints the largest difference of residue
+error (`agree_pct_fs`, and `agree_code0_pct_fs`, `agree_code7_pct_fs`), each after its own
+offset removal, as the residue_error row takes it. The core testbench forces the digit at the
+nominal thresholds, so the agreement ramps use those too. For `sndr_db` the model converts a
+tone of 127 cycles in 4096 conversions at -0.5 dBFS with the comparators' own thresholds,
+the production code and seeded samples of the input-referred noise, and an ideal 9-bit
+backend over +-VDAC completes the converter. The spectrum goes to `model_spectrum.csv` in the
+run folder. The planted fault `tests/faults/output_load_width.patch` (output loads 12 um
+instead of 128 um in basim_ota) moves the typical agreement to 1.87 % FS.
 
 ## Getting started
 
 A fresh machine needs ngspice (45 or later, with OSDI), Yosys with `read_slang`, KLayout with its
-Python module, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pip, and
+Python module, Magic and Netgen, Icarus Verilog (13), OpenROAD with its flow scripts (ORFS)
+under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pip, and
 `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
