@@ -386,8 +386,11 @@ def generate(build, template, output, run, noise_run=None, config="signoff/basim
         "CORE_CHECKS": checks_table(core_report),
         "OPEN_ROWS": open_rows_text(stage + core),
         "MODEL_SPECTRUM": (".. image:: datasheet_model.png\n   :alt: spectrum of the model testbench\n\n"
-                           "Power of each FFT bin of the model testbench at tt, from the "
-                           f"{run}. It comes from the model, not from transistors."
+                           "A tone of 127 cycles in 4096 conversions at -0.5 dBFS through the model of "
+                           "the stage, with its parameters from the model testbench's block runs at tt, "
+                           "seeded samples of the input-referred noise and an ideal 9-bit backend. "
+                           f"The ``model_sndr`` row gives its SNDR. From the {run}. It comes from the "
+                           "model, not from transistors."
                            if model_ran else
                            "The model testbench did not run in this run, so there is no spectrum yet."),
     }
