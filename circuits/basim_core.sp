@@ -222,7 +222,7 @@ xinv_sn sn sn_b vdd vss basim_core_buf_inv
 * dummy sits on through p2 and its gate current, about 0.4 nA at ff and 85 C, charges x1.
 xdn1 x1 sp vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; Ron 0.41k tt, 0.63k slow, 0.78k ss 85 C at 0.35 V
 xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.52k tt, 0.62k slow, 0.62k ss 85 C at 0.85 V
-xdzn1 x1 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; with xdzp1, TG 0.4k tt, 1.4k slow at 0.6 V
+xdzn1 x1 sz vcm vss sg13_lv_nmos w=18u l=0.35u ng=6 ad=3.42p as=4.32p pd=20.28u ps=26.88u ; with xdzp1, TG 1.0k at slow and 0.6 V, so C2 settles within pd at D = 0
 xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; well on vcm, removes body effect
 
 * dummies, driven by the opposite select edge
@@ -232,7 +232,7 @@ xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=1
 * DAC switches on x3
 xdn3 x3 sn vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xdn1
 xdp3 x3 sp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xdp1
-xdzn3 x3 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xdzn1
+xdzn3 x3 sz vcm vss sg13_lv_nmos w=18u l=0.35u ng=6 ad=3.42p as=4.32p pd=20.28u ps=26.88u ; as xdzn1
 xdzp3 x3 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; as xdzp1
 xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn3
 xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; as xdp1_dummy

@@ -29,7 +29,7 @@ RESET_N = (8, 0.35, 2)      # xrn_gn, xrn_gp
 RESET_P = (16, 0.13, 4)     # xrp_gn, xrp_gp
 DAC_N = (4, 0.25, 1)        # xdn1, xdn3
 DAC_P = (8, 0.13, 1)        # xdp1, xdp3
-DAC_ZN = (6, 0.35, 2)       # xdzn1, xdzn3
+DAC_ZN = (18, 0.35, 6)      # xdzn1, xdzn3
 DAC_ZP = (12, 0.13, 2)      # xdzp1, xdzp3
 DUMMY_N = (2, 0.25, 1)      # xdn1_dummy, xdn3_dummy
 DUMMY_P = (5, 0.13, 1)      # xdp1_dummy, xdp3_dummy
@@ -76,7 +76,7 @@ AXIS = 3.5 * COLUMN_PITCH + STACK_UNIT / 2
 # South and north routing
 O_DROP_Y = -RING_GAP - 3.0
 OUT_PAIR_Y = {"outn": -15.0, "outp": -19.0}
-SOUTH_START = -179.0
+SOUTH_START = -182.0
 SOUTH_END = 40.0
 GATE_START = -180.0
 G_PORT_Y = 57.1
