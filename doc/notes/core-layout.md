@@ -180,3 +180,7 @@ fast corner). With both, x1 carries 66.0 fF and x3 66.7 fF of wiring (`signoff e
 with the same couplings within 0.001 fF, and the clean-clone sign-off run reads settling
 of 0.012 to 0.039 % FS at every corner and an input-path gain error of -0.198 % at slow
 and -40 C (every other corner within 0.05 %), as the README lists.
+
+The vcm DAC switch's NMOS later grew from 6 um to 18 um (design notes, C2 left unsettled
+at D = 0 at slow and cold). To hold it, the south row begins 3 um further west. The
+couplings did not move, and x1 now carries 67.4 fF and x3 68.1 fF.

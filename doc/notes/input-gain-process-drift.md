@@ -45,8 +45,10 @@ when hot), and +0.02 to +0.03 % from 1.08 to 1.32 V.
 
 The point at ss, 1.08 V and -40 C is the odd one. There the output common mode falls by
 about 8 mV through p2 and the differential residue drifts by 0.3 mV with it, with either
-output short. The same testbench run by hand at 2.5 MS/s reads +0.018 % there, so about
-0.1 % of that point is the amplifier's p2 behaviour at slow and cold, not charge.
+output short. The same testbench run by hand at 2.5 MS/s reads +0.018 % there. We took
+this for the amplifier's p2 behaviour at slow and cold, but a later measurement showed
+that C2 had not settled in pd at D = 0, through the weak vcm DAC switch (design notes,
+C2 left unsettled at D = 0 at slow and cold).
 
 The sizes above are those of the schematic core. On the extracted core C1' and C3' were
 re-sized to a 6.36 um NMOS beside a 2.0 um by 1.33 um MIM, because the extra load on o1 is
