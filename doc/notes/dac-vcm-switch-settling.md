@@ -67,7 +67,9 @@ The PMOS would serve as well, but its well is on vcm, and with x1 at vrefp its j
 on x1 is forward biased by 0.25 V, which already limits the settle testbench at fast and
 85 C (design notes, DAC levels left unsettled by the reset's kick). A wider reset would
 load gn, which lowers the feedback factor, and it leaves more of the digit dependence.
-The NMOS's junction on x1 is reverse biased at every level.
+The NMOS's junction on x1 is reverse biased at every level. The trials widened the devices
+of the old extracted netlist. With the switch drawn, the same deck reads 2.0024, 1.9998 and
+2.0018, because the longer lanes add 1.5 fF on x1.
 
 In the layout the south row now begins 3 um further west, so that it still ends short of
 the output short on the axis. LVS matches, DRC is clean, the couplings that the core's rows
@@ -108,6 +110,21 @@ still misses, as before (design notes, residue error at the fast corner).
 Some digit dependence is left at slow. The hand-run deck reads 2.0007 within D = 0 against
 2.0017 and 2.0024 within D = +1 and -1, and the model testbench reads 0.044 % FS at code 7.
 It arises in p2, in the voltage across C1 (2.0015 within D = 0 against 2.0024 and 2.0031
-with the wider switch), and we have not found its cause. It is not the C1' replica, whose
-transcapacitance moves too little, and at tt and -40 C the three digits agree within
-0.0005.
+with the wider switch). It is not the C1' replica, whose transcapacitance moves too
+little, and at tt and -40 C the three digits agree within 0.0005.
+
+Part of it comes from the trim levels. At D = +1 and -1 the step plates sit on vtrn and
+vtrp in pd, and x1's step kicks them through the units. The core testbench feeds each
+level through 6.3 kohm with no capacitance, and what is left of the kick when the plates
+let go returns to x1 in p2. In the same hand-run deck with the new core:
+
+| trim-level source | D = -1 | D = 0 | D = +1 |
+|---|---|---|---|
+| 6.3 kohm, as in the core testbench | 2.0024 | 1.9998 | 2.0018 |
+| 10 ohm | 2.0014 | 1.9997 | 2.0008 |
+| 6.3 kohm with 1 pF on the level | 2.0048 | 1.9997 | 2.0042 |
+| the sub-ADC's own ladder, with its 1 pF on t6 and t10 | 2.0017 | 1.9998 | 2.0011 |
+
+So a decoupling capacitor on the trim taps alone makes it worse, because it recovers
+through the ladder more slowly than pd lasts, and the testbench's source is a little
+pessimistic against the real ladder. The rest of the digit dependence is still unexplained.
