@@ -98,9 +98,13 @@ The model and trim testbenches run at the corner's own supply and temperature:
 | model, agree_pct_fs at the production code | 0.038 % FS (code 5) | 0.007 % FS (code 6) | 0.007 % FS (code 7) |
 | model, agree_code0_pct_fs | 0.035 % FS | 0.013 % FS | 0.011 % FS |
 | model, agree_code7_pct_fs | 0.044 % FS | 0.007 % FS | 0.007 % FS |
-| trim, residue_err_pct_fs | 0.040 % FS (code 5) | | 0.138 % FS (code 7) |
+| trim, residue_err_pct_fs | 0.040 % FS (code 5) | 0.021 % FS (code 6) | 0.138 % FS (code 7) |
 
-The "was" figures are runs of the same benches on the previous core. The settling figure
+The "was" figures are runs of the same benches on the previous core. In the whole stage
+the logic's NOR gate drives the three times larger gate of the switch on sz. The ramp
+testbench still reads no bad point, and 1.38 ns at slow and 0.81 ns at fast from pd
+falling to the selects falling (at least 0.3), and 1.19 ns and 1.07 ns from the selects
+to p2 (at least 0.8). The settling figure
 at slow and 85 C grew by 0.004 % FS. In both cores its error has the sign of D (0.23 to
 0.39 mV before, 0.26 to 0.43 mV now, per conversion), and in both the voltage across C2
 and C4 drifts by about 0.25 mV through the long p2 of the reference run (design notes,
