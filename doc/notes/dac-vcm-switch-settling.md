@@ -2,9 +2,10 @@
 
 **Seen.** On the extracted core the skew testbench read an input-path gain error of
 -0.198 % at slow (ss, 1.08 V, -40 C) and +0.010 % at slow and 85 C, with every other corner
-within 0.05 %. In the clean-clone sign-off run the model testbench at slow read 0.108 % FS
-at the production code and 0.114 % FS at codes 0 and 7, because the transistor stage's input gain there depended on
-the digit (2.0028 within D = -1 and +1, 1.9963 within D = 0).
+within 0.05 %. In the clean-clone sign-off run the model testbench at slow read
+0.108 % FS at the production code and 0.114 % FS at codes 0 and 7, because the transistor
+stage's input gain there depended on the digit (2.0028 within D = -1 and +1, 1.9963
+within D = 0).
 
 **Cause.** C2 (C4) does not finish charging in pd when D = 0, and what is left depends on
 the input. We found it with the core testbench run by hand at slow on the extracted core,
@@ -100,21 +101,24 @@ The model and trim testbenches run at the corner's own supply and temperature:
 | model, agree_code7_pct_fs | 0.044 % FS | 0.007 % FS | 0.007 % FS |
 | trim, residue_err_pct_fs | 0.040 % FS (code 5) | 0.021 % FS (code 6) | 0.138 % FS (code 7) |
 
-The "was" figures are runs of the same benches on the previous core. In the whole stage
-the logic's NOR gate drives the three times larger gate of the switch on sz. The ramp
-testbench still reads no bad point, and 1.38 ns at slow and 0.81 ns at fast from pd
-falling to the selects falling (at least 0.3), and 1.19 ns and 1.07 ns from the selects
-to p2 (at least 0.8). The settling figure
-at slow and 85 C grew by 0.004 % FS. In both cores its error has the sign of D (0.23 to
-0.39 mV before, 0.26 to 0.43 mV now, per conversion), and in both the voltage across C2
-and C4 drifts by about 0.25 mV through the long p2 of the reference run (design notes,
-DAC levels left unsettled by the reset's kick). We have not traced the extra 0.04 mV. At fast the trim testbench
-still misses, as before (design notes, residue error at the fast corner).
+The "was" figures are runs of the same benches on the previous core. At fast the trim
+testbench still misses, as before (design notes, residue error at the fast corner).
 
-Some digit dependence is left at slow. The hand-run deck reads 2.0007 within D = 0 against
-2.0017 and 2.0024 within D = +1 and -1, and the model testbench reads 0.044 % FS at code 7.
-It arises in p2, in the voltage across C1 (2.0015 within D = 0 against 2.0024 and 2.0031
-with the wider switch). It is not the C1' replica, whose transcapacitance moves too
+In the whole stage the logic's NOR gate drives the three times larger gate of the switch
+on sz. The ramp testbench still reads no bad point, and 1.38 ns at slow and 0.81 ns at
+fast from pd falling to the selects falling (at least 0.3), and 1.19 ns and 1.07 ns from
+the selects to p2 (at least 0.8).
+
+The settling figure at slow and 85 C grew by 0.004 % FS. In both cores its error has the
+sign of D (0.23 to 0.39 mV before, 0.26 to 0.43 mV now, per conversion), and in both the
+voltage across C2 and C4 drifts by about 0.25 mV through the long p2 of the reference run
+(design notes, DAC levels left unsettled by the reset's kick). We have not traced the
+extra 0.04 mV.
+
+Some digit dependence is left at slow. With the switch drawn, the hand-run deck reads
+1.9998 within D = 0 against 2.0018 and 2.0024 within D = +1 and -1, and the model
+testbench reads 0.044 % FS at code 7. It arises in p2, in the voltage across C1 (2.0013
+within D = 0 against 2.0025 and 2.0030). It is not the C1' replica, whose transcapacitance moves too
 little, and at tt and -40 C the three digits agree within 0.0005.
 
 Part of it comes from the trim levels. At D = +1 and -1 the step plates sit on vtrn and
