@@ -244,14 +244,14 @@ Review of the plan for the drawn core
      - serious
      - Model rows at trim codes 0 and 7 at every corner, and the production code at every
        corner. Every model parameter comes from block runs that the model testbench makes at
-       the corner. The model-moving fault is aimed at the typical row, the only one that
-       every corner leaves met (see below).
+       the corner, and the model-moving fault is aimed at the row at code 0.
      - ``model`` with ``model_agreement``, ``model_agreement_code0``,
-       ``model_agreement_code7`` and ``model_agreement_all_corners``. At slow the three
-       project rows read 0.11 % FS and stand in ``signoff/pending``: there the stage's input
-       gain depends on the digit, which the model's law cannot follow.
-       ``output_load_width`` (output loads 12 um instead of 128 um) moves the typical
-       agreement from 0.008 % FS to 1.87 % FS (``signoff sim`` at tt with the patch applied).
+       ``model_agreement_code7`` and ``model_agreement_all_corners``. These rows first read
+       0.11 % FS at slow, where C2 did not settle in pd at D = 0 (design notes, the vcm DAC
+       switch), and met every corner once that switch was widened.
+       ``output_load_width`` (output loads 12 um instead of 128 um in basim_ota) moves the
+       code-0 agreement to 1.87 % FS at tt, 30.7 % FS at slow and 0.80 % FS at fast
+       (``signoff sim`` with the patch applied).
    * - R3-5
      - The input-path gain had three budgets.
      - serious

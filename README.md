@@ -209,7 +209,8 @@ tone of 127 cycles in 4096 conversions at -0.5 dBFS with the comparators' own th
 the production code and seeded samples of the input-referred noise, and an ideal 9-bit
 backend over +-VDAC completes the converter. The spectrum goes to `model_spectrum.csv` in the
 run folder. The planted fault `tests/faults/output_load_width.patch` (output loads 12 um
-instead of 128 um in basim_ota) moves the typical agreement to 1.87 % FS.
+instead of 128 um in basim_ota) moves the agreement at code 0 to 1.87 % FS at tt, 30.7 % FS
+at slow and 0.80 % FS at fast.
 
 ## Getting started
 
