@@ -107,40 +107,28 @@ xc3c outp x3 outp vss sg13_lv_nmos w=6.36u l=0.13u ng=4 ad=1.208p as=1.685p pd=7
 xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 
 * DAC-path compensation and trim (C2', C4')
-* Every unit is a minimum MIM with one plate on x1 (x3) and a free plate that goes
+* Every unit is a MIM with one plate on x1 (x3) and a free plate that goes
 * to vtrn (vtrp) in pd for sp, to vtrp (vtrn) for sn, and back to vcm in p2. The
 * return injects Cu D VDAC/16 into the floating x1, which adds Cu/8C to the DAC
-* gain, 0.054% for one unit. About 4 Cx of units cancel the Cx/2C left above.
-* 22 fixed units (47 fF) put the best code of the extracted core near 5 to 7, and
-* trim0..2 add 2, 4 and 8 units (about 0.1% a step, 0.75% range).
-xplate_fixed vdd sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_fixed fn_fixed vdd vss basim_core_plate
+* gain, about 0.06% for one minimum unit. trim0..2 add 2, 4 and 8 minimum units
+* (about 0.12% a step, 0.83% range).
+* The fixed group's plates swing to vrefn and vrefp instead, eight times as far, so
+* that it needs an eighth of the capacitance, which x1 carries as load in p2 and which
+* the ladder's 6.3 kohm would have to charge within pd. It cancels the Cx/2C left above
+* and what the DAC switches and their dummies leave on x1. Its plate switches open after
+* the DAC switches, so most of their own charge comes back when the plates return to vcm.
+* 4 fixed units of 1.08 minimum units each (35 units at the trim levels' swing)
+* put the best code of the extracted core near the middle of the range.
+xplate_fixed vdd sp sn sz_b p1_b p2_b vrefp vrefn vcm fp_fixed fn_fixed vdd vss basim_core_plate
 xplate_trim0 trim0 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim0 fn_trim0 vdd vss basim_core_plate
 xplate_trim1 trim1 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim1 fn_trim1 vdd vss basim_core_plate
 xplate_trim2 trim2 sp sn sz_b p1_b p2_b vtrp vtrn vcm fp_trim2 fn_trim2 vdd vss basim_core_plate
 
 * fixed step units
-xunit_x1_fixed_1 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_2 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_3 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_4 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_5 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_6 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_7 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_8 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_9 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_10 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_11 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_12 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_13 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_14 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_15 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_16 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_17 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_18 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_19 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_20 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_21 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x1_fixed_22 fp_fixed x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x1_fixed_1 fp_fixed x1 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x1_fixed_2 fp_fixed x1 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x1_fixed_3 fp_fixed x1 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x1_fixed_4 fp_fixed x1 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
 
 * trim0, 2 units
 xunit_x1_trim0_1 fp_trim0 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
@@ -163,28 +151,10 @@ xunit_x1_trim2_7 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 xunit_x1_trim2_8 fp_trim2 x1 cap_cmim w=1.15u l=1.14u ; minimum MIM
 
 * fixed step units
-xunit_x3_fixed_1 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_2 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_3 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_4 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_5 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_6 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_7 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_8 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_9 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_10 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_11 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_12 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_13 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_14 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_15 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_16 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_17 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_18 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_19 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_20 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_21 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
-xunit_x3_fixed_22 fn_fixed x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
+xunit_x3_fixed_1 fn_fixed x3 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x3_fixed_2 fn_fixed x3 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x3_fixed_3 fn_fixed x3 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
+xunit_x3_fixed_4 fn_fixed x3 cap_cmim w=1.25u l=1.14u ; 1.08 minimum units
 
 * trim0, 2 units
 xunit_x3_trim0_1 fn_trim0 x3 cap_cmim w=1.15u l=1.14u ; minimum MIM
@@ -220,22 +190,28 @@ xinv_sn sn sn_b vdd vss basim_core_buf_inv
 * is a differential error of sign D, so the NMOS and the PMOS are sized for equal
 * on resistance over the corners. They are no wider than that because the NMOS
 * dummy sits on through p2 and its gate current, about 0.4 nA at ff and 85 C, charges x1.
+* Of the NMOS switch's channel charge, which follows vdd - vrefn, x1 takes less than
+* half, because vrefn is the stiffer side. A half-size NMOS dummy then takes more off
+* x1 than the switch leaves there, and the DAC gain rose by about 0.12 % from 1.2 to
+* 1.32 V at ff, so the NMOS dummy is 3/8 of its switch. The PMOS channel charge is set
+* by vrefp against a grounded gate, so only its overlap follows vdd, which a half-size
+* dummy cancels.
 xdn1 x1 sp vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; Ron 0.41k tt, 0.63k slow, 0.78k ss 85 C at 0.35 V
 xdp1 x1 sn_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; Ron 0.52k tt, 0.62k slow, 0.62k ss 85 C at 0.85 V
 xdzn1 x1 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; with xdzp1, TG 0.4k tt, 1.4k slow at 0.6 V
 xdzp1 x1 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; well on vcm, removes body effect
 
 * dummies, driven by the opposite select edge
-xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn1
-xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5/8 of xdp1, brings the DAC gain back to that of the 4 um switch
+xdn1_dummy x1 sp_b x1 vss sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 3/8 of xdn1, see above
+xdp1_dummy x1 sn x1 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; half of xdp1
 
 * DAC switches on x3
 xdn3 x3 sn vrefn vss sg13_lv_nmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xdn1
 xdp3 x3 sp_b vrefp vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; as xdp1
 xdzn3 x3 sz vcm vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; as xdzn1
 xdzp3 x3 sz_b vcm vcm sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; as xdzp1
-xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; half of xdn3
-xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; as xdp1_dummy
+xdn3_dummy x3 sn_b x3 vss sg13_lv_nmos w=1.5u l=0.25u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xdn1_dummy
+xdp3_dummy x3 sp x3 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as xdp1_dummy
 
 * Reset of gn and gp, on for p1 or pd
 * It opens with pd, before pdd removes the DAC selects, so its charge stays common mode.

@@ -16,7 +16,8 @@ COMP_MIM = (2.0, 1.33)  # C1', C3' (w, l), wide enough to hold the TopVia2 of it
 STEP_SIDE = 1.14        # along the strip
 STEP_WIDTH = 1.15       # across it: 1.14 um square is 1.2996 um2, under the 1.30 um2 of
                         # MIM.f, and 1.311 um2 still matches the schematic's 1.14 um within 1 %
-STEP_GROUPS = [("fixed", 22), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
+FIXED_WIDTH = 1.25      # fixed units, 1.08 trim units each
+STEP_GROUPS = [("fixed", 4), ("trim0", 2), ("trim1", 4), ("trim2", 8)]
 
 # Transistors: (w, l, fingers) in um, as in circuits/basim_core.sp
 STACK_N = (3, 0.35, 2)      # xsn1, xsn3
@@ -31,8 +32,8 @@ DAC_N = (4, 0.25, 1)        # xdn1, xdn3
 DAC_P = (8, 0.13, 1)        # xdp1, xdp3
 DAC_ZN = (6, 0.35, 2)       # xdzn1, xdzn3
 DAC_ZP = (12, 0.13, 2)      # xdzp1, xdzp3
-DUMMY_N = (2, 0.25, 1)      # xdn1_dummy, xdn3_dummy
-DUMMY_P = (5, 0.13, 1)      # xdp1_dummy, xdp3_dummy
+DUMMY_N = (1.5, 0.25, 1)    # xdn1_dummy, xdn3_dummy
+DUMMY_P = (4, 0.13, 1)      # xdp1_dummy, xdp3_dummy
 PLATE_N = (2, 0.35, 1)      # plate drive switches
 PLATE_P = (4, 0.13, 1)
 INV_N = (0.5, 0.13, 1)      # basim_core_inv
@@ -57,7 +58,7 @@ STEP_PITCH = 1.75       # step units along a strip, MIM space 0.6
 STRIP_TM1 = 2.0         # strip top metal, wide enough for TopVia2
 STRIP_PITCH = 3.7
 STRIP_EAST = -6.0       # centre of the strip next to column 0
-STRIP_COUNT = 5
+STRIP_COUNT = 4
 COMP_NECK = 0.3         # x1 from the bar to the island under C1'
 COMP_DROP_X = -4.0      # C1' strap down to outn, east of the x1 riser
 
@@ -542,29 +543,30 @@ def group_centre(first, last):
 def draw_steps(half):
     """Step units and C1' on their x1 plates, west of column 0."""
     drawing = half.drawing
-    step = drawing.pcell("cmim", w=f"{STEP_WIDTH}u", l=f"{STEP_SIDE}u")
+    units = {width: drawing.pcell("cmim", w=f"{width}u", l=f"{STEP_SIDE}u")
+             for width in (STEP_WIDTH, FIXED_WIDTH)}
     comp_width, comp_length = COMP_MIM
     comp = drawing.pcell("cmim", w=f"{comp_width}u", l=f"{comp_length}u")
     region_bottom = row_y(1)
     region_top = row_y(2) + STACK_UNIT
     counts = dict(STEP_GROUPS)
-    half_fixed = counts["fixed"] // 2
-    strips = [("fixed", half_fixed), ("fixed", counts["fixed"] - half_fixed),
-              ("trim2", counts["trim2"]), ("trim1", counts["trim1"]), ("trim0", counts["trim0"])]
+    strips = [("fixed", counts["fixed"]), ("trim2", counts["trim2"]), ("trim1", counts["trim1"]),
+              ("trim0", counts["trim0"])]
     tracks = {"trim1": 16.0, "trim0": 20.0, "trim2": 24.0, "fixed": 28.0}
     west_end = column_x(-3) - 3.0
     for index, (group, count) in enumerate(strips):
         centre = STRIP_EAST - index * STRIP_PITCH
+        width = FIXED_WIDTH if group == "fixed" else STEP_WIDTH
         first = region_bottom + 0.5
         if group == "trim0":
             first = 20.0
         for unit in range(count):
             y = first + unit * STEP_PITCH
-            half.place(step, centre - STEP_WIDTH / 2, y)
+            half.place(units[width], centre - width / 2, y)
         # the first column runs up to the top, where x3's stub comes down in the N half
         column_top = region_top + M5_OVER_MIM if index == 0 else y + STEP_SIDE + M5_OVER_MIM
-        half.box("metal5", centre - STEP_WIDTH / 2 - M5_OVER_MIM, region_bottom - M5_OVER_MIM,
-                 centre + STEP_WIDTH / 2 + M5_OVER_MIM, column_top)
+        half.box("metal5", centre - width / 2 - M5_OVER_MIM, region_bottom - M5_OVER_MIM,
+                 centre + width / 2 + M5_OVER_MIM, column_top)
         strip_bottom = region_bottom + 0.2 if group != "trim0" else first - 0.38
         half.box("topmetal1", centre - STRIP_TM1 / 2, strip_bottom, centre + STRIP_TM1 / 2,
                  region_top - 0.2)
@@ -697,10 +699,15 @@ def south_half(row, net):
     row.ptap()
     for plate in PLATES:
         plate_net = net(f"fp_{plate}")
-        row.mos("pmos", PLATE_P, plate_net, f"sp_off_{plate}", net("vtrn"), "vdd")
-        row.mos("nmos", PLATE_N, plate_net, f"sp_on_{plate}", net("vtrn"), "vss")
-        row.mos("pmos", PLATE_P, plate_net, f"sn_off_{plate}", net("vtrp"), "vdd")
-        row.mos("nmos", PLATE_N, plate_net, f"sn_on_{plate}", net("vtrp"), "vss")
+        low, high = net("vtrn"), net("vtrp")
+        if plate == "fixed":
+            # the fixed plates swing to the DAC references
+            levels = {"vtrn": "vrefn", "vtrp": "vrefp"}
+            low, high = levels[low], levels[high]
+        row.mos("pmos", PLATE_P, plate_net, f"sp_off_{plate}", low, "vdd")
+        row.mos("nmos", PLATE_N, plate_net, f"sp_on_{plate}", low, "vss")
+        row.mos("pmos", PLATE_P, plate_net, f"sn_off_{plate}", high, "vdd")
+        row.mos("nmos", PLATE_N, plate_net, f"sn_on_{plate}", high, "vss")
         row.mos("pmos", PLATE_P, plate_net, f"cm_off_{plate}", "vcm", "vdd")
         row.mos("nmos", PLATE_N, plate_net, f"cm_on_{plate}", "vcm", "vss")
         row.ptap()

@@ -45,7 +45,9 @@ def test_units_as_drawn(tmp_path):
                 sizes[key] = sizes.get(key, 0) + 1
     stack = core.STACK_UNIT
     ring = 2 * 14 + 2 * len(core.MAIN_ROWS)
-    steps = 2 * sum(count for _, count in core.STEP_GROUPS)
+    counts = dict(core.STEP_GROUPS)
+    trim = 2 * sum(count for group, count in core.STEP_GROUPS if group != "fixed")
     assert sizes[(stack, stack)] == 4 * core.STACK_UNITS + ring
-    assert sizes[(core.STEP_WIDTH, core.STEP_SIDE)] == steps
+    assert sizes[(core.STEP_WIDTH, core.STEP_SIDE)] == trim
+    assert sizes[(core.FIXED_WIDTH, core.STEP_SIDE)] == 2 * counts["fixed"]
     assert sizes[core.COMP_MIM] == 2
