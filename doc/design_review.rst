@@ -117,8 +117,9 @@ Second review
      - The code is chosen at the corner's process with 27 C and 1.2 V, then kept while the
        residue is measured at the corner's own supply and temperature.
      - ``trim`` (``residue_err_pct_fs`` at the corner with the production code). The case is
-       real: on the extracted core the production code leaves 0.012 % FS at ff, 27 C and
-       1.2 V but 0.136 % FS at ff, 85 C and 1.32 V, and ``residue_error`` is pending there.
+       real: on the extracted core the production code left 0.012 % FS at ff, 27 C and
+       1.2 V but 0.136 % FS at ff, 85 C and 1.32 V. With the DAC dummies resized it leaves
+       0.016 % FS and 0.062 % FS (design notes, residue error at the fast corner).
    * - R2-2
      - DAC selects gated by pd turn off on the same edge that opens the gp/gn reset, so the
        order depends on gate delays.

@@ -35,13 +35,20 @@ ff, 1.32 V, 85 C). Sign-off reports both configurations as open, because the row
 are not met and the parts not built stand in `signoff/pending`. Mismatch rows use 30 fixed
 seeds at typical, and their means are given beside the sigma.
 
+The DAC dummies and the fixed step group of the core have changed since that run (design
+notes, residue error at the fast corner). The rows of the trim, skew and settle testbenches
+below were taken again on the changed core, one `signoff sim` of each testbench at each
+corner (extracted core; the settle testbench at slow and fast only), and are marked
+"rerun". The other rows, among them the model testbench's, come from the clean-clone run and
+were not rerun.
+
 | row | limit | netlist | tt | slow | fast |
 |---|---|---|---|---|---|
 | function: bad points of the 17-point ramp | 0 | extracted | 0 | 0 | 0 |
-| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | extracted | 0.00003 % | 0.0039 % | 0.0010 % |
-| residue_error after production trim | at most 0.1 % FS | extracted | 0.015 % FS | 0.050 % FS | 0.136 % FS, not met |
-| trim_choice | at most 1 step | extracted | 0 (code 6) | 0 (code 5) | 0 (code 7) |
-| settling at -40 C / 85 C | at most 0.05 % FS | extracted | 0.012 / 0.018 | 0.030 / 0.039 | 0.013 / 0.037 |
+| skew_insensitivity: gain shift with C2 + 5 fF (rerun) | at most 0.05 % | extracted | 0.00003 % | 0.0016 % | 0.0017 % |
+| residue_error after production trim (rerun) | at most 0.1 % FS | extracted | 0.014 % FS | 0.053 % FS | 0.062 % FS |
+| trim_choice (rerun) | at most 1 step | extracted | 0 (code 3) | 0 (code 2) | 0 (code 5) |
+| settling at -40 C / 85 C (slow and fast rerun) | at most 0.05 % FS | extracted | 0.012 / 0.018 | 0.012 / 0.027 | 0.009 / 0.032 |
 | gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0053 %, mean 0.019 % | | |
 | pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 74 / 64 |
 | pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 88 | 83 / 82 | 91 / 90 |
@@ -50,15 +57,15 @@ seeds at typical, and their means are given beside the sigma.
 | input_noise | at most 200 uVrms | extracted | 156 uVrms | | |
 | power | at most 3.6 mW | extracted | 1.32 mW | | |
 | startup | at most 20 conversions | extracted | 10 | 11 | 10 |
-| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | extracted | 0.078 / 0.126 | 0.142 / 0.176 | 0.082 / 0.056 |
+| settling_20msps (stretch) at -40 C / 85 C (slow and fast rerun) | at most 0.05 % FS | extracted | 0.078 / 0.126 | 0.258 / 0.238 | 0.034 / 0.015 |
 
 The project's own rows of the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | +0.049 / -0.007 % | -0.198 / +0.010 %, not met | +0.011 / -0.048 % |
-| p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | 0.09 / 0.04 mV | 0.36 / 0.14 mV | 0.04 / 0.20 mV |
-| p2_start_settle: the same in the settle testbench | at most 5 mV | 0.12 / 0.14 mV | 0.89 / 0.16 mV | 0.19 / 0.27 mV |
+| input_gain: input-path gain against 2, at -40 C / 85 C (rerun) | within 0.1 % | +0.043 / -0.012 % | -0.095 / +0.007 % | +0.005 / -0.051 % |
+| p2_start: output where p2 begins (skew), -40 C / 85 C (rerun) | at most 5 mV | 0.09 / 0.05 mV | 0.34 / 0.14 mV | 0.04 / 0.19 mV |
+| p2_start_settle: the same in the settle testbench (slow and fast rerun) | at most 5 mV | 0.12 / 0.14 mV | 1.98 / 0.18 mV | 0.16 / 0.29 mV |
 | output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 269 uVrms | | |
 | phase_gaps | at least 0.8 ns | 1.49 ns | 1.75 ns | 1.27 ns |
 | reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 0.90 / 1.15 ns | 1.26 / 1.19 ns | 0.73 / 1.10 ns |
@@ -66,10 +73,10 @@ The project's own rows of the same run:
 
 The residue figures are taken with the code that production trim picks at 27 C and 1.2 V on
 that process corner, so they include the drift of the gains with supply and temperature. At
-fast that code leaves 0.012 % FS at 27 C and 1.2 V but 0.136 % FS at 85 C and 1.32 V (design
+fast that code leaves 0.016 % FS at 27 C and 1.2 V and 0.062 % FS at 85 C and 1.32 V (design
 notes, residue error at the fast corner). The trim testbench also prints the DAC-gain step per
-code (0.116 % at tt), the trim range (0.82 %) and the DAC-level error not linear in D
-(0.0004 % FS).
+code (0.117 % at tt), the trim range (0.83 %) and the DAC-level error not linear in D
+(0.0002 % FS).
 
 The trim testbench writes the production readings of every code to `trim_readings.csv` in its
 run folder, one conversion a line (`code,vin,digit,residue`, the 9 ramp inputs and then the 3
@@ -83,12 +90,15 @@ The noise testbench gives 156 uVrms at the input in parts: amplifier, stage
 switches, the next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
 
 The drawn core (`signoff/basim_core.toml`) has no DRC error in the kit's deck and matches its
-schematic in LVS. Its couplings that move the gain, read from the extracted netlist, are
-0.375 fF between x1 and the outputs besides C1' (0.368 fF for x3, limit 0.5 fF), under 0.001 fF
-between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3
-(limit 1 fF). The planted layout fault, C1' drawn onto outp, is caught by LVS. Its own skew
-row reads 0.00003 % at tt, 0.0039 % at slow and 0.0010 % at fast on the extracted core, but sign-off counts it on the schematic only while
-the sampler and amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
+schematic in LVS (`signoff run signoff/basim_core.toml --only drc,lvs` on the changed core).
+Its couplings that move the gain, read from the extracted netlist (`signoff sim
+signoff/basim_core.toml imbalance`), are 0.354 fF between x1 and the outputs besides C1'
+(0.348 fF for x3, limit 0.5 fF), under 0.001 fF between gn or gp and the outputs (limit
+0.25 fF) and 0.005 fF between the loads of o1 and o3 (limit 1 fF). The planted layout fault,
+C1' drawn onto outp, is caught by LVS. Its own skew row read 0.00003 % at tt, 0.0039 % at
+slow and 0.0010 % at fast on the extracted core in the clean-clone run, but sign-off counts it
+on the schematic only while the sampler and amplifier in that testbench are not drawn, so it
+stands in `signoff/pending`.
 
 ![Ramp at typical](doc/ramp_tt.png)
 

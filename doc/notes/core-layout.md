@@ -16,6 +16,9 @@ mirror of its partner (o1 and o3, x1 and x3, gn and gp). The ring's rows stand a
 the stack as the columns stand apart (4.9 um between MIMs), so the outer units see the same
 surroundings as the inner ones. The step units sit on their own x1 plate inside the ring
 west of column 0, with the MIM of C1' beside them, and the x3 units and C3' mirrored east.
+They stand in four strips along the stack's height, from column 0 westward the fixed group
+(four units of 1.25 um by 1.14 um), trim2, trim1 and trim0. Each strip has its own TopMetal1
+plate, which leaves the region on TopMetal2 at the height of its group's track.
 
 o1 leaves its two columns straight south on TopMetal2, and gn leaves its two columns over
 the ring's north row, which is the grounded plane under it, then north between two
@@ -180,3 +183,13 @@ fast corner). With both, x1 carries 66.0 fF and x3 66.7 fF of wiring (`signoff e
 with the same couplings within 0.001 fF, and the clean-clone sign-off run reads settling
 of 0.012 to 0.039 % FS at every corner and an input-path gain error of -0.198 % at slow
 and -40 C (every other corner within 0.05 %), as the README lists.
+
+The fixed group shrank from 22 minimum units to four units of 1.25 um when its plates
+moved to the DAC references (design notes, residue error at the fast corner), so it needs
+one strip instead of two, and the trim strips moved one pitch east. The extraction (`signoff sim signoff/basim_core.toml
+imbalance`) now gives 65.0 fF of wiring on x1 and 65.7 fF on x3, 0.354 fF and 0.348 fF
+between them and the outputs besides C1' and C3', and the other couplings as before.
+The fixed units themselves load x1 in p2 with about 10 fF instead of 47 fF.
+With it the settle testbench reads 0.012 / 0.027 % FS at slow and 0.009 / 0.032 % FS at
+fast (-40 / 85 C, `signoff sim signoff/basim.toml settle --corner CORNER`), and the plain
+run of the skew testbench an input-path gain error of -0.095 % at slow and -40 C.

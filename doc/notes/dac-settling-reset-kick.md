@@ -88,3 +88,8 @@ with the DAC-path nodes above, for this kind of comparison.
 These runs predate the resized C1' and the 22 fixed step units. With both, the clean-clone
 sign-off run reads 0.012 / 0.018 % FS at tt, 0.030 / 0.039 at slow and 0.013 / 0.037 at fast
 (-40 / 85 C, extracted core).
+
+These dummies later turned out to carry most of the DAC gain's drift with supply.
+The dummies are now half of the PMOS switch and 3/8 of the NMOS switch, and the fixed step
+group, whose plates now swing to the DAC references, makes up the DAC gain (design notes,
+residue error at the fast corner).
