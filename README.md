@@ -38,9 +38,9 @@ seeds at typical, and their means are given beside the sigma.
 The DAC dummies and the fixed step group of the core have changed since that run (design
 notes, residue error at the fast corner). The rows of the trim, skew and settle testbenches
 below were taken again on the changed core, one `signoff sim` of each testbench at each
-corner (extracted core; the settle testbench at slow and fast only), and are marked
-"rerun". The other rows, among them the model testbench's, come from the clean-clone run and
-were not rerun.
+corner (extracted core), and are marked "rerun". The whole-stage ramp was rerun at tt
+only, with 0 bad points. The other rows, among them the model testbench's, come from the
+clean-clone run and were not rerun.
 
 | row | limit | netlist | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ were not rerun.
 | skew_insensitivity: gain shift with C2 + 5 fF (rerun) | at most 0.05 % | extracted | 0.00003 % | 0.0016 % | 0.0017 % |
 | residue_error after production trim (rerun) | at most 0.1 % FS | extracted | 0.014 % FS | 0.053 % FS | 0.062 % FS |
 | trim_choice (rerun) | at most 1 step | extracted | 0 (code 3) | 0 (code 2) | 0 (code 5) |
-| settling at -40 C / 85 C (slow and fast rerun) | at most 0.05 % FS | extracted | 0.012 / 0.018 | 0.012 / 0.027 | 0.009 / 0.032 |
+| settling at -40 C / 85 C (rerun) | at most 0.05 % FS | extracted | 0.006 / 0.016 | 0.012 / 0.027 | 0.009 / 0.032 |
 | gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0053 %, mean 0.019 % | | |
 | pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 74 / 64 |
 | pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 88 | 83 / 82 | 91 / 90 |
@@ -57,7 +57,7 @@ were not rerun.
 | input_noise | at most 200 uVrms | extracted | 156 uVrms | | |
 | power | at most 3.6 mW | extracted | 1.32 mW | | |
 | startup | at most 20 conversions | extracted | 10 | 11 | 10 |
-| settling_20msps (stretch) at -40 C / 85 C (slow and fast rerun) | at most 0.05 % FS | extracted | 0.078 / 0.126 | 0.258 / 0.238 | 0.034 / 0.015 |
+| settling_20msps (stretch) at -40 C / 85 C (rerun) | at most 0.05 % FS | extracted | 0.014 / 0.068 | 0.258 / 0.238 | 0.034 / 0.015 |
 
 The project's own rows of the same run:
 
@@ -65,7 +65,7 @@ The project's own rows of the same run:
 |---|---|---|---|---|
 | input_gain: input-path gain against 2, at -40 C / 85 C (rerun) | within 0.1 % | +0.043 / -0.012 % | -0.095 / +0.007 % | +0.005 / -0.051 % |
 | p2_start: output where p2 begins (skew), -40 C / 85 C (rerun) | at most 5 mV | 0.09 / 0.05 mV | 0.34 / 0.14 mV | 0.04 / 0.19 mV |
-| p2_start_settle: the same in the settle testbench (slow and fast rerun) | at most 5 mV | 0.12 / 0.14 mV | 1.98 / 0.18 mV | 0.16 / 0.29 mV |
+| p2_start_settle: the same in the settle testbench (rerun) | at most 5 mV | 0.12 / 0.12 mV | 1.98 / 0.18 mV | 0.16 / 0.29 mV |
 | output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 269 uVrms | | |
 | phase_gaps | at least 0.8 ns | 1.49 ns | 1.75 ns | 1.27 ns |
 | reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 0.90 / 1.15 ns | 1.26 / 1.19 ns | 0.73 / 1.10 ns |

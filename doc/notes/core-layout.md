@@ -189,7 +189,8 @@ moved to the DAC references (design notes, residue error at the fast corner), so
 one strip instead of two, and the trim strips moved one pitch east. The extraction (`signoff sim signoff/basim_core.toml
 imbalance`) now gives 65.0 fF of wiring on x1 and 65.7 fF on x3, 0.354 fF and 0.348 fF
 between them and the outputs besides C1' and C3', and the other couplings as before.
-The fixed units themselves load x1 in p2 with about 10 fF instead of 47 fF.
-With it the settle testbench reads 0.012 / 0.027 % FS at slow and 0.009 / 0.032 % FS at
-fast (-40 / 85 C, `signoff sim signoff/basim.toml settle --corner CORNER`), and the plain
-run of the skew testbench an input-path gain error of -0.095 % at slow and -40 C.
+The fixed units themselves load x1 in p2 with about 10 fF instead of 47 fF. With this the
+settle testbench reads 0.006 / 0.016 % FS at tt, 0.012 / 0.027 % FS at slow and 0.009 /
+0.032 % FS at fast (-40 / 85 C, `signoff sim signoff/basim.toml settle --corner CORNER`),
+and the plain run of the skew testbench an input-path gain error of -0.095 % at slow and
+-40 C.
