@@ -154,7 +154,9 @@ moved the gain by 0.0005 to 0.008 %), and these faults were measured.
        dummies, whose channel sits near threshold. The dummies are gone, and C1'/C3' is the
        gate overlap of an NMOS beside a MIM, mixed so that the two corner effects cancel
        (design notes, input-path gain against the process corner). C1'/C3' were then
-       re-sized on the extracted core.
+       re-sized on the extracted core. On the extracted core the gain still read -0.198 % at
+       slow and -40 C, because C2 did not settle through the vcm DAC switch within pd at
+       D = 0. That switch's NMOS is now three times wider (design notes, the vcm DAC switch).
      - ``skew`` prints ``input_gain_error_pct`` at -40 C and 85 C of every corner, held
        within 0.1 % by the project row ``input_gain``; the note gives the twelve process,
        supply and temperature points run on the schematic.
