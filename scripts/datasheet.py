@@ -15,11 +15,12 @@ import numpy as np
 
 CORNERS = ("tt", "slow", "fast")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = ("schematic", "layout", "model")
+NETLISTS = ("schematic", "layout", "model", "configured")
 EXTRACTED_MARK = re.compile(r"^\* (\w+), extracted by", re.M)
 
 # Benches whose run folders hold no cells: what they simulate is fixed by the bench.
-BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "routed logic"}
+BENCH_SOURCES = {"model": "model, against the extracted basim_core with other blocks schematic",
+                 "logic": "RTL and kit-cell netlist in Icarus", "flow": "routed logic"}
 
 
 class DatasheetError(RuntimeError):

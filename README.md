@@ -29,114 +29,126 @@ The capacitor core is drawn and extracted: every bench of `signoff/basim.toml` s
 extracted netlist of basim_core (Magic, capacitance only) with the other blocks as hand-written
 schematics, which carry junction areas and estimated wire loads (`basim_core_wires` for the
 wires between the core and the undrawn blocks). Rows marked "extracted" below are such runs,
-"schematic" rows involve no part of the core. The figures come from the `signoff run` that
-`make test` makes on a clean clone (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast:
-ff, 1.32 V, 85 C). Sign-off reports both configurations as open, because the rows below that
-are not met and the parts not built stand in `signoff/pending`. Mismatch rows use 30 fixed
-seeds at typical, and their means are given beside the sigma.
-
-The DAC dummies and the fixed step group of the core have changed since that run (design
-notes, residue error at the fast corner). The rows of the trim, skew and settle testbenches
-below were taken again on the changed core, one `signoff sim` of each testbench at each
-corner (extracted core), and are marked "rerun". The whole-stage ramp was rerun at tt
-only, with 0 bad points. The other rows, among them the model testbench's, come from the
-clean-clone run and were not rerun.
+"schematic" rows involve no part of the core, "model" rows compare the real-number model with
+the extracted-core runs, and the logic rows run the RTL and the routed logic. The figures come
+from the `signoff run` that `make test` made in `.ci/run` on a clean clone of commit 5177ad5
+with an empty HOME (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V,
+85 C). Sign-off reports the stage as SIGNOFF PASS. The drawn core's configuration is open
+on one row, which stands in `signoff/pending` (below). Mismatch rows use 30 fixed seeds at
+typical, and their means are given beside the sigma.
 
 | row | limit | netlist | tt | slow | fast |
 |---|---|---|---|---|---|
 | function: bad points of the 17-point ramp | 0 | extracted | 0 | 0 | 0 |
-| skew_insensitivity: gain shift with C2 + 5 fF (rerun) | at most 0.05 % | extracted | 0.00003 % | 0.0016 % | 0.0017 % |
-| residue_error after production trim (rerun) | at most 0.1 % FS | extracted | 0.014 % FS | 0.053 % FS | 0.062 % FS |
-| trim_choice (rerun) | at most 1 step | extracted | 0 (code 3) | 0 (code 2) | 0 (code 5) |
-| settling at -40 C / 85 C (rerun) | at most 0.05 % FS | extracted | 0.006 / 0.016 | 0.012 / 0.027 | 0.009 / 0.032 |
-| gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0053 %, mean 0.019 % | | |
-| pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 74 / 64 |
-| pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 88 | 83 / 82 | 91 / 90 |
+| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | extracted | 0.00013 % | 0.00075 % | 0.00034 % |
+| residue_error after production trim | at most 0.1 % FS | extracted | 0.0097 % FS | 0.062 % FS | 0.063 % FS |
+| trim_choice | at most 1 step | extracted | 0 (code 3) | 1 (code 2, best 1) | 0 (code 5) |
+| settling at -40 C / 85 C | at most 0.05 % FS | extracted | 0.007 / 0.016 | 0.012 / 0.031 | 0.009 / 0.033 |
+| gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0052 %, mean 0.013 % | | |
+| pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 73 / 63 |
+| pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 87 | 83 / 81 | 91 / 90 |
 | comparator_offset_hi | sigma at most 10 mV | schematic | sigma 6.7 mV, mean -3.1 mV | | |
 | comparator_offset_lo | sigma at most 10 mV | schematic | sigma 5.9 mV, mean +4.1 mV | | |
-| input_noise | at most 200 uVrms | extracted | 156 uVrms | | |
+| input_noise | at most 200 uVrms | extracted | 154 uVrms | | |
 | power | at most 3.6 mW | extracted | 1.32 mW | | |
 | startup | at most 20 conversions | extracted | 10 | 11 | 10 |
-| settling_20msps (stretch) at -40 C / 85 C (rerun) | at most 0.05 % FS | extracted | 0.014 / 0.068 | 0.258 / 0.238 | 0.034 / 0.015 |
+| model_agreement | at most 0.05 % FS | model | 0.021 % FS | | |
+| logic_bench | 0 failed checks | RTL and kit cells | 0 | | |
+| logic_routing | 0 violations | routed logic | 0 | | |
+| logic_setup_slack / logic_hold_slack | at least 0 ns | routed logic | 0.132 / 0.161 ns | | |
+| model_sndr (stretch) | at least 58 dB | model | 60.3 dB | 59.6 dB | 59.9 dB |
+| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | extracted | 0.013 / 0.071, not met | 0.268 / 0.234, not met | 0.036 / 0.010 |
 
 The project's own rows of the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| input_gain: input-path gain against 2, at -40 C / 85 C (rerun) | within 0.1 % | +0.043 / -0.012 % | -0.095 / +0.007 % | +0.005 / -0.051 % |
-| p2_start: output where p2 begins (skew), -40 C / 85 C (rerun) | at most 5 mV | 0.09 / 0.05 mV | 0.34 / 0.14 mV | 0.04 / 0.19 mV |
-| p2_start_settle: the same in the settle testbench (rerun) | at most 5 mV | 0.12 / 0.12 mV | 1.98 / 0.18 mV | 0.16 / 0.29 mV |
-| output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 269 uVrms | | |
+| input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | +0.043 / -0.012 % | +0.021 / +0.009 % | +0.004 / -0.050 % |
+| p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | 0.09 / 0.04 mV | 0.29 / 0.14 mV | 0.04 / 0.19 mV |
+| p2_start_settle: the same in the settle testbench | at most 5 mV | 0.12 / 0.12 mV | 1.91 / 0.18 mV | 0.14 / 0.29 mV |
+| output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 268 uVrms | | |
+| model_agreement_code0 / code7 | at most 0.05 % FS | 0.017 / 0.015 | 0.018 / 0.014 | 0.014 / 0.013 |
+| model_agreement_all_corners (production code) | at most 0.05 % FS | 0.021 (code 3) | 0.013 (code 2) | 0.013 (code 5) |
 | phase_gaps | at least 0.8 ns | 1.49 ns | 1.75 ns | 1.27 ns |
-| reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 0.90 / 1.15 ns | 1.26 / 1.19 ns | 0.73 / 1.10 ns |
+| reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 1.02 / 1.15 ns | 1.39 / 1.19 ns | 0.81 / 1.07 ns |
 | p1d and pdd delays | 0.3 to 1 ns | 0.67 / 0.57 ns | 0.90 / 0.76 ns | 0.55 / 0.46 ns |
 
 The residue figures are taken with the code that production trim picks at 27 C and 1.2 V on
-that process corner, so they include the drift of the gains with supply and temperature. At
-fast that code leaves 0.016 % FS at 27 C and 1.2 V and 0.062 % FS at 85 C and 1.32 V (design
+that process corner, so they include the drift of the gains with supply and temperature (design
 notes, residue error at the fast corner). The trim testbench also prints the DAC-gain step per
 code (0.117 % at tt), the trim range (0.83 %) and the DAC-level error not linear in D
-(0.0002 % FS).
+(0.003 % FS). Four faults are planted and each fails its row in that run: the small Miller
+capacitors (pm_differential), the output loads 12 um wide (model_agreement_code0), the
+upper comparator's priority lost (logic_bench) and, in the drawn core, C1' taken to outp
+(LVS).
 
 The trim testbench writes the production readings of every code to `trim_readings.csv` in its
 run folder, one conversion a line (`code,vin,digit,residue`, the 9 ramp inputs and then the 3
 probe inputs). The procedure runs from such a file as it would on a tester, and
-`scripts/trim_cases.py` copies a run's files into `tests/cases/`. From the recorded readings of
-the clean-clone sign-off run of commit 16d6a64 (trim testbench, extracted core, 27 C and 1.2 V
-on each corner's process) it picks code 6 at tt, 5 at slow and 7 at fast, each the best of the
-eight codes on the ramp.
+`scripts/trim_cases.py` copies a run's files into `tests/cases/`. The cases committed there
+are the recorded readings of the clean-clone sign-off run of commit 16d6a64, an earlier core
+(trim testbench, extracted core, 27 C and 1.2 V on each corner's process). From them the
+procedure picks code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on
+the ramp.
 
-The noise testbench gives 156 uVrms at the input in parts: amplifier, stage
-switches, the next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
+The noise testbench gives 154 uVrms at the input in parts: amplifier, stage switches, the
+next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
 
 The drawn core (`signoff/basim_core.toml`) has no DRC error in the kit's deck and matches its
-schematic in LVS (`signoff run signoff/basim_core.toml --only drc,lvs` on the changed core).
-Its couplings that move the gain, read from the extracted netlist (`signoff sim
-signoff/basim_core.toml imbalance`), are 0.354 fF between x1 and the outputs besides C1'
-(0.348 fF for x3, limit 0.5 fF), under 0.001 fF between gn or gp and the outputs (limit
-0.25 fF) and 0.005 fF between the loads of o1 and o3 (limit 1 fF). The planted layout fault,
-C1' drawn onto outp, is caught by LVS. Its own skew row read 0.00003 % at tt, 0.0039 % at
-slow and 0.0010 % at fast on the extracted core in the clean-clone run, but sign-off counts it
-on the schematic only while the sampler and amplifier in that testbench are not drawn, so it
-stands in `signoff/pending`.
+schematic in LVS. Its couplings that move the gain, read from the extracted netlist, are
+0.354 fF between x1 and the outputs besides C1' (0.348 fF for x3, limit 0.5 fF), under 0.001 fF
+between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3
+(limit 1 fF). Its own skew row reads 0.00013 % at tt, 0.00075 % at slow and 0.00034 % at fast
+on the extracted core, but sign-off counts it on the schematic only while the sampler and
+amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
+
+The datasheet, `doc/datasheet.rst`, gives every row at each corner and temperature with its
+plots, made from the same run by `make datasheet`.
 
 ![Ramp at typical](doc/ramp_tt.png)
 
-The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as `make ramp` does.
+The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as `make ramp`
+does.
 
 ![basim_core as drawn](doc/basim_core_layout.png)
 
 The layout picture is made by `scripts/layout_png.py` from the GDS, as `make layout_png` does.
 
-Two sweeps ran once outside CI, and their records are committed with every figure, misses
+Two sweeps ran outside CI, and their records are committed with every figure, misses
 too: `doc/records/mismatch.md` (30 seeds of the gain and comparator testbenches at slow and
-fast, all rows met; comparator sigma 8.2 and 7.6 mV at fast) and `doc/records/crossings.md`
-(skew, stab, cmp and phases at ss with 1.32 V, ff with 1.08 V, and both with the passives of
-the other extreme). At three crossings the input-path gain leaves its 0.1 % row, which is
-listed in `signoff/pending`.
+fast) and `doc/records/crossings.md` (skew, stab, cmp and phases at ss with 1.32 V, ff with
+1.08 V, and both with the passives of the other extreme). Both records name the core they
+ran on. At three crossings the input-path gain leaves its 0.1 % row, which is listed in
+`signoff/pending`.
 
 CI time is held to 150 core-minutes, with no run over 30 minutes, because a later machine may
-have 2 cores. The clean-clone run of `.ci/run` that made these figures took 14.2 minutes of wall time on 8 cores and 86.7 core-minutes, as it printed. Each bench's share, from `scripts/run_shares.py` on that run's build folder
-(core-minutes summed over its ngspice runs; the trim testbench runs two simulations at a time,
-so its share is a lower bound):
+have 2 cores. The clean-clone run of `.ci/run` that made these figures took 19.4 minutes of
+wall time on 8 cores and 109.1 core-minutes, as it printed. Each bench's share, from
+`scripts/run_shares.py` on that run's build folder (core-minutes summed over its runs; the
+trim and model testbenches run two simulations at a time, so their shares are lower bounds):
 
 | configuration | group | bench | runs | core-minutes |
 |---|---|---|---|---|
-| basim | spec | ramp | 3 | 20.4 |
-| basim | spec | startup | 3 | 20.3 |
-| basim | spec | trim | 3 | 12.5 |
-| basim | spec | settle | 12 | 11.4 |
-| basim | spec | skew | 9 | 8.0 |
-| basim | spec | gain | 30 | 6.3 |
-| basim | spec | power | 1 | 3.0 |
-| basim_core | spec | skew | 3 | 2.1 |
-| basim | spec | cmp | 30 | 2.0 |
-| basim | faults | small_miller_cap | 7 | 0.5 |
-| basim | spec | stab | 6 | 0.4 |
+| basim | spec | startup | 3 | 24.6 |
+| basim | spec | ramp | 3 | 18.1 |
+| basim | spec | settle | 12 | 12.2 |
+| basim | spec | trim | 3 | 12.1 |
+| basim | faults | output_load_width | 4 | 9.6 |
+| basim | spec | skew | 9 | 8.5 |
+| basim | spec | model | 3 | 8.0 |
+| basim | spec | gain | 30 | 6.1 |
+| basim | spec | power | 1 | 4.1 |
+| basim | spec | cmp | 30 | 2.3 |
+| basim_core | spec | skew | 3 | 2.3 |
+| basim | spec | flow | 1 | 1.0 |
+| basim | faults | small_miller_cap | 7 | 0.7 |
+| basim | spec | stab | 6 | 0.5 |
 | basim | spec | noise | 1 | 0.1 |
+| basim | faults | logic_priority_lost | 2 | 0.0 |
 | basim_core | faults | c1_comp_on_outp | 1 | 0.0 |
+| basim | spec | logic | 1 | 0.0 |
 | basim_core | spec | imbalance | 3 | 0.0 |
-| all | | | 112 | 87.0 |
+| all | | | 123 | 110.4 |
 
 ## Decision logic
 
