@@ -118,8 +118,9 @@ Second review
        residue is measured at the corner's own supply and temperature.
      - ``trim`` (``residue_err_pct_fs`` at the corner with the production code). The case is
        real: on the extracted core the production code left 0.012 % FS at ff, 27 C and
-       1.2 V but 0.136 % FS at ff, 85 C and 1.32 V. With the DAC dummies resized it leaves
-       0.016 % FS and 0.062 % FS (design notes, residue error at the fast corner).
+       1.2 V but 0.136 % FS at ff, 85 C and 1.32 V. With the DAC dummies resized and the
+       fixed step group on the references it leaves 0.013 % FS and 0.063 % FS in the
+       clean-clone sign-off run of 5177ad5 (design notes, residue error at the fast corner).
    * - R2-2
      - DAC selects gated by pd turn off on the same edge that opens the gp/gn reset, so the
        order depends on gate delays.

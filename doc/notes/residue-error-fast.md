@@ -90,4 +90,7 @@ At fast the DAC gain now rises by 0.057 % between the production point and the c
 | NMOS dummies 3/8, fixed plates on the references, four units of 1.25 um (3, 2, 5) | 0.014 | 0.053 | 0.062 |
 
 The fourth row is the step this note first proposed. It removed only the PMOS overlap
-part of the drift. The last row is the core as it stands.
+part of the drift. The last row was the core before the vcm DAC switch grew to 18 um
+(design notes, the vcm DAC switch). With both changes the clean-clone sign-off run of
+5177ad5 reads 0.0097 % FS at tt (code 3), 0.062 % FS at slow (code 2, one step from the
+best code 1) and 0.063 % FS at fast (code 5).
