@@ -102,6 +102,10 @@ between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads 
 on the extracted core, but sign-off counts it on the schematic only while the sampler and
 amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
 
+`signoff run --release` on the same clone afterwards gave SIGNOFF PASS for the stage
+(`signoff/basim.toml`, every row run again) and SIGNOFF FAIL for the drawn core, whose one
+open row, skew_insensitivity_drawn, waits for the sampler and amplifier to be drawn.
+
 The datasheet, `doc/datasheet.rst`, gives every row at each corner and temperature with its
 plots, made from the same run by `make datasheet`.
 
