@@ -115,8 +115,7 @@ xc3m outp x3 cap_cmim w=2.0u l=1.33u ; as xc1m
 * The fixed group's plates swing to vrefn and vrefp instead, eight times as far, so
 * that it needs an eighth of the capacitance, which x1 carries as load in p2 and which
 * the ladder's 6.3 kohm would have to charge within pd. It cancels the Cx/2C left above
-* and what the DAC switches and their dummies leave on x1. Its plate switches open after
-* the DAC switches, so most of their own charge comes back when the plates return to vcm.
+* and what the DAC switches and their dummies leave on x1.
 * 4 fixed units of 1.08 minimum units each (35 units at the trim levels' swing)
 * put the best code of the extracted core near the middle of the range.
 xplate_fixed vdd sp sn sz_b p1_b p2_b vrefp vrefn vcm fp_fixed fn_fixed vdd vss basim_core_plate

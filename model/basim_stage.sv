@@ -2,8 +2,8 @@
 // The stage samples vin as p1 falls, the sub-ADC decides on the strobe, the DAC level
 // is the last select raised in pd, and the residue settles during p2: it slews, then
 // follows a single pole, and what is left of the error as p2 falls stays in vres.
-// Every figure comes from a parameter file that the model testbench writes from block
-// simulations at one corner (scripts/model_bench.py); none is set here.
+// Every figure comes from a parameter file. The model testbench (scripts/model_bench.py)
+// writes one from block simulations at one corner; none is set here.
 
 `timescale 1ps / 1fs
 

@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 import trim_procedure as trim
-from stage_wave import MeasureError, corner_param, ideal_digit
+from stage_wave import MeasureError, corner_param
 from trim_bench import PRODUCTION, WARM_UP, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
