@@ -32,7 +32,7 @@ layout_png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/basim_core.gds doc/basim_core_layout.png
 
 # main job: the typical ramp with its plot
-ramp: setup logic
+ramp: setup logic layout
 	signoff sim signoff/basim.toml ramp --corner tt
 	$(PYTHON) scripts/plot_ramp.py build/signoff/basim.sim.ramp/spec/ramp/tt/ramp_0 build/ramp_tt.png
 
@@ -49,10 +49,10 @@ signoff:
 	done
 
 # once-off sweeps outside CI; their records are committed, misses too
-crossings: setup logic
+crossings: setup logic layout
 	$(PYTHON) scripts/sweep_record.py crossings doc/records/crossings.md
 
-mismatch: setup logic
+mismatch: setup logic layout
 	$(PYTHON) scripts/sweep_record.py mismatch doc/records/mismatch.md -j $(shell nproc)
 
 # datasheet tables and plots from one sign-off build (make datasheet SIGNOFF_BUILD=path/to/build/signoff)

@@ -415,9 +415,39 @@ wrdata {name} vin res p1 p2 code0 code1
 """
 
 
+# tracking: a coherent sine near fs/2, one warm-up conversion and then one of every phase
+TRACK_CYCLES = 6
+TRACK_POINTS = 13
+TRACK_SHARE = 0.98  # of the full scale, peak to peak
+
+
+def track_deck():
+    return f"""* BASIM track: a full-scale sine near fs/2 sampled by the stage itself
+{GENERATED}
+{STAGE_INCLUDES}
+
+{stage_params()}
+.param amp={{{TRACK_SHARE}*vfs}} fin={{{TRACK_CYCLES}/{TRACK_POINTS}*fsample}}
+.csparam tstop={{{PERIOD * (TRACK_POINTS + 1) + 1}*tck+tshift}}
+.include stage_fixture.sp
+
+* {TRACK_CYCLES} cycles in {TRACK_POINTS} conversions, amp peak to peak and differential
+vinp inp_s 0 sin({{vc}} {{amp/4}} {{fin}})
+vinn inn_s 0 sin({{vc}} {{-amp/4}} {{fin}})
+
+{STAGE_CONTROL_HEAD}
+tran 20p $&tstop 0 200p uic
+{STAGE_RECORD}
+wrdata track_0 vin res p1 p2 code0 code1
+.endc
+.end
+"""
+
+
 def main():
     decks = (("ramp", ramp_deck()), ("power", power_deck()), ("startup", startup_deck()),
-             ("gain", gain_deck()), ("skew", skew_deck()), ("settle", settle_deck()))
+             ("gain", gain_deck()), ("skew", skew_deck()), ("settle", settle_deck()),
+             ("track", track_deck()))
     for name, text in decks:
         with open(os.path.join(ROOT, "benches", f"{name}.sp"), "w") as handle:
             handle.write(text)

@@ -96,6 +96,7 @@ def conversions(time, waves, vdd, before_end=0.5e-9):
         code = int(bits[0] > half) + 2 * int(bits[1] > half)
         readings.append({
             "vin": value_at(time, waves["vin"], samples[-1]),
+            "sample": samples[-1],
             "code": code,
             "res": value_at(time, waves["res"], instant),
             "end": end,
