@@ -9,6 +9,8 @@ import tomllib
 
 import pytest
 
+import sweep_record
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/basim.toml"
 
@@ -68,12 +70,13 @@ def dry_run(folder, target):
     return result.stdout
 
 
-@pytest.mark.parametrize("target, bench", [("ramp", "ramp"), ("crossings", "ramp"), ("mismatch", "gain")])
-def test_target_builds_what_it_simulates(clone, target, bench):
-    commands = dry_run(clone, target)
-    words = set(commands.split())
+@pytest.mark.parametrize("target, benches", [("ramp", ["ramp"]), ("crossings", sweep_record.CROSSING_BENCHES),
+                                             ("mismatch", sweep_record.MISMATCH_BENCHES)])
+def test_target_builds_what_it_simulates(clone, target, benches):
+    words = set(dry_run(clone, target).split())
     files = tracked(clone)
-    missing = [path for path in read_files(clone, bench) if path not in files and path not in words]
+    needed = [path for bench in benches for path in read_files(clone, bench)]
+    missing = sorted({path for path in needed if path not in files and path not in words})
     assert not missing, f"make {target} neither tracks nor builds {', '.join(missing)}"
 
 
