@@ -68,3 +68,4 @@ eservo cmfb_servo 0 vol='v(xota.cmsense) + 3*((v(outp)+v(outn))/2 - 0.6)'
 * The decks start in p1, where the boost capacitors float. Their level is held for the
 * operating point at about what a hold phase leaves (0.8 vdd across), then released.
 .ic v(xsampler.xboost1.bt)={vc+0.8*vdd} v(xsampler.xboost3.bt)={vc+0.8*vdd}
+.ic v(xsampler.xbottom1.bt)={vc+0.8*vdd} v(xsampler.xbottom3.bt)={vc+0.8*vdd}

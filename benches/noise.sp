@@ -65,10 +65,10 @@ foreach device xr_pcasc xr_ncasc xr_zero_p xr_zero_n xr_cmfb
   let amp = amp + (to_out * v(onoise_total_n.xota.{$device}.nr1))^2
 end
 let next = 0
-foreach device xnext1.xdummy xnext1.xn xnext3.xdummy xnext3.xn xnext1.xboost.xmain xnext1.xboost.xbottom xnext1.xboost.xinput xnext1.xboost.xstart xnext1.xboost.xguard xnext1.xboost.xoff xnext3.xboost.xmain xnext3.xboost.xbottom xnext3.xboost.xinput xnext3.xboost.xstart xnext3.xboost.xguard xnext3.xboost.xoff
+foreach device xnext1.xdummy xnext3.xdummy xnext1.xbottom.xmain xnext1.xbottom.xbottom xnext1.xbottom.xinput xnext1.xbottom.xstart xnext1.xbottom.xguard xnext1.xbottom.xoff xnext3.xbottom.xmain xnext3.xbottom.xbottom xnext3.xbottom.xinput xnext3.xbottom.xstart xnext3.xbottom.xguard xnext3.xbottom.xoff xnext1.xboost.xmain xnext1.xboost.xbottom xnext1.xboost.xinput xnext1.xboost.xstart xnext1.xboost.xguard xnext1.xboost.xoff xnext3.xboost.xmain xnext3.xboost.xbottom xnext3.xboost.xinput xnext3.xboost.xstart xnext3.xboost.xguard xnext3.xboost.xoff
   let next = next + v(onoise_total_n.{$device}.nsg13_lv_nmos_idid)^2 + v(onoise_total_n.{$device}.nsg13_lv_nmos_igig)^2 + v(onoise_total_n.{$device}.nsg13_lv_nmos_igd)^2 + v(onoise_total_n.{$device}.nsg13_lv_nmos_igs)^2 + v(onoise_total_n.{$device}.nsg13_lv_nmos_rgate)^2
 end
-foreach device xnext1.xp xnext3.xp xnext1.xboost.xcharge xnext1.xboost.xtop xnext1.xboost.xhold xnext1.xboost.xlift xnext3.xboost.xcharge xnext3.xboost.xtop xnext3.xboost.xhold xnext3.xboost.xlift
+foreach device xnext1.xbottom.xcharge xnext1.xbottom.xtop xnext1.xbottom.xhold xnext1.xbottom.xlift xnext3.xbottom.xcharge xnext3.xbottom.xtop xnext3.xbottom.xhold xnext3.xbottom.xlift xnext1.xboost.xcharge xnext1.xboost.xtop xnext1.xboost.xhold xnext1.xboost.xlift xnext3.xboost.xcharge xnext3.xboost.xtop xnext3.xboost.xhold xnext3.xboost.xlift
   let next = next + v(onoise_total_n.{$device}.nsg13_lv_pmos_idid)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igig)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igd)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_igs)^2 + v(onoise_total_n.{$device}.nsg13_lv_pmos_rgate)^2
 end
 let parts = (amp gt 0) * (next gt 0)

@@ -72,14 +72,23 @@ ltie_cmfb xota.cmfb cmfb_servo {ltie}
 eservo cmfb_servo 0 vol='min(max(v(xota.cmsense) + 10*((v(outp)+v(outn))/2 - 0.6), 0), vdd)'
 
 * Boost capacitors hold the gates of the boosted switches one boosted Vgs above their
-* inputs while they sample: this stage's own in p1 (0.97 V at 1.2 V, the sampler's figure)
-* and the next stage's always (0.80 V at 1.2 V, read in the skew testbench at typical).
+* inputs while they sample: this stage's own in p1 and p1d (0.97 V at 1.2 V, the sampler's figure)
+* and the next stage's always (0.80 V at 1.2 V on its top switch and 0.93 V on its bottom
+* switch, from a transient of the two at typical with 0.6 V on both plates).
 ltie_sampler_1 xsampler.xboost1.g sampler_1 {ltie}
 ltie_sampler_3 xsampler.xboost3.g sampler_3 {ltie}
 esampler_1 sampler_1 0 vol='v(inp) + 0.81*v(p1)'
 esampler_3 sampler_3 0 vol='v(inn) + 0.81*v(p1)'
+ltie_sampler_bottom_1 xsampler.xbottom1.g sampler_bottom_1 {ltie}
+ltie_sampler_bottom_3 xsampler.xbottom3.g sampler_bottom_3 {ltie}
+esampler_bottom_1 sampler_bottom_1 0 vol='v(inn) + 0.81*v(p1d)'
+esampler_bottom_3 sampler_bottom_3 0 vol='v(inp) + 0.81*v(p1d)'
 ltie_boost_1 xnext1.xboost.g boost_1 {ltie}
 ltie_boost_3 xnext3.xboost.g boost_3 {ltie}
 eboost_1 boost_1 0 vol='v(outp) + boost*vdd'
 eboost_3 boost_3 0 vol='v(outn) + boost*vdd'
-.param boost=0.67
+ltie_bottom_1 xnext1.xbottom.g bottom_1 {ltie}
+ltie_bottom_3 xnext3.xbottom.g bottom_3 {ltie}
+ebottom_1 bottom_1 0 vol='v(outn) + boost_bottom*vdd'
+ebottom_3 bottom_3 0 vol='v(outp) + boost_bottom*vdd'
+.param boost=0.67 boost_bottom=0.77
