@@ -14,10 +14,11 @@ setup:
 # decision logic onto kit standard cells
 logic: build/logic/basim_logic.sp
 
-build/logic/basim_logic.sp: logic/basim_logic.sv logic/synth.ys scripts/logic_spice.py
+build/logic/basim_logic.sp: logic/basim_logic.sv logic/synth.ys scripts/logic_spice.py circuits/basim_mdac.sp
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -p 'script logic/synth.ys; write_json build/logic/basim_logic.json'
-	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp --cells build/logic/cells.txt
+	$(PYTHON) scripts/logic_spice.py build/logic/basim_logic.json build/logic/basim_logic.sp --cells build/logic/cells.txt \
+		--instance-in circuits/basim_mdac.sp
 
 # drawn capacitor core; the GDS stays in build/
 PYTHON_EXE ?= $(PYTHON)

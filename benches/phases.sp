@@ -5,7 +5,7 @@
 .csparam tstop={20*tck}
 
 xdut ck rst_n p1 p1_b p1d p1d_b pd pd_b pdd pdd_b p2 p2_b strobe strobe_b vdd 0 basim_phases
-xlogic 0 vdd pdd p2 rst_n sp sz sn code0 code1 vdd 0 basim_logic
+xlogic 0 vdd pd pdd p2 rst_n sp sz sn code0 code1 vdd 0 basim_logic
 
 * supply, clock and reset through 50 ohm, 100 ps edges
 vvdd vdd 0 {vdd}

@@ -9,7 +9,7 @@ xsampler inp inn o1 x1 o3 x3 p1 p1_b p1d p1d_b vdd vss basim_sampler
 
 * sub-ADC and decision logic
 xsubadc inp inn vrefp vrefn strobe hi_n lo_n vtrp vtrn vdd vss basim_subadc
-xlogic hi_n lo_n pdd p2 rst_n sp sz sn code0 code1 vdd vss basim_logic
+xlogic hi_n lo_n pd pdd p2 rst_n sp sz sn code0 code1 vdd vss basim_logic
 
 * capacitor core and amplifier
 xcore o1 x1 o3 x3 gp gn outp outn vrefp vcm vrefn vtrp vtrn sp sz sn trim0 trim1 trim2

@@ -1,7 +1,7 @@
 // Real-number model of the BASIM stage and its sub-ADC.
 // The stage samples vin as p1 falls, the sub-ADC decides on the strobe, the DAC level
-// is the last select raised in pd, and the residue settles during p2: it slews, then
-// follows a single pole, and what is left of the error as p2 falls stays in vres.
+// is the select that is on as pd falls, and the residue settles during p2: it slews,
+// then follows a single pole, and what is left of the error as p2 falls stays in vres.
 // Every figure comes from a parameter file. The model testbench (scripts/model_bench.py)
 // writes one from block simulations at one corner; none is set here.
 
@@ -110,6 +110,7 @@ endmodule
 module basim_stage_model (
     input  real        vin,
     input  logic       p1,
+    input  logic       pd,
     input  logic       p2,
     input  logic       sp,
     input  logic       sz,
@@ -176,13 +177,15 @@ module basim_stage_model (
     always @(negedge p1)
         held = vin;
 
-    // the level charged in pd is the last select raised; the selects fall with pdd
-    always @(sp or sz or sn) begin
-        if (sp)
+    // C2's charge is frozen when the gp/gn reset opens as pd falls, so a select that
+    // moves later no longer changes the level. With no select on, C2 keeps the level
+    // of the last conversion.
+    always @(negedge pd) begin
+        if (sp === 1'b1)
             digit = 1;
-        else if (sn)
+        else if (sn === 1'b1)
             digit = -1;
-        else if (sz)
+        else if (sz === 1'b1)
             digit = 0;
     end
 

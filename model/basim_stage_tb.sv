@@ -16,10 +16,10 @@ module basim_stage_tb;
     logic [1:0] code;
 
     basim_subadc_model subadc (.vin(vin), .strobe(strobe), .undecided(2'b00), .hi_n(hi_n), .lo_n(lo_n));
-    basim_logic logic_block (.hi_n(hi_n), .lo_n(lo_n), .pdd(pdd), .p2(p2), .rst_n(rst_n),
+    basim_logic logic_block (.hi_n(hi_n), .lo_n(lo_n), .pd(pd), .pdd(pdd), .p2(p2), .rst_n(rst_n),
                              .sp(sp), .sz(sz), .sn(sn), .code(code));
-    basim_stage_model stage (.vin(vin), .p1(p1), .p2(p2), .sp(sp), .sz(sz), .sn(sn), .trim(trim),
-                             .vres(vres), .digit(digit));
+    basim_stage_model stage (.vin(vin), .p1(p1), .pd(pd), .p2(p2), .sp(sp), .sz(sz), .sn(sn),
+                             .trim(trim), .vres(vres), .digit(digit));
 
     // one conversion of 100 ns: p1 in slots 0 to 2, pd in slot 3, p2 in slots 4 to 7,
     // with the edge gaps of the phase generator

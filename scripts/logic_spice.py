@@ -37,6 +37,35 @@ def spice_name(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text)
 
 
+def instance_order(path, subcircuit):
+    """Nodes of the one instance of subcircuit in a SPICE file, supplies left out."""
+    statements = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            statements.append(line)
+    found = [fields for fields in (statement.split() for statement in statements)
+             if fields[0].lower().startswith("x") and fields[-1] == subcircuit]
+    if len(found) != 1:
+        raise NetlistError(f"{path} has {len(found)} instances of {subcircuit}, expected one")
+    nodes = found[0][1:-1]
+    if nodes[-2:] != list(SUPPLY_PINS.values()):
+        raise NetlistError(f"the {subcircuit} instance in {path} does not end with vdd vss")
+    return nodes[:-2]
+
+
+def order_ports(ports, order, where):
+    """ports in the given order; both must hold the same names."""
+    missing = [name for name in order if name not in ports]
+    extra = [name for name in ports if name not in order]
+    if missing or extra or len(set(order)) != len(order):
+        raise NetlistError(f"ports of the netlist ({' '.join(ports)}) do not match {where} "
+                           f"({' '.join(order)})")
+    return list(order)
+
+
 def pick_top(modules, top):
     if top:
         if top not in modules:
@@ -47,8 +76,13 @@ def pick_top(modules, top):
     return next(iter(modules))
 
 
-def convert(netlist, kit_pins, top=None, generator="scripts/logic_spice.py"):
-    """Return (SPICE text, Counter of kit cells) for one flat module."""
+def convert(netlist, kit_pins, top=None, generator="scripts/logic_spice.py", order=None,
+            order_source="the given order"):
+    """Return (SPICE text, Counter of kit cells) for one flat module.
+
+    With order, the subcircuit's ports follow it, so that a positional instance
+    elsewhere connects by the same names.
+    """
     modules = netlist.get("modules", {})
     top = pick_top(modules, top)
     module = modules[top]
@@ -68,6 +102,8 @@ def convert(netlist, kit_pins, top=None, generator="scripts/logic_spice.py"):
             ports.append(node)
     if "vdd" in ports or "vss" in ports:
         raise NetlistError("a port named vdd or vss clashes with the supplies")
+    if order is not None:
+        ports = order_ports(ports, order, order_source)
 
     # Named internal nets
     for name, net in module.get("netnames", {}).items():
@@ -126,11 +162,18 @@ def main(argv=None):
     parser.add_argument("--kit", type=Path, default=KIT_SPICE, help="kit standard-cell SPICE file")
     parser.add_argument("--top", help="module to convert (default: the only one)")
     parser.add_argument("--cells", type=Path, help="also write the list of kit cells here")
+    parser.add_argument("--instance-in", type=Path,
+                        help="SPICE file whose one instance of the module sets the port order")
     args = parser.parse_args(argv)
 
     try:
         netlist = json.loads(args.json.read_text())
-        text, cells = convert(netlist, read_kit_pins(args.kit), args.top)
+        order = None
+        if args.instance_in:
+            top = pick_top(netlist.get("modules", {}), args.top)
+            order = instance_order(args.instance_in, top)
+        text, cells = convert(netlist, read_kit_pins(args.kit), args.top, order=order,
+                              order_source=f"the instance in {args.instance_in}")
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"logic_spice: {error}", file=sys.stderr)
         return 1

@@ -54,3 +54,37 @@ def test_missing_input_fails(kit_pins):
     del netlist["modules"]["tiny"]["cells"]["$abc$2"]["connections"]["A"]
     with pytest.raises(logic_spice.NetlistError, match="input pin A"):
         logic_spice.convert(netlist, kit_pins)
+
+
+def test_ports_follow_the_instance(kit_pins, tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("* top\n.subckt top a b ck q0 q1 vdd vss\n"
+                   "xtiny ck b\n+ a y1 y0 vdd vss tiny $ continued\n.ends top\n")
+    order = logic_spice.instance_order(top, "tiny")
+    assert order == ["ck", "b", "a", "y1", "y0"]
+    text, _ = logic_spice.convert(load("logic_spice_small.json"), kit_pins, order=order)
+    assert text.splitlines()[1] == ".subckt tiny ck b a y1 y0 vdd vss"
+
+
+def test_instance_with_other_ports_fails(kit_pins):
+    netlist = load("logic_spice_small.json")
+    for order in (["a", "b", "ck", "y0"], ["a", "b", "ck", "y0", "y1", "z"],
+                  ["a", "b", "ck", "y0", "y0"]):
+        with pytest.raises(logic_spice.NetlistError, match="do not match"):
+            logic_spice.convert(netlist, kit_pins, order=order)
+
+
+def test_missing_doubled_or_unpowered_instance_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    for body in ("xother a b vdd vss other\n",
+                 "x1 a b vdd vss tiny\nx2 a b vdd vss tiny\n",
+                 "x1 a b vss vdd tiny\n"):
+        top.write_text(body)
+        with pytest.raises(logic_spice.NetlistError):
+            logic_spice.instance_order(top, "tiny")
+
+
+def test_project_top_level_gives_the_logic_ports():
+    order = logic_spice.instance_order(ROOT / "circuits" / "basim_mdac.sp", "basim_logic")
+    assert order == ["hi_n", "lo_n", "pd", "pdd", "p2", "rst_n", "sp", "sz", "sn",
+                     "code0", "code1"]

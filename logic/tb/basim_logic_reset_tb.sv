@@ -6,12 +6,12 @@ module basim_logic_reset_tb;
 
     localparam realtime STEP = 1000;
 
-    logic       hi_n, lo_n, pdd, p2, rst_n;
+    logic       hi_n, lo_n, pd, pdd, p2, rst_n;
     logic       sp, sz, sn;
     logic [1:0] code;
 
     basim_logic dut (
-        .hi_n(hi_n), .lo_n(lo_n), .pdd(pdd), .p2(p2), .rst_n(rst_n),
+        .hi_n(hi_n), .lo_n(lo_n), .pd(pd), .pdd(pdd), .p2(p2), .rst_n(rst_n),
         .sp(sp), .sz(sz), .sn(sn), .code(code)
     );
 
@@ -45,6 +45,7 @@ module basim_logic_reset_tb;
     initial begin
         hi_n = 1'bx;
         lo_n = 1'bx;
+        pd = 1'bx;
         pdd = 1'bx;
         p2 = 1'bx;
         rst_n = 1'bx;
@@ -58,11 +59,13 @@ module basim_logic_reset_tb;
         #STEP check_outputs("in reset after p2 rose from x", 5'b000_01);
         p2 = 1'bx;
         #STEP check_outputs("in reset after p2 fell to x", 5'b000_01);
+        pd = 1;
         pdd = 1;
-        #STEP check_outputs("in reset with pdd high", 5'b000_01);
+        #STEP check_outputs("in reset with pd and pdd high", 5'b000_01);
         hi_n = 0;
         lo_n = 0;
-        #STEP check_outputs("in reset with pdd high and both comparators low", 5'b000_01);
+        #STEP check_outputs("in reset with pd and pdd high and both comparators low", 5'b000_01);
+        pd = 1'bx;
         pdd = 1'bx;
         hi_n = 1'bx;
         lo_n = 1'bx;
@@ -71,6 +74,7 @@ module basim_logic_reset_tb;
         #STEP;
         hi_n = 1;
         lo_n = 1;
+        pd = 0;
         pdd = 0;
         p2 = 0;
         #STEP rst_n = 1;
@@ -78,9 +82,11 @@ module basim_logic_reset_tb;
 
         // one conversion with D = +1
         hi_n = 0;
+        #STEP pd = 1;
         #STEP pdd = 1;
         #STEP check_outputs("pdd high with hi_n low", 5'b100_01);
-        pdd = 0;
+        pd = 0;
+        #STEP pdd = 0;
         #STEP p2 = 1;
         #STEP check_outputs("after p2 with hi_n low", 5'b000_10);
         p2 = 0;

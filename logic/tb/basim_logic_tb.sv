@@ -1,8 +1,4 @@
 // Self-checking testbench of basim_logic between the sub-ADC and stage models
-// We run back-to-back conversions with the phase timing of basim_phases and check
-// the comparator outputs against vin, the DAC selects against the comparator outputs,
-// the code register and the stage model's digit and residue. The same bench runs on
-// the RTL and on the synthesised netlist of kit cells.
 
 `timescale 1ps / 1fs
 
@@ -42,12 +38,12 @@ module basim_logic_tb;
     );
 
     basim_logic dut (
-        .hi_n(hi_n), .lo_n(lo_n), .pdd(pdd), .p2(p2), .rst_n(rst_n),
+        .hi_n(hi_n), .lo_n(lo_n), .pd(pd), .pdd(pdd), .p2(p2), .rst_n(rst_n),
         .sp(sp), .sz(sz), .sn(sn), .code(code)
     );
 
     basim_stage_model stage (
-        .vin(vin), .p1(p1), .p2(p2), .sp(sp), .sz(sz), .sn(sn), .trim(trim),
+        .vin(vin), .p1(p1), .pd(pd), .p2(p2), .sp(sp), .sz(sz), .sn(sn), .trim(trim),
         .vres(vres), .digit(digit)
     );
 
@@ -77,33 +73,46 @@ module basim_logic_tb;
     real         conversion_vin;
     logic [1:0]  conversion_undecided;
     reset_case_t conversion_reset;
+    bit          conversion_late;   // the comparators decide after pd falls
     bit          selected;          // a select rose with rst_n high in this pdd
     int          digit_expected;
     bit          digit_valid;
     real         residue_vin;
     bit          residue_valid;
+    bit          code_valid;        // no reset from p2 rising to the residue check
+
+    // Comparator levels as pd falls, which the selects, the code and C2 must follow
+    logic        held_hi_n, held_lo_n;
+
+    always @(pd or hi_n or lo_n)
+        if (pd === 1'b1) begin
+            held_hi_n = hi_n;
+            held_lo_n = lo_n;
+        end
 
     // Coverage
     int outcome_count [4];
     int reset_count [7];
-    int late_count;
+    int in_pdd_count, before_pdd_fall_count, after_pdd_fall_count;
 
     // Comparator outputs against vin, once they have decided
     always @(posedge p2) begin
         #SETTLE;
         begin
-            check(hi_n === (conversion_undecided[1] ? 1'b1 : !(conversion_vin > subadc.threshold_hi)),
-                  $sformatf("sub-ADC model: hi_n %b at vin %0.4f V (undecided %b)",
-                            hi_n, conversion_vin, conversion_undecided));
-            check(lo_n === (conversion_undecided[0] ? 1'b1 : !(conversion_vin < subadc.threshold_lo)),
-                  $sformatf("sub-ADC model: lo_n %b at vin %0.4f V (undecided %b)",
-                            lo_n, conversion_vin, conversion_undecided));
+            check(hi_n === (conversion_undecided[1] || !decide ? 1'b1
+                            : !(conversion_vin > subadc.threshold_hi)),
+                  $sformatf("sub-ADC model: hi_n %b at vin %0.4f V (undecided %b, decided %b)",
+                            hi_n, conversion_vin, conversion_undecided, decide));
+            check(lo_n === (conversion_undecided[0] || !decide ? 1'b1
+                            : !(conversion_vin < subadc.threshold_lo)),
+                  $sformatf("sub-ADC model: lo_n %b at vin %0.4f V (undecided %b, decided %b)",
+                            lo_n, conversion_vin, conversion_undecided, decide));
         end
     end
 
     // DAC selects after every change of the logic's inputs or outputs
     always begin
-        @(sp or sz or sn or pdd or rst_n or hi_n or lo_n);
+        @(sp or sz or sn or pd or pdd or rst_n or hi_n or lo_n);
         #SETTLE;
         // Icarus 13 miscounts $countones and $isunknown on a concatenation here.
         check(!((sp && sz) || (sp && sn) || (sz && sn)),
@@ -117,9 +126,13 @@ module basim_logic_tb;
             check({sp, sz, sn} === 3'b000,
                   $sformatf("DAC select outside pdd: sp %b sz %b sn %b", sp, sz, sn));
         else
-            check({sp, sz, sn} === {!hi_n, hi_n && lo_n, hi_n && !lo_n},
-                  $sformatf("DAC selects sp %b sz %b sn %b for hi_n %b lo_n %b",
-                            sp, sz, sn, hi_n, lo_n));
+            check({sp, sz, sn} === {!held_hi_n, held_hi_n && held_lo_n, held_hi_n && !held_lo_n},
+                  $sformatf("DAC selects sp %b sz %b sn %b for hi_n %b lo_n %b held in pd",
+                            sp, sz, sn, held_hi_n, held_lo_n));
+        if (conversion_late && rst_n === 1'b1 && pdd === 1'b1)
+            check({sp, sz, sn} === 3'b010,
+                  $sformatf("DAC selects sp %b sz %b sn %b after a decision too late for pd",
+                            sp, sz, sn));
         if (rst_n === 1'b1 && pdd === 1'b1 && (sp || sz || sn))
             selected = 1;
     end
@@ -130,15 +143,19 @@ module basim_logic_tb;
 
     always @(posedge p2) begin
         last_p2_rise = $realtime;
-        digit_expected = decision(hi_n, lo_n);
+        digit_expected = decision(held_hi_n, held_lo_n);
         residue_vin = conversion_vin;
         residue_valid = digit_valid;
-        outcome_count[{hi_n, lo_n}]++;
+        code_valid = rst_n === 1'b1;
+        outcome_count[{held_hi_n, held_lo_n}]++;
         if (rst_n === 1'b1) begin
             #SETTLE;
             check(code === 2'(digit_expected + 1),
-                  $sformatf("code %b after p2 for hi_n %b lo_n %b, expected %0d",
-                            code, hi_n, lo_n, digit_expected + 1));
+                  $sformatf("code %b after p2 for hi_n %b lo_n %b held in pd, expected %0d",
+                            code, held_hi_n, held_lo_n, digit_expected + 1));
+            if (conversion_late)
+                check(code === 2'd1,
+                      $sformatf("code %b after a decision too late for pd, expected 1", code));
         end else begin
             #SETTLE;
             check(code === 2'd1, $sformatf("code %b after p2 in reset, expected 1", code));
@@ -147,6 +164,7 @@ module basim_logic_tb;
 
     always @(negedge rst_n) begin
         last_reset = $realtime;
+        code_valid = 0;
         #SETTLE;
         check(code === 2'd1, $sformatf("code %b in reset, expected 1", code));
     end
@@ -156,23 +174,35 @@ module basim_logic_tb;
               $sformatf("code changed to %b with no p2 edge or reset", code));
     end
 
-    // Stage model: the digit follows the selects, the residue the digit
+    // Stage model: the digit follows the selects as pd falls, the residue the digit
+    // and the code
     always @(negedge pdd) begin
         #SETTLE;
         digit_valid = selected;
         if (selected)
-            check(digit == decision(hi_n, lo_n),
-                  $sformatf("stage model digit %0d for hi_n %b lo_n %b", digit, hi_n, lo_n));
+            check(digit == decision(held_hi_n, held_lo_n),
+                  $sformatf("stage model digit %0d for hi_n %b lo_n %b held in pd",
+                            digit, held_hi_n, held_lo_n));
     end
+
+    function automatic bit near(real value, real expected);
+        return value - expected < RESIDUE_TOLERANCE && expected - value < RESIDUE_TOLERANCE;
+    endfunction
 
     always @(negedge p2) begin
         real expected;
         #SETTLE;
         if (residue_valid) begin
             expected = 2.0 * residue_vin - digit_expected * vdac;
-            check(vres - expected < RESIDUE_TOLERANCE && expected - vres < RESIDUE_TOLERANCE,
+            check(near(vres, expected),
                   $sformatf("residue %0.5f V at vin %0.4f V with D %0d, expected %0.5f V",
                             vres, residue_vin, digit_expected, expected));
+            if (code_valid) begin
+                expected = 2.0 * residue_vin - (int'(code) - 1) * vdac;
+                check(near(vres, expected),
+                      $sformatf("residue %0.5f V at vin %0.4f V does not match code %0d",
+                                vres, residue_vin, code));
+            end
         end
     end
 
@@ -183,13 +213,22 @@ module basim_logic_tb;
                            input reset_case_t reset_case);
         realtime reset_at, release_at;
 
+        // A decision exactly at pd's fall races the latch; move it off by a step.
+        if (P1_FALL + decision_delay == PD_FALL)
+            decision_delay += 1;
+
         conversion_vin = level;
         conversion_undecided = undecided_mask;
         conversion_reset = reset_case;
+        conversion_late = P1_FALL + decision_delay > PD_FALL;
         selected = 0;
         reset_count[reset_case]++;
-        if (decision_delay > PD_RISE + pdd_delay - P1_FALL)
-            late_count++;
+        if (P1_FALL + decision_delay > PD_FALL + pdd_delay)
+            after_pdd_fall_count++;
+        else if (conversion_late)
+            before_pdd_fall_count++;
+        else if (P1_FALL + decision_delay > PD_RISE + pdd_delay)
+            in_pdd_count++;
 
         case (reset_case)
             RESET_IN_P1:        begin reset_at = 10000;                      release_at = 20000; end
@@ -273,6 +312,15 @@ module basim_logic_tb;
         foreach (levels[i])
             convert(levels[i], 2'b00, 2500, 300, NO_RESET);
 
+        // Decisions after pd falls come too late for C2 and must leave sz and code 1:
+        // between the falls of pd and pdd, after pdd's fall, and after p2 rises.
+        foreach (levels[i]) begin
+            convert(levels[i], 2'b00, PD_FALL - P1_FALL + 400, 1000, NO_RESET);
+            convert(levels[i], 2'b00, PD_FALL - P1_FALL + 100, 300, NO_RESET);
+            convert(levels[i], 2'b00, PD_FALL - P1_FALL + 1500, 300, NO_RESET);
+            convert(levels[i], 2'b00, P2_RISE - P1_FALL + 500, 600, NO_RESET);
+        end
+
         // rst_n in every phase, at each decision
         for (int r = RESET_IN_P1; r <= RESET_OVER_PD; r++)
             foreach (levels[i]) begin
@@ -280,10 +328,11 @@ module basim_logic_tb;
                 convert(levels[i], 2'b00, 300, 600, reset_case);
             end
 
-        // random back-to-back conversions across the pdd delay range
+        // random back-to-back conversions across the pdd delay range, some decisions
+        // landing after pd
         for (int n = 0; n < 200; n++) begin
             level = (int'($unsigned($random(seed)) % 1001) - 500) / 1000.0;
-            decision_delay = 100 + $unsigned($random(seed)) % 2400;
+            decision_delay = 100 + $unsigned($random(seed)) % 15000;
             pdd_delay = 300 + $unsigned($random(seed)) % 701;
             convert(level, 2'b00, decision_delay, pdd_delay, NO_RESET);
         end
@@ -294,7 +343,9 @@ module basim_logic_tb;
                   $sformatf("bench: outcome hi_n %b lo_n %b never driven", outcome[1], outcome[0]));
         for (int r = RESET_IN_P1; r <= RESET_OVER_PD; r++)
             check(reset_count[r] > 0, $sformatf("bench: reset case %0d never driven", r));
-        check(late_count > 0, "bench: no decision arrived in pdd");
+        check(in_pdd_count > 0, "bench: no decision arrived in pdd");
+        check(before_pdd_fall_count > 0, "bench: no decision arrived between the falls of pd and pdd");
+        check(after_pdd_fall_count > 0, "bench: no decision arrived after pdd fell");
 
         $display("logic testbench: %0d checks", checks);
         $display("failures = %0d", failures);
