@@ -88,6 +88,29 @@ def parse_slack(text):
     return values
 
 
+def parse_borrow(text):
+    """(actual, max) time borrow in ns of each latch check in one corner's slack log."""
+    blocks = text.split("Time Borrowing Information")[1:]
+    borrows = []
+    for block in blocks:
+        limit = re.search(r"^max time borrow\s+(\S+)\s*$", block, re.MULTILINE)
+        actual = re.search(r"^actual time borrow\s+(\S+)\s*$", block, re.MULTILINE)
+        if not limit or not actual:
+            raise FlowError("a time borrowing report lacks its maximum or actual borrow")
+        try:
+            borrows.append((float(actual.group(1)), float(limit.group(1))))
+        except ValueError:
+            raise FlowError(f"a time borrowing report gives no number: {block[:200]}")
+    return borrows
+
+
+def least_borrow_margin(borrows):
+    """(actual, max) of the latch check with the least borrow left, or None."""
+    if not borrows:
+        return None
+    return min(borrows, key=lambda borrow: borrow[1] - borrow[0])
+
+
 def parse_derate(text):
     """The SDC's early and late derates; both must be there."""
     found = {}
@@ -136,7 +159,7 @@ def main():
         markers, chip_level = parse_drc_database((reports / "6_drc.lyrdb").read_text())
         derate = parse_derate((results / "6_final.sdc").read_text())
 
-        setup, hold = {}, {}
+        setup, hold, borrow = {}, {}, {}
         platform = FLOW_HOME / "platforms" / "ihp-sg13g2" / "lib"
         for corner, liberty in LIBERTY.items():
             log = work / f"slack_{corner}.log"
@@ -145,6 +168,7 @@ def main():
             run(["openroad", "-exit", "-no_init", "-no_splash", str(SLACK_SCRIPT)], log,
                 environment)
             setup[corner], hold[corner] = parse_slack(log.read_text())
+            borrow[corner] = least_borrow_margin(parse_borrow(log.read_text()))
         worst_setup, setup_corner = worst(setup)
         worst_hold, hold_corner = worst(hold)
     except (FlowError, OSError) as error:
@@ -160,6 +184,10 @@ def main():
     print(f"derate early {derate['early']} late {derate['late']}")
     for corner in LIBERTY:
         print(f"{corner}: setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns")
+        if borrow[corner]:
+            actual, limit = borrow[corner]
+            print(f"{corner}: latch borrow {actual:.4f} of {limit:.4f} ns, "
+                  f"{limit - actual:.4f} ns left before pd closes")
     print(f"worst setup at {setup_corner}, worst hold at {hold_corner}")
     print(f"drc_violations = {router + block}")
     print(f"setup_slack_ns = {worst_setup:.4f}")

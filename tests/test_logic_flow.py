@@ -76,3 +76,25 @@ def test_failed_flow_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic_flow, "FLOW_HOME", tmp_path / "no_flow")
     assert logic_flow.main() != 0
     assert "drc_violations" not in capsys.readouterr().out
+
+
+def test_latch_borrow_of_each_check():
+    text = read("logic_flow_slack_latch.log")
+    assert logic_flow.parse_slack(text) == (0.0, 0.4985)
+    assert logic_flow.parse_borrow(text) == [(5.5785, 11.0249), (5.5790, 11.0251)]
+    assert logic_flow.parse_borrow(read("logic_flow_slack_slow.log")) == []
+
+
+def test_least_borrow_margin_in_both_orders():
+    borrows = [(5.0, 11.0), (2.0, 10.0)]
+    assert logic_flow.least_borrow_margin(borrows) == (5.0, 11.0)
+    assert logic_flow.least_borrow_margin(list(reversed(borrows))) == (5.0, 11.0)
+    assert logic_flow.least_borrow_margin([]) is None
+
+
+def test_garbled_borrow_report_fails():
+    text = read("logic_flow_slack_latch.log")
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.parse_borrow(text.replace("actual time borrow", "time borrowed", 1))
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.parse_borrow(text.replace("11.0249", "eleven", 1))
