@@ -156,9 +156,12 @@ trim and model testbenches run two simulations at a time, so their shares are lo
 
 ## Decision logic
 
-basim_logic decodes the two comparator outputs (active low) into the DAC selects while pdd is
-high, and registers the decision as code = D + 1 when p2 rises. rst_n clears the register to 1
-and holds every select off. Two command benches of `signoff/basim.toml` judge it, each run
+basim_logic holds the two comparator outputs (active low) in a latch that is transparent while
+pd is high and closes as pd falls, when the gp/gn reset opens and C2's charge is frozen. The
+DAC selects are decoded from the latch while pdd is high, and the same levels are registered as
+code = D + 1 when p2 rises. A decision that lands after pd falls is left out of that
+conversion, which keeps sz and code 1 (design notes, decision latched as pd falls). rst_n
+clears the register to 1 and holds every select off. Two command benches of `signoff/basim.toml` judge it, each run
 once with no process corner.
 
 | bench | script | prints | row |
@@ -170,21 +173,25 @@ The logic bench runs the testbench `logic/tb/basim_logic_tb.sv` and the reset te
 `logic/tb/basim_logic_reset_tb.sv` in Icarus, each on the RTL and on the netlist that Yosys
 maps onto kit cells (with the kit's cell models), and adds up their failed checks. The
 testbench places basim_logic between the sub-ADC model and the stage model of
-`model/basim_stage.sv`, with an ideal stage (`logic/tb/ideal_stage.txt`), and runs 304
+`model/basim_stage.sv`, with an ideal stage (`logic/tb/ideal_stage.txt`), and runs 340
 back-to-back conversions at the phase generator's timing: every input level around both
 thresholds, each comparator and both left undecided, decisions that arrive while pdd is
-high, pdd lagging pd by 0.3 to 1 ns, swapped thresholds (both comparators low), and rst_n
-asserted in p1, pd, the tail of pdd and p2. It checks the comparator outputs against the
-input, the selects against the comparator outputs (at most one, none outside pdd or in
-reset), the code register (D + 1 on p2, 1 in reset, held otherwise) and the model's digit
-and residue. Each failed check prints a line that says what failed. The reset test holds
+high, between the falls of pd and pdd, after pdd's fall and after p2 rises, pdd lagging pd
+by 0.3 to 1 ns, swapped thresholds (both comparators low), and rst_n asserted in p1, pd, the
+tail of pdd and p2. It checks the comparator outputs against the input, the selects against
+the comparator levels held as pd falls (at most one, none outside pdd or in reset, sz after a
+late decision), the code register (D + 1 of the held levels on p2, 1 in reset, held
+otherwise) and the model's digit and residue, which must match the code too. Each failed check prints a line that says what failed. The reset test holds
 rst_n low with every other input unknown and fails on any unknown output from then on.
 
 The flow script runs the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) from the
 RTL with `logic/flow/config.mk` and the constraints in `logic/flow/basim_logic.sdc`, then
 the kit's KLayout deck, and times the routed block in one OpenROAD session for each of the
 slow and fast Liberty corners with the extracted parasitics and a 5 % derate. It prints the
-worst slack of the two corners. drc_violations counts the router's violations and the
+worst slack of the two corners. The SDC makes pd the clock of the decision latch and takes
+every phase edge from the slot counts at its head. OpenSTA gives the latch's data pins a slack
+of exactly zero while the latch borrows, so the script also prints each corner's borrow
+against its limit. drc_violations counts the router's violations and the
 deck's markers except its global density and fill coverage rules, which a 100 um block
 cannot meet and which hold for the filled chip (design notes, density rules on the routed
 logic). Its work folder is the bench's run folder.
@@ -192,17 +199,20 @@ logic). Its work folder is the bench's run folder.
     signoff sim signoff/basim.toml logic --corner tt
     signoff sim signoff/basim.toml flow --corner tt
 
-In the runs of this revision (`signoff sim`, tt) the flow gives no violation, a worst setup
-slack of 0.132 ns (slow, the path from pdd to sp, which the SDC gives 0.7 ns) and a worst
-hold slack of 0.161 ns (fast, the code outputs), in 0.6 core-minutes. The logic bench takes
-0.02 core-minutes and reports 0 failures, and 12 with the planted logic fault
+In the runs of this revision (`signoff sim`, tt) the flow gives no violation and a worst
+setup slack of 0 ns at both corners, which is the decision latch borrowing 5.58 of 11.03 ns at
+slow and 5.65 of 11.07 ns at fast. Outside the latch the tightest setup path is pdd to sp,
+which the SDC gives 0.7 ns, with 0.12 ns of slack at slow. The worst hold slack is 0.153 ns
+(fast, the code outputs). The flow took 2.1 core-minutes. The logic bench takes 0.02
+core-minutes and reports 0 failures, and 24 with the planted logic fault
 (`tests/faults/logic_priority_lost.patch`, applied to a copy).
 
 ## Model
 
 `model/basim_stage.sv` is a real-number model of the stage for Icarus. The stage samples
 the input as p1 falls, the sub-ADC model decides on the strobe with its two thresholds, the
-decision logic (the RTL of basim_logic) raises one select in pd, and in p2 the residue
+decision logic (the RTL of basim_logic) raises one select in pd, the model takes the level
+of the select that is on as pd falls, and in p2 the residue
 
     vres = offset + g (2 (1 + eps ct/4 - ct^2/2) + e_in_rest) vin
                   - g (1 + 2 alpha eps + eps ct - 2 ct^2 + e_dac_rest + trim_step trim) D vdac
