@@ -33,8 +33,9 @@ the code on its own. The reset test drives pd unknown in reset and still sees no
 
 ## Timing
 
-pd is a clock in `logic/flow/basim_logic.sdc`, with its edges taken from the slot plan. The decision
-arrives after pd has opened the latch, so OpenSTA reports the latch's data pins as borrowing, with
+pd is a clock in `logic/flow/basim_logic.sdc`, with its edges taken from the slot plan. With the SDC's
+decision allowance the comparator outputs
+arrive after pd has opened the latch, so OpenSTA reports the latch's data pins as borrowing, with
 a slack of exactly zero. The flow script prints the borrow against its limit at each corner, and
 that margin is what we watch.
 
@@ -54,6 +55,16 @@ of 11.1 ns.
 | worst hold slack | 0.50 ns | 0.15 ns (code outputs) |
 
 The router left no violation and the kit deck no marker outside the chip-level density rules.
+
+Note that the latch takes the new decision only when pd rises, so until its output settles it
+still shows the last conversion's level, and pdd's lag is what keeps a stale select off. In the
+routed block the latch output settles 0.58 ns after pd at the slow Liberty corner (0.25 ns of
+it the clock buffer) and 0.25 ns at fast. The phase rows read pdd lags of 0.76 ns at slow and
+0.46 ns at fast (whole-stage ramp, clean-clone sign-off run of 5177ad5), so there is margin, but at the 0.3 ns floor of the pdd_delay row a stale
+select could show for a few tenths of a nanosecond at slow. The gp/gn reset is still closed
+then, so it would cost settling time in pd rather than accuracy. In the whole-stage ramp at tt
+with this change (`signoff sim`, extracted core) no select other than the right one rose above
+5 mV during pdd in any of the 18 conversions.
 
 ## Testbench
 
