@@ -33,11 +33,10 @@ the code on its own. The reset test drives pd unknown in reset and still sees no
 
 ## Timing
 
-pd is a clock in `logic/flow/basim_logic.sdc`, with its edges taken from the slot plan. With the SDC's
-decision allowance the comparator outputs
-arrive after pd has opened the latch, so OpenSTA reports the latch's data pins as borrowing, with
-a slack of exactly zero. The flow script prints the borrow against its limit at each corner, and
-that margin is what we watch.
+pd is a clock in `logic/flow/basim_logic.sdc`, with its edges taken from the slot plan. With the
+SDC's decision allowance the comparator outputs arrive after pd has opened the latch, so OpenSTA
+reports the latch's data pins as borrowing, with a slack of exactly zero. The flow script prints
+the borrow against its limit at each corner, and that margin is what we watch.
 
 The numbers that follow the slot plan are the first counts of p1, pd and p2 (0, 3 and 4 now) at
 the head of the SDC. From them come the edges of p1 and pd, p2's width, the window of the
