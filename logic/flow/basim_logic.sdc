@@ -23,9 +23,9 @@ set delayed_lag_min 0.3
 set delayed_lag_max 1.0
 set p2_wait 1.5
 
-# The comparators strobe as p1d falls and decide within 3 ns at 1 mV, the sub-ADC's
-# budget. We time decisions up to twice that. A later one is meant to miss the latch,
-# which drops it and leaves sz and code 1.
+# The comparators strobe no later than p1d's fall and decide within 3 ns at 1 mV, the
+# sub-ADC's budget. We time decisions up to twice that. A later one is meant to miss
+# the latch, which drops it and leaves sz and code 1.
 set decision_late 6.0
 
 # Edges as times in the conversion, counted from p2's rise. p2 rises latest when pdd
