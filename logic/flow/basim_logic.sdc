@@ -65,10 +65,10 @@ set_input_delay -clock p2 -min [expr {$pd_rise + $delayed_lag_min}] [get_ports p
 set_output_delay -clock p2 -max 0.8 [get_ports {sp sz sn}]
 set_output_delay -clock p2 -min 0 [get_ports {sp sz sn}]
 
-# rst_n is asynchronous. The phase generator holds p2 low in reset and raises it
-# 50 ns after the release, so the release lies at least 50 ns ahead of a p2 edge;
-# a reset pulse is taken to last at least 1 ns after the last p2 edge.
-set_input_delay -clock p2 -max 50 [get_ports rst_n]
+# rst_n is asynchronous. The phase generator holds p2 low in reset and starts from
+# count 0, so the release lies at least p2's first slot (50 ns) ahead of a p2 edge.
+# A reset pulse is taken to last at least 1 ns after the last p2 edge.
+set_input_delay -clock p2 -max [expr {$p2_first * $slot}] [get_ports rst_n]
 set_input_delay -clock p2 -min 1 [get_ports rst_n]
 
 # The code is read no sooner than p2 falls.

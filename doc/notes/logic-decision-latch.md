@@ -41,11 +41,12 @@ the borrow against its limit at each corner, and that margin is what we watch.
 The numbers that follow the slot plan are the first counts of p1, pd and p2 (0, 3 and 4 now) at
 the head of the SDC. From them come the edges of p1 and pd, p2's width, the window of the
 comparator outputs (from p1's fall plus the p1d lag and the 6 ns decision allowance, until p1
-rises again), pdd's rising edge and the time at which the code is read. The period (eight
-slots), the edge lags of the phase generator, the 1.5 ns from pdd's fall to p2, the 0.8 ns by
-which the selects must lead p2 and the rst_n window do not depend on the slots. If pd moves to
-counts 2 and 3, pd_first becomes 2, p1 ends a slot earlier and the latch is open 23.6 ns instead
-of 11.1 ns.
+rises again), pdd's rising edge, the time at which the code is read and the latest release of
+rst_n (p2's first slot after count 0, 50 ns now). The period (eight slots), the edge lags of the
+phase generator, the 1.5 ns from pdd's fall to p2, the 0.8 ns by which the selects must lead p2
+and the 1 ns that a reset pulse outlasts p2 do not depend on the slots. If pd moves to counts 2
+and 3, pd_first becomes 2, p1 ends a slot earlier and the latch is open 23.6 ns instead of
+11.1 ns.
 
 | flow run (`signoff sim`, tt) | slow Liberty | fast Liberty |
 |---|---|---|
