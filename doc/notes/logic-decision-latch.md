@@ -58,21 +58,27 @@ The router left no violation and the kit deck no marker outside the chip-level d
 
 Note that the latch takes the new decision only when pd rises, so until its output settles it
 still shows the last conversion's level, and pdd's lag is what keeps a stale select off. In the
-routed block the latch output settles 0.58 ns after pd at the slow Liberty corner (0.25 ns of
-it the clock buffer) and 0.25 ns at fast. The phase rows read pdd lags of 0.76 ns at slow and
-0.46 ns at fast (whole-stage ramp, clean-clone sign-off run of 5177ad5), so there is margin, but at the 0.3 ns floor of the pdd_delay row a stale
-select could show for a few tenths of a nanosecond at slow. The gp/gn reset is still closed
-then, so it would cost settling time in pd rather than accuracy. In the whole-stage ramp at tt
-with this change (`signoff sim`, extracted core) no select other than the right one rose above
-5 mV during pdd in any of the 18 conversions.
+routed block the latch output settles 0.58 ns after pd at the slow Liberty corner (0.25 ns of it
+the clock buffer) and 0.25 ns at fast. The whole-stage ramps with this change read pdd lags of
+0.76 ns at slow and 0.46 ns at fast, so there is margin, but at the 0.3 ns floor of the
+pdd_delay row a stale select could show for a few tenths of a nanosecond at slow. The gp/gn
+reset is still closed then, so it would cost settling time in pd rather than accuracy. In those
+ramps (`signoff sim` at tt, slow and fast, extracted core) no select other than the right one
+rose above 5 mV during pdd in any of the 18 conversions of each corner.
 
 ## Testbench
 
 The logic testbench now lands decisions between the falls of pd and pdd, after pdd's fall and
 after p2 rises, 36 conversions at the nine levels, and 200 random conversions spread their
-decisions from 0.1 to 15.1 ns after p1 falls. It checks the selects, the code and the model's digit
-against the comparator levels held as pd falls, requires sz and code 1 after a late decision,
+decisions from 0.1 to 15.1 ns after p1 falls. It checks the selects, the code and the model's
+digit against the comparator levels held as pd falls, requires sz and code 1 after a late decision,
 and holds the residue to the code as well as to the held levels. With this testbench the decode
 as it was before the change fails 185 checks, and a latch that closes on pdd instead of pd fails
 110 (RTL, run here once each on a copy). The planted fault that drops the upper comparator's
 priority fails 24.
+
+## Whole stage
+
+The same ramps still convert with this change: 0 bad points at tt, slow and fast, with the gp/gn
+reset opening 1.01, 1.38 and 0.80 ns ahead of the selects' fall and p2 rising 1.15, 1.19 and
+1.07 ns after it (rows reset_before_selects and selects_before_p2, at least 0.3 and 0.8 ns).
