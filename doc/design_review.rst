@@ -287,3 +287,135 @@ Review of the plan for the drawn core
      - ``c1_comp_on_outp`` in ``signoff/basim_core.toml`` is caught by LVS;
        ``output_load_width`` in basim_ota, which is not drawn, is aimed at
        ``model_agreement``.
+
+Review of the signed-off stage
+------------------------------
+
+The stage as it first signed off was rerun on a clean clone and its own whole-stage ramp was
+fitted at every corner. The rows below are what that showed, and the review of the plan
+change that followed (P rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The accuracy rows were judged on the core testbench (bench phases and selects,
+       forced digits). The whole stage's own ramp read an input-path gain 0.33, 0.64 and
+       0.34 % low at tt, slow and fast, and a residue error of 0.40 to 0.48 % FS at code 4.
+       The strobe came from p1's early edge, so the comparators' kick reached the pins
+       while the boosted switches were still closing (13 mV, 0.23 ns after p1 fell), and
+       at slow the DAC level did not settle on C2 and C4 in what the real selects left of
+       pd.
+     - serious
+     - FIX_S1
+     - TEST_S1
+   * - S2
+     - The model's agreement is fitted to the ramps that judge it: with Ct/C, Cb/C, eps
+       set to zero and an infinite loop gain the agreement does not move.
+     - serious
+     - Not built in this release: the model takes its rest terms from the probe
+       conversions of the core testbench as before. Listed in ``signoff/pending``.
+     - none yet
+   * - S3
+     - The logic registered the comparators at p2, not the level loaded in pd, so a
+       decision landing after pdd fell gave a code one VDAC away from the residue.
+     - serious
+     - The decision passes a latch that is transparent in pd and closes as pd falls; the
+       selects and the code register read the latch (see P5).
+     - ``logic`` (``logic_bench``): late decisions between pd's and pdd's falls and after
+       pdd's fall, on the RTL and the kit cells.
+   * - S4
+     - The specification's dummy switch on the top plates had been removed without a word
+       in the pending list or the datasheet.
+     - serious
+     - FIX_S4
+     - TEST_S4
+   * - S5
+     - No bench moved the input during p1, and the p1d gate on x1 was 1.8 kohm mid-rail at
+       slow, so the sampling delay depended on the signal.
+     - serious
+     - The x1 and x3 switches are boosted NMOS (``basim_sampler_bottom``), whose delay is
+       flat over the swing. A tracking testbench drives a 4.6 MHz full-scale sine.
+     - ``track`` at slow and fast (``track_residual``).
+   * - S6
+     - The amplifier's first-stage common-mode loop is never opened, and the loop gain is
+       read only with the outputs at vcm.
+     - minor
+     - Not built in this release. Listed in ``signoff/pending``.
+     - none yet
+   * - S7
+     - The recorded trim cases are of an earlier core and all chose the best code.
+     - minor
+     - Not built in this release. Listed in ``signoff/pending``.
+     - none yet
+   * - S8
+     - The datasheet mixed runs, and the reltol check left out trim and the model.
+     - minor
+     - Not built in this release. Listed in ``signoff/pending``.
+     - none yet
+   * - S9
+     - The crossings lack sf and fs.
+     - minor
+     - Not built in this release. Listed in ``signoff/pending``.
+     - none yet
+   * - S10
+     - CI's cost depends on the machine: 109 core-minutes on one 8-core machine were 362
+       on another, about 180 minutes on 2 cores of that speed against 120.
+     - serious
+     - FIX_S10
+     - ``.ci/run`` prints its wall and CPU time; the README gives each bench's share.
+
+Review of the plan change for the whole-stage rows
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A 100 core-minute target here is about 330 on the slower machine, and the changed
+       plan asked for 420 to 480 whole-stage conversions.
+     - serious
+     - 75 core-minutes as printed here, no run over 10 minutes of one core, a budget of
+       280 whole-stage conversions, and every bench prints its conversions.
+     - ``.ci/run`` prints its wall and CPU time; README shares. This replaces the 150
+       core-minute budget of R3-2.
+   * - P2
+     - A tracking bench that compares each residue with the same input held still counts
+       the sampler's linear lag (43 mV at slow) and digit changes near the thresholds as
+       error.
+     - serious
+     - Each sample is rebuilt as (res + D VDAC)/2 with the stage's own digit and fitted by
+       a sine at the known frequency. The DAC gain, which production trim sets and this
+       run does not, is fitted with it. The delay and droop are printed.
+     - ``track`` (``track_residual``); ``tests/test_track_measure.py``.
+   * - P3
+     - Rest terms fitted at each corner's production conditions still let an ideal law
+       pass.
+     - serious
+     - Not built in this release (with S2). Listed in ``signoff/pending``.
+     - none yet
+   * - P4
+     - Two ramp points lie 5 mV from the thresholds, so a nominal-threshold digit can
+       differ from the stage's own.
+     - serious
+     - FIX_P4
+     - TEST_P4
+   * - P5
+     - C2's charge is frozen as pd falls, 0.81 to 1.38 ns before the selects fall, so a
+       decision landing between the two moves x1 while gn floats.
+     - serious
+     - The decision latch closes as pd falls; the model takes the level at pd's fall; the
+       SDC times the latch from pd.
+     - ``logic`` (``logic_bench``) with decisions between pd's and pdd's falls; ``flow``.
