@@ -33,8 +33,8 @@ Ashraf and Yavari, Section 4, their eq. 8). The next stage's copy of the sampler
 and the small-signal decks tie the new gates as they tie the top-plate ones.
 
 With it, the tracking testbench reads a residual of 0.046 % FS at slow (delay 0.46 ns,
-droop -0.10 %) and 0.027 % FS at fast (delay 0.22 ns, droop 0.55 %), on commit e1d3a1c
-with the decision latch merged (extracted core). The noise testbench at tt
+droop -0.10 %, commit e1d3a1c) and 0.027 % FS at fast (delay 0.22 ns, droop 0.55 %, commit
+8004b03, which adds the decision latch), both on the extracted core. The noise testbench at tt
 reads 154.8 uVrms at the input and 265 uVrms at the outputs to 1 GHz, and the stability
 testbench at tt 67 / 77 degrees differential and 86 / 87 degrees common mode (-40 / 85 C),
 as before the change.
