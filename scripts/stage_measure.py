@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from stage_wave import (COLUMNS, MeasureError, conversions, corner_param, crossings, ideal_digit, read_wrdata,
-                        stage_digit, value_at)
+from stage_wave import (COLUMNS, MeasureError, conversions, corner_param, crossings, digit_fit, ideal_digit,
+                        read_wrdata, stage_digit, value_at)
 
 THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
 CODE_MARGIN = 0.040  # a wrong code counts only this far from a threshold
@@ -38,6 +38,19 @@ def bad_points(readings, vdac, vfs):
         if abs(reading["res"] - (2 * vin - digit * vdac)) > RESIDUE_LIMIT * vfs:
             bad += 1
     return bad
+
+
+def input_gain(readings):
+    """Input-path gain of a ramp, with one intercept for each of the stage's own digits,
+    and the gain within each digit that holds at least two points."""
+    points = [(reading["vin"], stage_digit(reading["code"]), reading["res"]) for reading in readings]
+    whole, _ = digit_fit(points)
+    segments = {}
+    for digit in sorted({digit for _, digit, _ in points}):
+        inside = [point for point in points if point[1] == digit]
+        if len({round(vin, 6) for vin, _, _ in inside}) >= 2:
+            segments[digit], _ = digit_fit(inside)
+    return whole, segments
 
 
 def gain(readings, vdac):
@@ -136,7 +149,7 @@ def phase_timing(time, waves, vdd):
     pdd_fall = edges(waves["pdd"], False)
     select_fall = edges(select, False)
     p2_rise, p2_fall = edges(waves["p2"], True), edges(waves["p2"], False)
-    found = {name: [] for name in ("gap", "p1d", "pdd", "lead", "p2_after_select")}
+    found = {name: [] for name in ("gap", "p1d", "pdd", "lead", "p2_after_select", "pd", "p2")}
     for start in p1_fall:
         marks = {}
         marks["p1d"] = first_after(p1d_fall, start)
@@ -159,6 +172,8 @@ def phase_timing(time, waves, vdd):
         found["pdd"].append(marks["pdd"] - marks["pd_fall"])
         found["lead"].append(marks["select"] - marks["pd_fall"])
         found["p2_after_select"].append(marks["p2_rise"] - marks["select"])
+        found["pd"].append(marks["pd_fall"] - marks["pd_rise"])
+        found["p2"].append(marks["p2_fall"] - marks["p2_rise"])
     if not found["gap"]:
         raise MeasureError("no complete conversion with all its phase edges")
     return {
@@ -169,6 +184,8 @@ def phase_timing(time, waves, vdd):
         "pdd_delay_max_ns": 1e9 * max(found["pdd"]),
         "reset_lead_ns": 1e9 * min(found["lead"]),
         "p2_after_select_ns": 1e9 * min(found["p2_after_select"]),
+        "pd_width_min_ns": 1e9 * min(found["pd"]),
+        "p2_width_min_ns": 1e9 * min(found["p2"]),
     }
 
 
@@ -211,6 +228,11 @@ def main(argv=None):
             for reading in readings:
                 print(f"# vin {reading['vin']:+.4f} code {reading['code']} res {reading['res']:+.5f}")
             print(f"bad_points = {bad_points(readings, vdac, vfs)}")
+            whole, segments = input_gain(readings)
+            for digit, value in segments.items():
+                print(f"# gain within D = {digit:+d}: {value:.5f}")
+            print(f"input_gain = {whole:.6f}")
+            print(f"input_gain_error_pct = {100 * (whole / 2 - 1):.5f}")
             time, waves = read_wrdata(os.path.join(args.folder, "ramp_1"),
                                       ["p1", "p1d", "pd", "pdd", "p2", "sp", "sz", "sn"])
             for name, value in phase_timing(time, waves, vdd).items():

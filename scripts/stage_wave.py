@@ -108,6 +108,26 @@ def conversions(time, waves, vdd, before_end=0.5e-9):
     return readings
 
 
+def digit_fit(readings):
+    """Least-squares fit of res = gain * vin + intercept[D] to (vin, digit, res) readings.
+
+    Every digit gets its own intercept, so a DAC-level error does not bend the gain.
+    Returns the gain and a dict of intercepts by digit.
+    """
+    if not readings:
+        raise MeasureError("no readings to fit")
+    digits = sorted({digit for _, digit, _ in readings})
+    rows, targets = [], []
+    for vin, digit, res in readings:
+        rows.append([vin] + [1.0 if digit == level else 0.0 for level in digits])
+        targets.append(res)
+    matrix = np.array(rows)
+    if len(rows) <= len(digits) or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError(f"{len(rows)} readings over digits {digits} leave the gain undetermined")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(targets), rcond=None)
+    return float(solution[0]), {level: float(solution[1 + index]) for index, level in enumerate(digits)}
+
+
 def stage_digit(code):
     if code not in (0, 1, 2):
         raise MeasureError(f"code {code} is not a 1.5-bit code")

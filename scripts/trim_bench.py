@@ -15,7 +15,7 @@ import numpy as np
 
 import stage_decks
 import trim_procedure as trim
-from stage_wave import COLUMNS, MeasureError, conversions, corner_param, read_wrdata, stage_digit
+from stage_wave import COLUMNS, MeasureError, conversions, corner_param, digit_fit, read_wrdata, stage_digit
 
 WARM_UP = (0.1,)
 PRODUCTION = {"temp": 27.0, "vdd": 1.2}
@@ -64,12 +64,8 @@ def dac_levels(readings, vdac):
     digits = sorted({digit for _, digit, _ in readings})
     if digits != [-1, 0, 1]:
         raise MeasureError(f"the ramp covers digits {digits}, not -1, 0 and +1")
-    rows, targets = [], []
-    for vin, digit, res in readings:
-        rows.append([vin] + [1.0 if digit == level else 0.0 for level in digits])
-        targets.append(res)
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    errors = {level: solution[1 + index] + level * vdac for index, level in enumerate(digits)}
+    _, intercepts = digit_fit(readings)
+    errors = {level: intercepts[level] + level * vdac for level in digits}
     levels = np.array(digits, dtype=float)
     values = np.array([errors[level] for level in digits])
     slope, intercept = np.polyfit(levels, values, 1)

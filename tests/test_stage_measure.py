@@ -223,3 +223,79 @@ def test_phase_timing_catches_a_select_after_p2():
     found = measure.phase_timing(time, waves, VDD)
     assert found["p2_after_select_ns"] < 0
     assert found["reset_lead_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+def ramp_readings(gain, levels, spread=None):
+    """A 17-point ramp with the given gain, the residue at D off by levels[D] (V)."""
+    readings = []
+    for vin in np.linspace(-0.5, 0.5, 17):
+        digit = ideal(vin)[1] - 1
+        slope = spread[digit] if spread else gain
+        readings.append(dict(vin=vin, code=digit + 1, res=slope * vin - digit * VDAC + levels[digit]))
+    return readings
+
+
+def test_input_gain_known_answer_with_digit_offsets():
+    levels = {-1: -0.006, 0: 0.0015, 1: 0.004}
+    whole, segments = measure.input_gain(ramp_readings(1.9934, levels))
+    assert whole == pytest.approx(1.9934, abs=1e-9)
+    assert 100 * (whole / 2 - 1) == pytest.approx(-0.33, abs=1e-6)
+    assert all(value == pytest.approx(1.9934, abs=1e-9) for value in segments.values())
+
+
+def test_input_gain_segments_each_digit():
+    spread = {-1: 1.9852, 0: 1.9948, 1: 1.9966}
+    readings = ramp_readings(None, {-1: 0.0, 0: 0.0, 1: 0.0}, spread)
+    for order in (readings, readings[::-1]):
+        _, segments = measure.input_gain(order)
+        assert segments == pytest.approx(spread, abs=1e-9)
+
+
+def test_input_gain_needs_two_points_in_a_digit():
+    one_each = [dict(vin=-0.3, code=0, res=-0.1), dict(vin=0.0, code=1, res=0.0), dict(vin=0.3, code=2, res=0.1)]
+    with pytest.raises(MeasureError, match="undetermined"):
+        measure.input_gain(one_each)
+    with pytest.raises(MeasureError):
+        measure.input_gain([dict(vin=0.0, code=3, res=0.0), dict(vin=0.1, code=3, res=0.2)])
+    with pytest.raises(MeasureError):
+        measure.input_gain([])
+
+
+def widths_waves(pd_falls, p2_falls):
+    """Ideal phases, one conversion a period, with pd and p2 ending where given (s into the period)."""
+    time = np.arange(0, PERIOD * len(pd_falls), 0.01e-9)
+    local = time % PERIOD
+    index = np.minimum((time // PERIOD).astype(int), len(pd_falls) - 1)
+    pd_fall = np.array(pd_falls)[index]
+    p2_fall = np.array(p2_falls)[index]
+
+    def high(start, stop):
+        return np.where((local >= start) & (local < stop), VDD, 0.0)
+
+    return time, {
+        "p1": high(0, 36.3e-9),
+        "p1d": high(0.5e-9, 36.8e-9),
+        "pd": high(37.8e-9, pd_fall),
+        "pdd": high(38.3e-9, pd_fall + 0.5e-9),
+        "sp": high(38.6e-9, pd_fall + 0.8e-9),
+        "sz": np.zeros_like(time),
+        "sn": np.zeros_like(time),
+        "p2": high(pd_fall + 2.0e-9, p2_fall),
+    }
+
+
+def test_phase_widths_known_answer():
+    time, waves = widths_waves([48.8e-9] * 3, [98.5e-9] * 3)
+    found = measure.phase_timing(time, waves, VDD)
+    assert found["pd_width_min_ns"] == pytest.approx(11.0, abs=0.02)
+    assert found["p2_width_min_ns"] == pytest.approx(47.7, abs=0.02)
+
+
+def test_phase_widths_shortest_in_either_order():
+    # the last conversion has no next p1 and is not read
+    for pd_falls, p2_falls in (([48.8e-9, 47.9e-9, 48.8e-9, 48.8e-9], [98.5e-9, 98.5e-9, 97.0e-9, 98.5e-9]),
+                               ([48.8e-9, 48.8e-9, 47.9e-9, 48.8e-9], [98.5e-9, 97.0e-9, 98.5e-9, 98.5e-9])):
+        time, waves = widths_waves(pd_falls, p2_falls)
+        found = measure.phase_timing(time, waves, VDD)
+        assert found["pd_width_min_ns"] == pytest.approx(10.1, abs=0.02)
+        assert found["p2_width_min_ns"] == pytest.approx(46.2, abs=0.02)
