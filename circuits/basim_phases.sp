@@ -86,8 +86,8 @@ xrs2 rst rsti_n vdd vss basim_phases_inv wn=1u wp=2u  ; four NAND inputs
 * Johnson counter
 * Four flops step through 0000, 1000, 1100, 1110, 1111, 0111, 0011 and 0001, and
 * only one bit changes on each edge, so the decode below cannot glitch. p1 takes
-* counts 0 to 2 (q2 and q3 low), pd count 3 (q2 high, q3 low), p2 counts 4 to 7 (q3 high).
-* Reset gives count 0 with p1 requested.
+* counts 0 and 1 (q1 and q3 low), pd counts 2 and 3 (q1 high, q3 low), p2 counts 4 to 7
+* (q3 high). Reset gives count 0 with p1 requested.
 xf0 q3b ckp ckn rst rsti_n q0 q0b vdd vss basim_phases_dff
 xf1 q0 ckp ckn rst rsti_n q1 q1b vdd vss basim_phases_dff
 xf2 q1 ckp ckn rst rsti_n q2 q2b vdd vss basim_phases_dff
@@ -97,15 +97,21 @@ xf3 q2 ckp ckn rst rsti_n q3 q3b vdd vss basim_phases_dff
 * Each phase rises only after the phase before it, delayed, has fallen.
 * pd waits for p1d, and p2 waits for pdd and a long delay, so the DAC selects
 * (gated by pdd in the logic) are off before p2.
-xg1 q2b q3b p2dl_b p1_n vdd vss basim_phases_nand3
-xgd q2 q3b p1ddl_b pd_n vdd vss basim_phases_nand3
+* pd has two slots, because the selects rise 2 to 3.3 ns into pd at slow and the
+* DAC level then settles on C2 and C4 through the DAC switch and the gp/gn reset.
+* With one slot x3 was left 1.6 mV off vrefn at slow. Sampling needs far less than
+* the two slots that p1 keeps.
+xg1 q1b q3b p2dl_b p1_n vdd vss basim_phases_nand3
+xgd q1 q3b p1ddl_b pd_n vdd vss basim_phases_nand3
 xg2 q3 pddl_b p2_n vdd vss basim_phases_nand2
 
 * drivers
 xo1 p1_n p1 p1_b p1_e vdd vss basim_phases_driver
 xod pd_n pd pd_b pd_e vdd vss basim_phases_driver
 xo2 p2_n p2 p2_b p2_e vdd vss basim_phases_driver
-xos p1_e strobe strobe_b strobe_e vdd vss basim_phases_driver
+* The strobe follows p1d, not p1. The comparators kick the input pins by up to
+* 14 mV, and fired as p1 fell they did so while C1 and C3 were still sampling.
+xos p1d_e strobe strobe_b strobe_e vdd vss basim_phases_driver
 
 * delayed phases
 xdl1a p1_e p1e_1 vdd vss basim_phases_delay
