@@ -17,13 +17,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EDGE = "100p"
 VDAC = 0.5  # the forced digits follow the nominal thresholds
 
-# phase edges in clock periods (tck) from the start of a conversion
-P1_FALL = 2.904
-P1D_RISE, P1D_FALL = 0.04, 2.952
-PD_RISE, PD_FALL = 3.024, 3.904
-PDD_RISE, PDD_FALL = 3.064, 3.944
-SELECT_RISE, SELECT_FALL = 3.088, 3.968
-P2_RISE, P2_FALL = 4.064, 7.88
+# Phase edges in clock periods (tck) from the start of a conversion, as the whole stage
+# has them at typical. The rising edges of pd (with pdd and the selects) and of p2 are
+# taken later, so that neither phase is longer than the stage's shortest at any corner
+# (pd 23.05 ns and p2 47.31 ns at slow). The ramp's pd_width and p2_width rows hold it.
+P1_FALL = 1.877
+P1D_RISE, P1D_FALL = 0.043, 1.924
+PD_RISE, PD_FALL = 2.048, 3.88
+PDD_RISE, PDD_FALL = 2.091, 3.925
+SELECT_RISE, SELECT_FALL = 2.186, 3.962
+P2_RISE, P2_FALL = 4.104, 7.88
 PERIOD = 8
 INPUT_CHANGE = -1.5  # mid p2 of the conversion before
 

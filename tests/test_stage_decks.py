@@ -1,4 +1,6 @@
+import os
 import re
+import tomllib
 
 import pytest
 
@@ -43,3 +45,17 @@ def test_settle_reference_uses_the_stretch():
     assert f"alterparam slow={decks.SLOW}" in text
     assert "tran 20p $&tstop_slow" in text
     assert text.count("wrdata settle_") == 2
+
+
+def test_core_phases_no_longer_than_the_stage_rows():
+    with open(os.path.join(decks.ROOT, "signoff", "basim.toml"), "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    tck = 1e9 / (8 * 10e6)
+    assert (decks.PD_FALL - decks.PD_RISE) * tck == pytest.approx(rows["pd_width"]["min"], abs=0.01)
+    assert (decks.P2_FALL - decks.P2_RISE) * tck == pytest.approx(rows["p2_width"]["min"], abs=0.01)
+
+
+def test_core_phase_order():
+    order = [decks.P1D_RISE, decks.P1_FALL, decks.P1D_FALL, decks.PD_RISE, decks.PDD_RISE, decks.SELECT_RISE,
+             decks.PD_FALL, decks.PDD_FALL, decks.SELECT_FALL, decks.P2_RISE, decks.P2_FALL, decks.PERIOD]
+    assert order == sorted(order)
