@@ -35,9 +35,12 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 rrst rst_s rst_n 50
 
 * next stage at half scale: 250 fF kit MIMs sampled across both outputs in this p2
+* The load lets go 0.3 to 0.5 ns after p2 falls, as it does in the core testbench. Released
+* 1.5 ns before p2 fell, its switches kicked the outputs just before the residue was read,
+* which read as -0.07 % of input-path gain at tt.
 .include next_stage.sp
-vload p2l 0 pulse(0 {vdd} {4.5*tck+1.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
-vloadb p2l_b 0 pulse({vdd} 0 {4.5*tck+1.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
+vload p2l 0 pulse(0 {vdd} {4.5*tck+3.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
+vloadb p2l_b 0 pulse({vdd} 0 {4.5*tck+3.5n+tshift} 100p 100p {4*tck-2.5n} {8*tck})
 xnext1 outp outn p2l p2l_b vdd 0 next_sampler
 xnext3 outn outp p2l p2l_b vdd 0 next_sampler
 cwire_p outp 0 20f

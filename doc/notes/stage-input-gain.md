@@ -1,0 +1,74 @@
+# Whole-stage input-path gain below the core testbench's
+
+**Seen.** The whole-stage ramp (basim_mdac with its own phases, sub-ADC and logic, extracted
+core) read an input-path gain error of -0.33 % at tt and -0.64 % at slow, while the core
+testbench read +0.002 % at tt. At slow the error depended on the digit (-0.93 % within
+D = -1, -0.45 % within D = 0, -0.36 % within D = +1).
+
+**Cause.** Three parts, found by changing one thing at a time in the whole-stage ramp deck.
+
+The first is the strobe. Its driver took p1's early edge, so the comparators fired as p1
+fell, while the bottom plates of C1 and C3 were still on the input pins through the p1d
+switches. The kickback pulled the differential input by up to 14 mV about 0.2 ns after the
+strobe, and part of that was sampled. Fed from p1d's early edge instead, the strobe rises
+0.16 ns (tt) to 0.27 ns (slow) after p1d has crossed half supply. The pins still dip by
+the same amount, but C1 and C3 have let go.
+
+The second is the DAC level at slow. The selects rise 2.1 to 3.3 ns into pd at slow
+(1.4 to 2.1 ns at tt), because the comparators now decide later, and the DAC level then
+charges C2 and C4 through the DAC switch and the gp/gn reset with a time constant near
+1.5 ns. With pd in one slot (10.55 ns at slow) we read, as pd fell at vin = -0.17 V
+(D = -1), x3 1.6 mV above vrefn and gp 1.9 mV below vcm. Both grow with the step on x1,
+so the error follows the input and is largest within D = -1. With pd over two slots both
+read under 0.01 mV at every point.
+
+Trials at tt and slow (ss, 1.08 V, -40 C), input-path gain error in %:
+
+| change | tt | slow | slow, within D = -1 / 0 / +1 |
+|---|---|---|---|
+| none | -0.329 | -0.642 | -0.935 / -0.447 / -0.364 |
+| strobe from p1d's early edge | -0.074 | -0.374 | -0.663 / -0.293 / -0.112 |
+| that, and pd over counts 2 and 3 | -0.074 | +0.068 | +0.082 / +0.127 / +0.035 |
+| that, with the strobe 0.7 ns later (from p1d's gap delay) | -0.074 | +0.068 | +0.081 / +0.127 / +0.035 |
+
+The first row is the 17-point ramp testbench (`signoff sim signoff/basim.toml ramp`). The
+others are the same deck cut to nine points (-0.45, -0.3, -0.17, -0.08, 0, 0.08, 0.17, 0.3
+and 0.45 V after the warm-up) with the DAC-path nodes saved, copied into a folder under
+build/. A later strobe changes nothing, so the kickback no longer reaches C1 and C3 once
+p1d has fallen, and we kept the earlier one, which costs less of the redundancy.
+
+The third is the testbench's next stage. Its sampling switches let go 1.5 ns (tt) to
+1.7 ns (slow) before p2 fell, and their charge kicked the outputs 1 ns before the residue
+was read (0.5 ns before p2 falls). The kick follows the output, so it read as gain. Read
+from the same runs 1.7 ns or more before p2 falls, ahead of the kick, the residues give
+-0.006 % at tt (nine points) and -0.007 % (17 points), against +0.002 % on the core
+testbench with the same phases, where the next stage samples on p2 itself. A real next
+stage holds the residue as its own switches open and never sees their kick, so the bench
+was wrong, not the stage.
+
+**Fix.** The strobe driver takes p1d's early edge, and pd takes counts 2 and 3, with p1
+in counts 0 and 1 and p2 in counts 4 to 7 as before. This is a change of the decode gates
+only (q1 in place of q2). p1 still has 23.2 ns at slow, far more than the sampling
+network's 1.4 ns time constant needs, and the outputs are still shorted for the 48 ns
+outside p2. The core testbench's phases follow the new timing (scripts/stage_decks.py),
+with pd and p2 no longer than the stage's shortest. The whole-stage testbench's next
+stage now lets go 0.3 to 0.5 ns after p2 falls, after the residue is read, as in the core
+testbench.
+
+Phase edges of the whole stage in ns from the rise of p1, at half supply (nine-point ramp):
+
+| edge | tt | slow |
+|---|---|---|
+| p1 falls | 23.47 | 23.21 |
+| p1d falls | 24.04 | 23.98 |
+| strobe rises | 24.21 | 24.25 |
+| pd rises | 24.98 | 25.20 |
+| pdd rises | 25.51 | 25.93 |
+| selects rise | 26.41 to 27.11 | 27.33 to 28.44 |
+| pd falls | 48.50 | 48.25 |
+| pdd falls | 49.06 | 49.02 |
+| selects fall | 49.52 | 49.70 |
+| p2 rises | 50.68 | 50.93 |
+| p2 falls | 98.51 | 98.25 |
+| p1d rises (next conversion) | 0.54 | 0.73 |
+| strobe falls (next conversion) | 0.71 | 0.99 |
