@@ -35,40 +35,65 @@ The first row is the 17-point ramp testbench (`signoff sim signoff/basim.toml ra
 others are the same deck cut to nine points (-0.45, -0.3, -0.17, -0.08, 0, 0.08, 0.17, 0.3
 and 0.45 V after the warm-up) with the DAC-path nodes saved, copied into a folder under
 build/. A later strobe changes nothing, so the kickback no longer reaches C1 and C3 once
-p1d has fallen, and we kept the earlier one, which costs less of the redundancy.
+p1d has fallen, and we kept the earlier one, which costs less of the redundancy. These
+trials ran before the testbench's next stage was mended (below), so every figure in the
+table carries its kick, about -0.08 % at tt and -0.01 % at slow.
 
 The third is the testbench's next stage. Its sampling switches let go 1.5 ns (tt) to
 1.7 ns (slow) before p2 fell, and their charge kicked the outputs 1 ns before the residue
 was read (0.5 ns before p2 falls). The kick follows the output, so it read as gain. Read
-from the same runs 1.7 ns or more before p2 falls, ahead of the kick, the residues give
--0.006 % at tt (nine points) and -0.007 % (17 points), against +0.002 % on the core
-testbench with the same phases, where the next stage samples on p2 itself. A real next
-stage holds the residue as its own switches open and never sees their kick, so the bench
-was wrong, not the stage.
+from the same 17-point run at tt 1.7 ns or more before p2 falls, ahead of the kick, the
+residues give -0.007 % instead of -0.084 %. A real next stage holds the residue as its
+own switches open and never sees their kick, so the bench was wrong, not the stage. In
+the core testbench the next stage samples on p2 itself and lets go after the reading.
 
 **Fix.** The strobe driver takes p1d's early edge, and pd takes counts 2 and 3, with p1
 in counts 0 and 1 and p2 in counts 4 to 7 as before. This is a change of the decode gates
 only (q1 in place of q2). p1 still has 23.2 ns at slow, far more than the sampling
 network's 1.4 ns time constant needs, and the outputs are still shorted for the 48 ns
-outside p2. The core testbench's phases follow the new timing (scripts/stage_decks.py),
-with pd and p2 no longer than the stage's shortest. The whole-stage testbench's next
-stage now lets go 0.3 to 0.5 ns after p2 falls, after the residue is read, as in the core
-testbench.
+outside p2. The whole-stage testbench's next stage now lets go 0.3 to 0.5 ns after p2
+falls, as in the core testbench. The core testbench's phases follow the new timing at tt
+(scripts/stage_decks.py), except that pd and p2 start later, so that neither is longer
+than the stage's shortest (pd 22.9 ns, p2 47.2 ns).
 
-Phase edges of the whole stage in ns from the rise of p1, at half supply (nine-point ramp):
+**Results.** Ramp testbench, 17 points, extracted core with the other blocks from their
+schematics (`signoff sim signoff/basim.toml ramp --corner CORNER`):
 
-| edge | tt | slow |
-|---|---|---|
-| p1 falls | 23.47 | 23.21 |
-| p1d falls | 24.04 | 23.98 |
-| strobe rises | 24.21 | 24.25 |
-| pd rises | 24.98 | 25.20 |
-| pdd rises | 25.51 | 25.93 |
-| selects rise | 26.41 to 27.11 | 27.33 to 28.44 |
-| pd falls | 48.50 | 48.25 |
-| pdd falls | 49.06 | 49.02 |
-| selects fall | 49.52 | 49.70 |
-| p2 rises | 50.68 | 50.93 |
-| p2 falls | 98.51 | 98.25 |
-| p1d rises (next conversion) | 0.54 | 0.73 |
-| strobe falls (next conversion) | 0.71 | 0.99 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| input_gain_error_pct | -0.005 % | +0.066 % | -0.097 % |
+| within D = -1 / 0 / +1 | -0.007 / +0.017 / -0.006 % | +0.075 / +0.062 / +0.057 % | -0.118 / -0.061 / -0.078 % |
+| pd_width_min_ns | 23.52 | 23.05 | 23.76 |
+| p2_width_min_ns | 47.82 | 47.31 | 48.10 |
+| min_gap_ns | 1.49 | 1.75 | 1.27 |
+| reset_lead_ns | 1.02 | 1.39 | 0.81 |
+| p2_after_select_ns | 1.15 | 1.19 | 1.07 |
+| bad_points | 0 | 0 | 0 |
+
+What is left at slow and fast is the core's own. On the nine-point deck the stage reads
++0.078 % at slow and -0.075 % at fast, and the core testbench with the same inputs and the
+new phases reads +0.060 % and -0.063 % (both run by hand on the extracted core). At fast
+the 17-point figure is lower than the nine-point one because of the points at +-0.5 V.
+Note that the longer pd also moves the core testbench at slow: with one slot its input gain
+there read -0.019 % (design notes, C2 left unsettled at D = 0 at slow and cold), because
+C2 had not quite settled at D = 0.
+
+Phase edges of the whole stage in ns from the rise of p1, at half supply (the strobe from
+the nine-point runs, the rest from the 17-point runs):
+
+| edge | tt | slow | fast |
+|---|---|---|---|
+| p1 falls | 23.47 | 23.21 | 23.60 |
+| p1d falls | 24.04 | 23.98 | 24.07 |
+| strobe rises | 24.21 | 24.25 | 24.18 |
+| pd rises | 24.98 | 25.20 | 24.87 |
+| pdd rises | 25.51 | 25.93 | 25.31 |
+| selects rise | 26.41 to 27.11 | 27.33 to 28.45 | 25.93 to 26.40 |
+| pd falls | 48.50 | 48.25 | 48.62 |
+| pdd falls | 49.06 | 49.02 | 49.08 |
+| selects fall | 49.52 | 49.72 | 49.44 |
+| p2 rises | 50.68 | 50.94 | 50.54 |
+| p2 falls | 98.50 | 98.25 | 98.64 |
+| p1 rises (next conversion) | 100.00 | 100.00 | 100.00 |
+| p1d rises | 100.54 | 100.73 | 100.44 |
+| strobe falls | 100.71 | 100.99 | 100.57 |
