@@ -42,6 +42,8 @@ cg g vss 0.5f ; gate wire 10 um * 0.05 fF/um
 * plate switches
 * No dummy on o1. With its gate on p1_b and its channel at 0.35 to 0.85 V, a dummy sits
 * near threshold at 1.08 V, and its signal-dependent charge moved the input gain with process.
+* Boosted dummies did worse. Referenced to the plate, their boost network charges from o1
+* just after it is let go, and referenced to the pin, their channel adds to Cx in pd.
 xboost1 inp o1 p1 p1_b vdd vss basim_sampler_boost
 xboost3 inn o3 p1 p1_b vdd vss basim_sampler_boost
 
