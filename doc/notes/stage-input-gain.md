@@ -78,6 +78,21 @@ Note that the longer pd also moves the core testbench at slow: with one slot its
 there read -0.019 % (design notes, C2 left unsettled at D = 0 at slow and cold), because
 C2 had not quite settled at D = 0.
 
+The core testbench rows that the new phases move, rerun one point each
+(`signoff sim signoff/basim.toml BENCH --corner CORNER --at temp=T`, extracted core):
+
+| bench, figure | corner and temperature | now | with one slot for pd |
+|---|---|---|---|
+| skew, input_gain_error_pct | slow, -40 C | +0.049 % | -0.019 % |
+| skew, input_gain_error_pct | slow, 85 C | +0.008 % | +0.012 % |
+| skew, input_gain_error_pct | tt, 85 C | -0.013 % | -0.007 % |
+| skew, input_gain_error_pct | fast, -40 C | +0.005 % | +0.010 % |
+| settle, error_pct_fs | slow, 85 C | 0.006 % FS | 0.043 % FS |
+| settle, error_pct_fs | fast, 85 C | 0.039 % FS | 0.038 % FS |
+
+The settling error at slow and 85 C had the sign of D (design notes, C2 left unsettled at
+D = 0 at slow and cold), and the longer pd removes it.
+
 Phase edges of the whole stage in ns from the rise of p1, at half supply (the strobe from
 the nine-point runs, the rest from the 17-point runs):
 
