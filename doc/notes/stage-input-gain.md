@@ -79,7 +79,9 @@ there read -0.019 % (design notes, C2 left unsettled at D = 0 at slow and cold),
 C2 had not quite settled at D = 0.
 
 The core testbench rows that the new phases move, rerun one point each
-(`signoff sim signoff/basim.toml BENCH --corner CORNER --at temp=T`, extracted core):
+(`signoff sim signoff/basim.toml BENCH --corner CORNER --at temp=T`, extracted core). The
+one-slot figures are those recorded after the vcm DAC switch was widened (design notes,
+C2 left unsettled at D = 0 at slow and cold).
 
 | bench, figure | corner and temperature | now | with one slot for pd |
 |---|---|---|---|
@@ -90,8 +92,7 @@ The core testbench rows that the new phases move, rerun one point each
 | settle, error_pct_fs | slow, 85 C | 0.006 % FS | 0.043 % FS |
 | settle, error_pct_fs | fast, 85 C | 0.039 % FS | 0.038 % FS |
 
-The settling error at slow and 85 C had the sign of D (design notes, C2 left unsettled at
-D = 0 at slow and cold), and the longer pd removes it.
+The settling error at slow and 85 C had the sign of D, and the longer pd removes it.
 
 Phase edges of the whole stage in ns from the rise of p1, at half supply (the strobe from
 the nine-point runs, the rest from the 17-point runs):
