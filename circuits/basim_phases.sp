@@ -31,27 +31,24 @@ xpb out b mid vdd sg13_lv_pmos w=wp l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd=
 .ends basim_phases_nor2
 
 * flop
-* Static master-slave flop on the rising edge of ck, with the clock and reset
+* Dynamic master-slave flop on the rising edge of ck, with the clock and reset
 * buffers shared by the whole counter. rst_n low forces q low through the NAND
 * in the master and the NOR in the slave.
+* Each latch holds its level on the gate of the next stage for half a clock period
+* (6.25 ns), so the counter needs a running clock. The keepers are left out because
+* every time step of a whole-stage run evaluates their 32 devices.
 .subckt basim_phases_dff d ckp ckn rst rst_n q qb vdd vss
 
 * master, open while ck is low
 xtm_n d ckn m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*(0.5u+0.34u)} ps={2*(0.5u+0.34u)}
 xtm_p d ckp m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*(0.5u+0.34u)} ps={2*(0.5u+0.34u)}
 xnm m rst_n mb vdd vss basim_phases_nand2 wn=1u wp=1u
-xim mb mf vdd vss basim_phases_inv wn=0.3u wp=0.3u l=0.13u  ; weak keeper, the input TG wins
-xfm_n mf ckp m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
-xfm_p mf ckn m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 
 * slave, open while ck is high
 xts_n mb ckp s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*(0.5u+0.34u)} ps={2*(0.5u+0.34u)}
 xts_p mb ckn s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*(0.5u+0.34u)} ps={2*(0.5u+0.34u)}
 xns s rst q vdd vss basim_phases_nor2 wn=0.5u wp=2u  ; series PMOS doubled for an even edge
 xis q qb vdd vss basim_phases_inv wn=0.5u wp=1u
-xif q sf vdd vss basim_phases_inv wn=0.3u wp=0.3u  ; weak keeper, the slave TG wins
-xfs_n sf ckn s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
-xfs_p sf ckp s vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 .ends basim_phases_dff
 
 * delay cell
