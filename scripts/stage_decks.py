@@ -9,6 +9,7 @@ say that they are generated.
 """
 
 import os
+import re
 import sys
 
 from stage_wave import ideal_digit
@@ -26,6 +27,7 @@ SELECT_RISE, SELECT_FALL = 3.088, 3.968
 P2_RISE, P2_FALL = 4.064, 7.88
 PERIOD = 8
 INPUT_CHANGE = -1.5  # mid p2 of the conversion before
+TRIM_CHANGE = 1.5  # in p1, where every trim plate sits at vcm whatever its bit
 
 CORE_START = 1.0  # the core decks begin this far into p1, where every sampling switch is on
 SLOW = 4  # phase stretch of the settling reference
@@ -170,12 +172,63 @@ def tstop(count, slow):
     return f"{{{PERIOD - CORE_START + slow * (PERIOD * (count - 1) + 0.5):g}*tck}}"
 
 
-def body(values, trim_code=4, extra_params="", fixture="core_fixture.sp"):
-    digits = [ideal_digit(value, VDAC) for value in values]
-    bits = [(trim_code >> bit) & 1 for bit in range(3)]
+def code_list(trim_code, count):
+    """One trim code a conversion from a single code or a list."""
+    codes = [trim_code] * count if isinstance(trim_code, int) else list(trim_code)
+    if len(codes) != count or any(code not in range(8) for code in codes):
+        raise ValueError(f"trim codes {codes} for {count} conversions")
+    return codes
+
+
+def trim_pins(codes, instant_of):
+    """Trim pin sources for a code a conversion; instant_of(k) is the time expression where
+    conversion k takes its code. A bit that does not change has no edge."""
+    lines = []
+    for bit in range(3):
+        levels = ["{vdd}" if (code >> bit) & 1 else "0" for code in codes]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                instant = instant_of(index)
+                points.append(f"{{{instant}}} {levels[index - 1]} {{{instant}+{EDGE}}} {levels[index]}")
+        if len(points) == 1:
+            lines.append(f"vtrim{bit} trim{bit} 0 {levels[0]}")
+        else:
+            lines.append(f"vtrim{bit} trim{bit} 0 pwl(" + "\n+ ".join(points) + ")")
+    return "\n".join(lines)
+
+
+def fixture_text(path, codes, instant_of):
+    """A fixture with its fixed trim sources swapped for the stepped ones, inlined."""
+    with open(path) as handle:
+        text = handle.read()
+    for bit in range(3):
+        line = f"vtrim{bit} trim{bit} 0 {{trim{bit}*vdd}}\n"
+        if text.count(line) != 1:
+            raise ValueError(f"{path} has no single line {line.strip()!r}")
+        text = text.replace(line, "" if bit else trim_pins(codes, instant_of) + "\n")
+    folder = os.path.dirname(path)
+    return re.sub(r"^\.include (\S+)$", lambda match: f".include {os.path.join(folder, match.group(1))}", text,
+                  flags=re.M)
+
+
+def body(values, trim_code=4, extra_params="", fixture="core_fixture.sp", digits=None):
+    """Core testbench around the inputs; digits default to the nominal thresholds' and a list
+    of trim codes steps the code in p1 of each conversion."""
+    if digits is None:
+        digits = [ideal_digit(value, VDAC) for value in values]
+    if len(digits) != len(values):
+        raise ValueError(f"{len(digits)} digits for {len(values)} inputs")
+    if isinstance(trim_code, int):
+        bits = [(trim_code >> bit) & 1 for bit in range(3)]
+        surroundings = f".include {fixture}"
+    else:
+        bits = [0, 0, 0]
+        codes = code_list(trim_code, len(values))
+        surroundings = fixture_text(fixture, codes, lambda index: at(index, TRIM_CHANGE))
     return f""".param tck={{1/(8*fsample)}} slow=1 vc=0.6 trim0={bits[0]} trim1={bits[1]} trim2={bits[2]}{extra_params}
 .csparam tstop={tstop(len(values), 1)} tstop_slow={tstop(len(values), SLOW)}
-.include {fixture}
+{surroundings}
 
 {core_inputs(values)}
 
@@ -223,6 +276,7 @@ def ramp_deck():
 {STAGE_CONTROL_HEAD}
 save v(xdut.p1d) v(xdut.pd) v(xdut.pdd) v(xdut.sp) v(xdut.sz) v(xdut.sn)
 tran 20p $&tstop 0 200p uic
+rusage time
 {STAGE_RECORD}
 wrdata ramp_0 vin res p1 p2 code0 code1
 let p1d = v(xdut.p1d)
@@ -255,6 +309,7 @@ def power_deck():
 set num_threads=1
 save v(vdd) i(vvdd) v(vrefp_s) v(vcm_s) v(vrefn_s) i(vrefp_src) i(vcm_src) i(vrefn_src)
 tran 20p $&tstop 0 200p uic
+rusage time
 
 * delivered power; ibias is drawn from vdd, so it is in the supply term
 let supply = -v(vdd) * i(vvdd)
@@ -269,12 +324,18 @@ let total_mw = total_avg * 1e3
 echo "supply_mw = $&supply_mw"
 echo "refs_mw = $&refs_mw"
 echo "total_mw = $&total_mw"
+echo "conversions = {len(values)}"
 .endc
 .end
 """
 
 
-def startup_deck(count=24):
+# The slowest corner settles in 11 conversions, and the measurement asks for two more
+# that stay settled, so 14 decide the figure. A stage that needs more fails the row.
+STARTUP_CONVERSIONS = 14
+
+
+def startup_deck(count=STARTUP_CONVERSIONS):
     return f"""* BASIM startup: supply ramp from every node at zero, then conversions until the stage has settled
 {GENERATED}
 {STAGE_INCLUDES}
@@ -290,6 +351,7 @@ vinn inn_s 0 pwl(0 0 {{supply_ramp}} {{vc-vstart/2}})
 
 {STAGE_CONTROL_HEAD}
 tran 20p $&tstop 0 200p uic
+rusage time
 {STAGE_RECORD}
 let cm = (v(outp) + v(outn)) / 2
 wrdata startup_0 vin res p1 p2 code0 code1 cm
@@ -305,6 +367,7 @@ def gain_deck():
 {body(values)}
 {CONTROL_HEAD}
 tran 20p $&tstop 0 200p
+rusage time
 {RECORD}
 wrdata gain_0 vin res p1 p2 code0 code1
 .endc
@@ -347,6 +410,7 @@ foreach run 0 1 2 3
   end
   reset
   tran 20p $&tstop 0 200p
+  rusage time
 {indent(RECORD)}
   wrdata skew_$run vin res p1 p2 code0 code1
 end
@@ -371,6 +435,7 @@ def settle_deck():
 {CONTROL_HEAD}
 {SETTLE_PROBES}
 tran 20p $&tstop 0 200p
+rusage time
 {RECORD}
 wrdata settle_0 vin res p1 p2 code0 code1
 {SETTLE_PROBE_RECORD.replace("dac_path", "dac_path_0")}
@@ -379,6 +444,7 @@ wrdata settle_0 vin res p1 p2 code0 code1
 alterparam slow={SLOW}
 reset
 tran 20p $&tstop_slow 0 {200 * SLOW}p
+rusage time
 {RECORD}
 wrdata settle_1 vin res p1 p2 code0 code1
 {SETTLE_PROBE_RECORD.replace("dac_path", "dac_path_1")}
@@ -392,9 +458,12 @@ wrdata settle_1 vin res p1 p2 code0 code1
 TRIM_STEP = "500p"
 
 
-def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None):
-    """One run of the trim testbench, including the kit and cells through sign-off's files."""
-    lines = [f"* BASIM trim run, code {trim_code}"]
+def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None, digits=None):
+    """One core-testbench run of the trim testbench, including the kit and cells through
+    sign-off's files. trim_code is one code or a code a conversion, and digits, where given,
+    are forced in place of the nominal thresholds' (the whole stage's own, replayed)."""
+    title = trim_code if isinstance(trim_code, int) else " ".join(str(code) for code in trim_code)
+    lines = [f"* BASIM trim run, code {title}"]
     if header:
         lines.append(f".include {header}")
     if netlist:
@@ -405,10 +474,49 @@ def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist
         lines.append(f".param vdd={vdd}")
     fixture = os.path.join(ROOT, "benches", "core_fixture.sp")
     return "\n".join(lines) + f"""
-{body(values, trim_code=trim_code, fixture=fixture)}
+{body(values, trim_code=trim_code, fixture=fixture, digits=digits)}
 {CONTROL_HEAD}
 tran 20p $&tstop 0 {TRIM_STEP}
+rusage time
 {RECORD}
+wrdata {name} vin res p1 p2 code0 code1
+.endc
+.end
+"""
+
+
+# The stage's own p1 of conversion k opens near 8k + 1.5 clock periods after tshift.
+STAGE_TRIM_CHANGE = 2.5
+
+
+def stage_trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None):
+    """One whole-stage run of the trim testbench: basim_mdac with its own phases, sub-ADC and
+    logic, one input and one trim code a conversion, through sign-off's files."""
+    codes = code_list(trim_code, len(values))
+    lines = [f"* BASIM trim on the whole stage, codes {' '.join(str(code) for code in codes)}"]
+    if header:
+        lines.append(f".include {header}")
+    if netlist:
+        lines.append(f".include {netlist}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines.append(f".include {os.path.join(ROOT, 'circuits', 'basim_mdac.sp')}")
+    lines.append(f".include {os.path.join(ROOT, 'build', 'logic', 'basim_logic.sp')}")
+    fixture = fixture_text(os.path.join(ROOT, "benches", "stage_fixture.sp"), codes,
+                           lambda index: f"{PERIOD * index + STAGE_TRIM_CHANGE:g}*tck+tshift")
+    return "\n".join(lines) + f"""
+
+{stage_params()}
+.csparam tstop={{{PERIOD * len(values) + 1}*tck+tshift}}
+{fixture}
+{inputs(values, "+tshift")}
+
+{STAGE_CONTROL_HEAD}
+tran 20p $&tstop 0 200p uic
+rusage time
+{STAGE_RECORD}
 wrdata {name} vin res p1 p2 code0 code1
 .endc
 .end

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,6 +16,38 @@ THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
 CODE_MARGIN = 0.040  # a wrong code counts only this far from a threshold
 RESIDUE_LIMIT = 0.01  # of full scale
 MIN_MIM_FF = 2.13  # cap_cmim 1.14 um square, the probe capacitor of the skew deck
+
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def analysis_seconds(path, runs):
+    """ngspice's own time for the transient runs of a log, each followed by `rusage time`."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the simulator's log: {error}") from None
+    found = [float(value) for value in ANALYSIS_TIME.findall(text)]
+    if len(found) != runs:
+        raise MeasureError(f"{os.path.basename(path)}: {len(found)} analysis times, expected {runs}")
+    return sum(found)
+
+
+def print_cost(count, seconds):
+    if count < 1:
+        raise MeasureError("no conversion to count")
+    print(f"conversions = {count}")
+    print(f"s_per_conversion = {seconds / count:.2f}")
+
+
+def printed_count(path):
+    """The conversions that a deck printed as its own figure."""
+    with open(path) as handle:
+        found = re.findall(r"^conversions = (\d+)\s*$", handle.read(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{os.path.basename(path)}: {len(found)} conversion counts, expected one")
+    return int(found[0])
 
 
 def load(folder, name, vdd):
@@ -191,7 +224,7 @@ def startup_cycles(readings, vfs, tolerance=0.001, cm_tolerance=0.005):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ramp", "gain", "skew", "settle", "startup"])
+    parser.add_argument("bench", choices=["ramp", "gain", "skew", "settle", "startup", "power"])
     parser.add_argument("--skip", type=int, default=1, help="warm-up conversions")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
@@ -199,13 +232,22 @@ def main(argv=None):
     vdac = corner_param("vdac")
     vfs = corner_param("vfs")
 
+    log = os.path.join(args.folder, "run.log")
+    simulated = []
+
     def run(name, count=None):
-        readings = load(args.folder, name, vdd)[args.skip:]
+        every = load(args.folder, name, vdd)
+        simulated.append(len(every))
+        readings = every[args.skip:]
         if count is not None and len(readings) != count:
             raise MeasureError(f"{name}: {len(readings)} conversions after warm-up, expected {count}")
         return readings
 
     try:
+        if args.bench == "power":
+            count = printed_count(log)
+            print(f"s_per_conversion = {analysis_seconds(log, runs=1) / count:.2f}")
+            return 0
         if args.bench == "ramp":
             readings = run("ramp_0", 17)
             for reading in readings:
@@ -224,6 +266,7 @@ def main(argv=None):
             skewed = gain(run("skew_1", 2), vdac)
             print(f"gain_plain = {plain:.6f}")
             print(f"input_gain_error_pct = {100 * (plain / 2 - 1):.5f}")
+            loaded = {"o1": run("skew_2", 2), "x1": run("skew_3", 2)}
             start = 0.0
             for index in range(4):
                 time, waves = read_wrdata(os.path.join(args.folder, f"skew_{index}"), COLUMNS)
@@ -231,9 +274,8 @@ def main(argv=None):
             print(f"p2_start_mv = {1e3 * start:.4f}")
             print(f"gain_skewed = {skewed:.6f}")
             print(f"gain_shift_pct = {abs(100 * (skewed / plain - 1)):.5f}")
-            for index, node in ((2, "o1"), (3, "x1")):
-                loaded = gain(run(f"skew_{index}", 2), vdac)
-                print(f"{node}_gain_slope_pct_per_ff = {100 * (loaded / plain - 1) / MIN_MIM_FF:.5f}")
+            for node, readings in loaded.items():
+                print(f"{node}_gain_slope_pct_per_ff = {100 * (gain(readings, vdac) / plain - 1) / MIN_MIM_FF:.5f}")
         elif args.bench == "settle":
             fast = run("settle_0", 6)
             slow = run("settle_1", 6)
@@ -246,7 +288,9 @@ def main(argv=None):
         elif args.bench == "startup":
             time, waves = read_wrdata(os.path.join(args.folder, "startup_0"), COLUMNS + ["cm"])
             readings = conversions(time, waves, vdd)
+            simulated.append(len(readings))
             print(f"cycles = {startup_cycles(readings, vfs)}")
+        print_cost(sum(simulated), analysis_seconds(log, runs=len(simulated)))
     except MeasureError as error:
         print(f"stage_measure: {error}", file=sys.stderr)
         return 1

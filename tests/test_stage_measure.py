@@ -223,3 +223,38 @@ def test_phase_timing_catches_a_select_after_p2():
     found = measure.phase_timing(time, waves, VDD)
     assert found["p2_after_select_ns"] < 0
     assert found["reset_lead_ns"] == pytest.approx(0.2, abs=0.02)
+
+
+def write_log(path, times, extra=""):
+    lines = ["Circuit: * test"] + [f"Total analysis time (seconds) = {value}" for value in times]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return str(path)
+
+
+def test_analysis_seconds_add_up(tmp_path):
+    assert measure.analysis_seconds(write_log(tmp_path / "run.log", [12.5, 30.25]), runs=2) == pytest.approx(42.75)
+
+
+def test_analysis_seconds_need_every_run(tmp_path):
+    with pytest.raises(MeasureError, match="1 analysis times, expected 2"):
+        measure.analysis_seconds(write_log(tmp_path / "run.log", [12.5]), runs=2)
+
+
+def test_analysis_seconds_need_a_log(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.analysis_seconds(str(tmp_path / "absent.log"), runs=1)
+
+
+def test_printed_count(tmp_path):
+    path = write_log(tmp_path / "run.log", [1.0], "total_mw = 1.3\nconversions = 11\n")
+    assert measure.printed_count(path) == 11
+    path = write_log(tmp_path / "other.log", [1.0], "total_mw = 1.3\n")
+    with pytest.raises(MeasureError, match="0 conversion counts"):
+        measure.printed_count(path)
+
+
+def test_cost_per_conversion(capsys):
+    measure.print_cost(18, 180.0)
+    assert capsys.readouterr().out.splitlines() == ["conversions = 18", "s_per_conversion = 10.00"]
+    with pytest.raises(MeasureError):
+        measure.print_cost(0, 1.0)
