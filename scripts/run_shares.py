@@ -2,13 +2,30 @@
 """Core-minutes of each bench in a sign-off build folder, from the times of its run folders.
 
 Every ngspice run is one thread, so the time from a run's command file to its newest file is
-the core time it took. A command bench that runs two simulations at a time is counted once, so
-its share is a lower bound. Runs are grouped by configuration, check group and bench.
+the core time it took. A command bench that runs simulations side by side writes the CPU time
+of all its child processes to cpu_seconds in its run folder, and that is counted instead. A
+command bench without that file is counted once, so its share is a lower bound. Runs are
+grouped by configuration, check group and bench.
 """
 
 import argparse
 import os
 import sys
+
+
+CPU_FILE = "cpu_seconds"
+
+
+def cpu_seconds(path):
+    with open(path) as handle:
+        text = handle.read().strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}: {text!r} is not a number of seconds") from None
+    if not value >= 0:
+        raise ValueError(f"{path}: {text!r} is not a number of seconds")
+    return value
 
 
 def run_folders(top):
@@ -22,14 +39,17 @@ def run_folders(top):
 def shares(top):
     totals = {}
     for folder, files, command in run_folders(top):
-        start = os.path.getmtime(os.path.join(folder, command))
-        end = max(os.path.getmtime(os.path.join(folder, name)) for name in files)
+        if CPU_FILE in files:
+            seconds = cpu_seconds(os.path.join(folder, CPU_FILE))
+        else:
+            start = os.path.getmtime(os.path.join(folder, command))
+            seconds = max(os.path.getmtime(os.path.join(folder, name)) for name in files) - start
         parts = os.path.relpath(folder, top).split(os.sep)
         if len(parts) < 3:
             raise ValueError(f"{folder}: not CONFIG/GROUP/BENCH/RUN")
         key = tuple(parts[:3])
         minutes, runs = totals.get(key, (0.0, 0))
-        totals[key] = (minutes + (end - start) / 60, runs + 1)
+        totals[key] = (minutes + seconds / 60, runs + 1)
     if not totals:
         raise ValueError(f"{top}: no run folder")
     return totals

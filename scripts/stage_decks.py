@@ -256,6 +256,12 @@ START = """.param tck={1/(8*fsample)} supply_start=0 supply_ramp=10n reset_perio
 .param trst={(0.8+reset_periods)*tck} tshift={reset_periods*tck} servo_end={trst-5n} servo_fade=5n"""
 
 
+# Power, startup and the trim runs on the whole stage bound their step at 400 ps. Against
+# 200 ps it moved no figure by more than a tenth of its limit (design notes, whole-stage
+# conversion cost) and saved a sixth of the time points.
+STAGE_STEP = "400p"
+
+
 def stage_params(extra=""):
     return f"""{START}
 .param trim2=1 trim1=0 trim0=0 vc=0.6{extra}"""
@@ -308,7 +314,7 @@ def power_deck():
 .control
 set num_threads=1
 save v(vdd) i(vvdd) v(vrefp_s) v(vcm_s) v(vrefn_s) i(vrefp_src) i(vcm_src) i(vrefn_src)
-tran 20p $&tstop 0 200p uic
+tran 20p $&tstop 0 {STAGE_STEP} uic
 rusage time
 
 * delivered power; ibias is drawn from vdd, so it is in the supply term
@@ -350,7 +356,7 @@ vinp inp_s 0 pwl(0 0 {{supply_ramp}} {{vc+vstart/2}})
 vinn inn_s 0 pwl(0 0 {{supply_ramp}} {{vc-vstart/2}})
 
 {STAGE_CONTROL_HEAD}
-tran 20p $&tstop 0 200p uic
+tran 20p $&tstop 0 {STAGE_STEP} uic
 rusage time
 {STAGE_RECORD}
 let cm = (v(outp) + v(outn)) / 2
@@ -514,7 +520,7 @@ def stage_trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, n
 {inputs(values, "+tshift")}
 
 {STAGE_CONTROL_HEAD}
-tran 20p $&tstop 0 200p uic
+tran 20p $&tstop 0 {STAGE_STEP} uic
 rusage time
 {STAGE_RECORD}
 wrdata {name} vin res p1 p2 code0 code1

@@ -46,3 +46,24 @@ def test_command_bench_counts(tmp_path):
     os.utime(command, (1000, 1000))
     os.utime(log, (1180, 1180))
     assert run_shares.shares(tmp_path)[("basim", "spec", "trim")] == pytest.approx((3.0, 1))
+
+
+def test_side_by_side_runs_count_their_cpu(tmp_path):
+    folder = tmp_path / "basim" / "spec" / "trim" / "slow"
+    folder.mkdir(parents=True)
+    command = folder / "command.log.cmd"
+    command.write_text("python3 scripts/trim_bench.py\n")
+    (folder / "command.log").write_text("done\n")
+    (folder / "cpu_seconds").write_text("600.0\n")
+    os.utime(command, (1000, 1000))
+    os.utime(folder / "command.log", (1300, 1300))
+    assert run_shares.shares(tmp_path)[("basim", "spec", "trim")] == pytest.approx((10.0, 1))
+
+
+def test_garbled_cpu_file_fails(tmp_path):
+    folder = tmp_path / "basim" / "spec" / "trim" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 scripts/trim_bench.py\n")
+    (folder / "cpu_seconds").write_text("ten minutes\n")
+    with pytest.raises(ValueError, match="not a number"):
+        run_shares.shares(tmp_path)
