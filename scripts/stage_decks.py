@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Writes the testbench decks that step the input once a conversion, and the trim testbench's runs.
 
-Whole-stage decks (ramp, power, startup) run basim_mdac with its own phase generator and logic.
-Core decks (gain, skew, settle, and every trim run) drive the sampler, core and amplifier
+Whole-stage decks (ramp, power, startup, and the trim testbench's production and corner
+runs) run basim_mdac with its own phase generator and logic. Core decks (gain, skew, settle,
+and the trim testbench's sweep and replayed ramp) drive the sampler, core and amplifier
 with bench-made phases whose edges follow the phase generator's timing at the typical
 corner, and force the digit D of each conversion. Run it after a change here; the decks
 say that they are generated.

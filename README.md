@@ -80,16 +80,31 @@ code (0.117 % at tt), the trim range (0.83 %) and the DAC-level error not linear
 (0.003 % FS). Four faults are planted and each fails its row in that run: the small Miller
 capacitors (pm_differential), the output loads 12 um wide (model_agreement_code0), the
 upper comparator's priority lost (logic_bench) and, in the drawn core, C1' taken to outp
-(LVS).
+(LVS). The output-load fault is now aimed at the project row loop_gain_dm of the stability
+testbench, which it misses by 2 dB at slow and 85 C (design notes, output-load fault on the
+stability testbench).
 
-The trim testbench writes the production readings of every code to `trim_readings.csv` in its
-run folder, one conversion a line (`code,vin,digit,residue`, the 9 ramp inputs and then the 3
-probe inputs). The procedure runs from such a file as it would on a tester, and
-`scripts/trim_cases.py` copies a run's files into `tests/cases/`. The cases committed there
-are the recorded readings of the clean-clone sign-off run of commit 16d6a64, an earlier core
-(trim testbench, extracted core, 27 C and 1.2 V on each corner's process). From them the
-procedure picks code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on
-the ramp.
+The trim testbench (`scripts/trim_bench.py`) now runs production trim on the whole stage:
+basim_mdac with its own phases, sub-ADC and logic, the digit taken from its own comparators.
+The trim pins are bench sources, so one run steps the code between conversions. The
+procedure reads the probe inputs at codes 3 and 4 in one run at 27 C and 1.2 V on the
+corner's process, and the codes that it then asks for in a second run. The whole stage
+converts the 9-point ramp at the chosen code at the corner's supply and temperature, and
+residue_error comes from that ramp. The best of the eight codes for trim_choice comes from
+the core testbench, in one run that steps the code over the ramp, and the core testbench
+also converts the corner's ramp at the chosen code with the stage's own digits replayed.
+Their difference is held by the project row core_stage_agreement (design notes, production
+trim on the whole stage). The figures in the table above are from the earlier testbench,
+which ran everything on the core testbench.
+
+The trim testbench writes the whole stage's production readings to `trim_readings.csv` in
+its run folder, one conversion a line (`code,vin,digit,residue`, the 3 probe inputs of every
+code that the procedure read). The procedure runs from such a file as it would on a tester.
+`scripts/trim_cases.py` copies the files of runs that read every code into `tests/cases/`,
+so it refuses the whole stage's files. The cases committed there are the recorded readings of
+the clean-clone sign-off run of commit 16d6a64, an earlier core (trim testbench, extracted
+core, 27 C and 1.2 V on each corner's process, core testbench). From them the procedure picks
+code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on the ramp.
 
 The noise testbench gives 154 uVrms at the input in parts: amplifier, stage switches, the
 next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
