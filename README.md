@@ -140,11 +140,13 @@ fast) and `doc/records/crossings.md` (skew, stab, cmp and phases at ss with 1.32
 ran on. At three crossings the input-path gain leaves its 0.1 % row, which is listed in
 `signoff/pending`.
 
-CI time is held to 150 core-minutes, with no run over 30 minutes, because a later machine may
-have 2 cores. The clean-clone run of `.ci/run` that made these figures took 19.4 minutes of
-wall time on 8 cores and 109.1 core-minutes, as it printed. Each bench's share, from
-`scripts/run_shares.py` on that run's build folder (core-minutes summed over its runs; the
-trim and model testbenches run two simulations at a time, so their shares are lower bounds):
+CI time is held to 75 core-minutes as `.ci/run` prints them on the developers' machine, with
+no ngspice run over 10 minutes of one core, because a later machine may have 2 cores, run 3.3
+times slower and give CI 120 minutes. The clean-clone run of `.ci/run` that made these
+figures took 19.4 minutes of wall time on 8 cores and 109.1 core-minutes, as it printed.
+Each bench's share, from `scripts/run_shares.py` on that run's build folder (core-minutes
+summed over its runs; the trim and model testbenches then ran two simulations at a time
+and were counted once, so their shares are lower bounds):
 
 | configuration | group | bench | runs | core-minutes |
 |---|---|---|---|---|
@@ -168,6 +170,30 @@ trim and model testbenches run two simulations at a time, so their shares are lo
 | basim | spec | logic | 1 | 0.0 |
 | basim_core | spec | imbalance | 3 | 0.0 |
 | all | | | 123 | 110.4 |
+
+Every testbench that converts now prints `conversions` and `s_per_conversion` (ngspice's own
+analysis time, from `rusage time` after each transient), and the trim testbench writes the
+CPU time of its side-by-side runs to `cpu_seconds`, which `scripts/run_shares.py` counts in
+place of its wall time. The changed testbenches were run once at each corner with
+`signoff sim` on a machine shared with other simulations, where the ramp's run at tt took
+2.97 times its share in the CI run above, so these minutes are not comparable with that
+table:
+
+| bench | runs | core-minutes (shared machine) | whole-stage conversions |
+|---|---|---|---|
+| trim (slow, fast; tt took 32.8 minutes of CPU in a run whose folder was replaced) | 2 | 59.5 | 24 a corner |
+| startup | 3 | 35.7 | 14 a corner |
+| ramp (tt) | 1 | 14.5 | 18 |
+| power (tt) | 1 | 9.6 | 11 |
+| stab (both temperatures of every corner) | 6 | 1.2 | |
+
+The whole-stage ramp at tt cost 59.7 s a conversion before the counter flops lost their
+keepers and 48.2 s after, on the same shared machine (design notes, whole-stage conversion
+cost). Scaled back to the CI run, this work's CI comes to roughly 103 core-minutes without
+the tracking testbench, still above 75: the trim testbench takes about 31 (its core
+testbench sweep about 12 of them), startup 12, ramp 15, power 3, the output-load fault 0.5,
+and the unchanged core, small-signal, logic and layout runs 41. A whole-stage conversion
+costs about 16 to 19 s in CI against the plan's 10 s.
 
 ## Decision logic
 

@@ -16,3 +16,12 @@ settles within the 20 conversions of the row is seen to stay settled. At slow it
 conversions (`signoff sim signoff/basim.toml startup --corner slow`, extracted core). A
 faster CMFB start (larger refresh capacitors, or a reset of the CMFB node at power-up) is
 left for later, because the row is met.
+
+**Shorter run.** To save CI time the testbench now stops after 14 conversions, which decides
+a figure of up to 11: the measurement needs the settled conversion and two more within
+tolerance of the last one. At slow it reads 10 (`signoff sim signoff/basim.toml startup
+--corner slow`, extracted core, 400 ps step bound), against 11 from 24 conversions. The
+common mode still creeps by 0.8 to 2 mV a conversion at the end (0.5704, 0.5737, 0.5757,
+0.5770 and 0.5778 V over conversions 9 to 13), and the measurement takes the last
+conversion as the final value, so a shorter run reads a conversion earlier. A stage that
+needs 12 or more now fails the row, because the run ends before it is seen settled.

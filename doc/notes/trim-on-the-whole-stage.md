@@ -25,29 +25,33 @@ after offset removal, held by the project row core_stage_agreement at 0.02 % FS.
 `core_stage_gain_pct` is the difference of input-path gain in % of the gain, each fitted
 with an intercept of its own for each digit.
 
-**Seen.** At tt (`signoff sim signoff/basim.toml trim --corner tt`, extracted core, the
-testbench of commit dc462c1 with its whole-stage runs at a 200 ps step bound):
+**Seen.** `signoff sim signoff/basim.toml trim --corner C` at each corner, extracted core,
+the testbench of commit dc462c1 (at tt its whole-stage runs had a 200 ps step bound, at
+slow and fast 400 ps):
 
-| figure | value |
-|---|---|
-| chosen code (whole stage) | 0 |
-| best code (core testbench sweep) | 3 |
-| residue_err_pct_fs (whole stage, code 0) | 0.1028 % FS |
-| core_residue_err_pct_fs (core testbench, code 0, stage digits) | 0.1908 % FS |
-| core_stage_err_pct_fs | 0.287 % FS |
-| input-path gain, whole stage / core testbench | 1.9947 / 2.0000 |
-| core_stage_gain_pct | +0.266 % |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| chosen code (whole stage) | 0 | 0 | 0 |
+| best code (core testbench sweep) | 3 | 1 | 5 |
+| residue_err_pct_fs (whole stage, chosen code) | 0.1028 | 0.2288 | 0.2420 |
+| core_residue_err_pct_fs (core testbench, chosen code, stage digits) | 0.1908 | 0.0852 | 0.2709 |
+| core_stage_err_pct_fs | 0.287 | 0.203 | 0.478 |
+| input-path gain, whole stage | 1.9947 | 1.9903 | 1.9916 |
+| input-path gain, core testbench | 2.0000 | 2.0011 | 1.9987 |
+| core_stage_gain_pct | +0.266 | +0.542 | +0.356 |
 
-So residue_error (0.1 % FS), trim_choice (one step) and core_stage_agreement (0.02 % FS)
-are all missed at tt.
+Residue error and the core-stage difference are in % FS, the gain difference in % of the
+gain. residue_error (0.1 % FS) and core_stage_agreement (0.02 % FS) are missed at every
+corner, and trim_choice (one step) at tt and fast.
 
-**Cause.** The whole stage's input-path gain is 0.27 % low, where the core testbench's is
-exact. The trim reaches only the DAC path, so the procedure buys back what it can by
-lowering the DAC gain, runs out of range at code 0 and leaves 0.103 % FS. The core
-testbench's best code knows nothing of the input path's loss, so the two codes are three
-steps apart. This is the loss of the stage's own timing that the review of the signed-off
-stage found (S1), mainly the strobe driven from p1's early edge, which kicks the input
-pins while the boosted switches are still closing.
+**Cause.** The whole stage's input-path gain is 0.27 to 0.49 % low, where the core
+testbench's is within 0.13 % of 2. The trim reaches only the DAC path, so the procedure buys
+back what it can by lowering the DAC gain and runs out of range at code 0 at every corner.
+The core testbench's best code knows nothing of the input path's loss, so the two codes
+are up to five steps apart. The design review of the signed-off stage found the same loss
+(S1) and traced most of it to the strobe, which is driven from p1's early edge and kicks
+the input pins while the boosted switches are still closing. We have not rerun that trace
+here.
 
 **Fix.** Not in this change. The strobe and the sampler are being reworked apart from the
 testbenches, and the rows stay missed until that lands.

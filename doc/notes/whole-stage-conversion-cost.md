@@ -70,9 +70,18 @@ No residue of the 9 points moved by more than 6.8 uV (0.0007 % FS), every digit 
 residue_err_pct_fs went from 0.10281 to 0.10308 % FS (a tenth of its limit is 0.01) and the
 input-path gain from 1.994715 to 1.994697.
 
-**Not reached.** The plan's target is 10 s a conversion. A conversion still costs about
-1.4 times the plan's 10 s on an idle core of this machine, because the clock's 16 edges and
-the step bound set most of its time points and neither belongs to a block. The ramp deck
-keeps its 200 ps bound. At 400 ps it would save about 240 of its 1460 points a
-conversion, and the same check would have to be run on its figures.
+Power and startup were not run twice for the check. Against the clean-clone sign-off run
+of 5177ad5 (200 ps, flops with keepers, 24 startup conversions), power at tt reads 1.3199
+mW against 1.32 mW (a tenth of the limit is 0.36 mW), and startup reads 9, 10 and 10
+conversions at tt, slow and fast against 10, 11 and 10 (a tenth is 2). The startup move
+comes from the shorter run (design notes, startup common mode).
+
+**Not reached.** The plan's target is 10 s a conversion. Scaled by the ramp's share in the
+109-minute CI run (6.0 core-minutes a corner there against 17.9 minutes of CPU here before
+the change), a whole-stage conversion still costs about 16 to 19 s in CI, because the
+clock's 16 edges and the step bound set most of its time points and neither belongs to a
+block. The ramp deck keeps its 200 ps bound. At 400 ps it would save about 240 of its 1460
+points a conversion, and the same check would have to be run on its figures. The logic
+cells (90 MOS, two of them kit flops) are the next largest block that every step
+evaluates.
 
