@@ -1,15 +1,6 @@
 #!/usr/bin/env python3
-"""Trim testbench: production trim and the residue at the corner on the whole stage, and the
-best of all eight codes on the core testbench.
-
-Production trim runs at the corner's process with 27 C and 1.2 V. It reads the whole stage
-(basim_mdac with its own phases, sub-ADC and logic, and the digit from its own comparators)
-as a tester would at the stage's pins, and the code it picks is then kept while the whole
-stage converts the ramp at the corner's own supply and temperature. The core testbench
-(sampler, core and amplifier with bench-made phases and forced digits) sweeps every code
-over the ramp for the best code, and converts the ramp at the chosen code with the stage's
-own digits replayed, so that the two benches can be compared point by point.
-"""
+"""Trim testbench: production trim and the corner's ramp on the whole stage, the best code
+on the core testbench."""
 
 import concurrent.futures
 import os
