@@ -174,23 +174,27 @@ and were counted once, so their shares are lower bounds):
 Every testbench that converts now prints `conversions` and `s_per_conversion` (ngspice's own
 analysis time, from `rusage time` after each transient), and the trim testbench writes the
 CPU time of its side-by-side runs to `cpu_seconds`, which `scripts/run_shares.py` counts in
-place of its wall time. The changed testbenches were run once at each corner with
-`signoff sim` on a machine shared with other simulations, where the ramp's run at tt took
+place of its wall time. The changed testbenches were run with `signoff sim` at the points
+in the table, on a machine shared with other simulations. There the ramp's run at tt took
 2.97 times its share in the CI run above, so these minutes are not comparable with that
 table:
 
 | bench | runs | core-minutes (shared machine) | whole-stage conversions |
 |---|---|---|---|
-| trim (slow, fast; tt took 32.8 minutes of CPU in a run whose folder was replaced) | 2 | 59.5 | 24 a corner |
-| startup | 3 | 35.7 | 14 a corner |
+| trim (every corner) | 3 | 95.1 | 24 a corner |
+| startup (every corner) | 3 | 35.7 | 14 a corner |
 | ramp (tt) | 1 | 14.5 | 18 |
 | power (tt) | 1 | 9.6 | 11 |
+| model (tt, two runs at a time, counted once) | 1 | 6.9 | |
+| settle (tt, 85 C, 10 and 20 MS/s) | 2 | 6.1 | |
+| skew (tt, -40 C) | 1 | 2.9 | |
 | stab (both temperatures of every corner) | 6 | 1.2 | |
+| gain (tt, no mismatch) | 1 | 0.6 | |
 
-The whole-stage ramp at tt cost 59.7 s a conversion before the counter flops lost their
-keepers and 48.2 s after, on the same shared machine (design notes, whole-stage conversion
-cost). Scaled back to the CI run, this work's CI comes to roughly 103 core-minutes without
-the tracking testbench, still above 75: the trim testbench takes about 31 (its core
+The whole-stage ramp at tt cost about 60 s a conversion before the counter flops lost their
+keepers (1074 s of CPU for 18 conversions) and 48.2 s after (ngspice's analysis time), on
+the same shared machine under a lighter load (design notes, whole-stage conversion cost). Scaled back to the CI run, this work's CI comes to roughly 104 core-minutes without
+the tracking testbench, still above 75: the trim testbench takes about 32 (its core
 testbench sweep about 12 of them), startup 12, ramp 15, power 3, the output-load fault 0.5,
 and the unchanged core, small-signal, logic and layout runs 41. A whole-stage conversion
 costs about 16 to 19 s in CI against the plan's 10 s.

@@ -26,19 +26,19 @@ after offset removal, held by the project row core_stage_agreement at 0.02 % FS.
 with an intercept of its own for each digit.
 
 **Seen.** `signoff sim signoff/basim.toml trim --corner C` at each corner, extracted core,
-the testbench of commit dc462c1 (at tt its whole-stage runs had a 200 ps step bound, at
-slow and fast 400 ps):
+the testbench of commit dc462c1 (tt rerun at commit 9a7c704, the same testbench with a
+one-line docstring):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | chosen code (whole stage) | 0 | 0 | 0 |
 | best code (core testbench sweep) | 3 | 1 | 5 |
-| residue_err_pct_fs (whole stage, chosen code) | 0.1028 | 0.2288 | 0.2420 |
+| residue_err_pct_fs (whole stage, chosen code) | 0.1031 | 0.2288 | 0.2420 |
 | core_residue_err_pct_fs (core testbench, chosen code, stage digits) | 0.1908 | 0.0852 | 0.2709 |
 | core_stage_err_pct_fs | 0.287 | 0.203 | 0.478 |
 | input-path gain, whole stage | 1.9947 | 1.9903 | 1.9916 |
 | input-path gain, core testbench | 2.0000 | 2.0011 | 1.9987 |
-| core_stage_gain_pct | +0.266 | +0.542 | +0.356 |
+| core_stage_gain_pct | +0.267 | +0.542 | +0.356 |
 
 Residue error and the core-stage difference are in % FS, the gain difference in % of the
 gain. residue_error (0.1 % FS) and core_stage_agreement (0.02 % FS) are missed at every
