@@ -58,8 +58,8 @@ points.
 | power, startup and the whole-stage trim runs bound their step at 400 ps | 13 % fewer time points (trim ramp at tt: 13370 against 15308 points) |
 | startup runs 14 conversions instead of 24 | 17 instead of 27 conversion times with the supply ramp |
 
-The ramp at tt after the flop change (same deck, 200 ps bound) gave the same figures to
-0.1 ps (bad_points 0, min_gap_ns 1.4945, reset_lead_ns 1.0178) with 1478 points a
+The ramp at tt after the flop change (same deck, 200 ps bound) gave the same figures within
+0.2 ps (bad_points 0, min_gap_ns 1.4945, reset_lead_ns 1.0178) with 1478 points a
 conversion against 1460, in 872 s of CPU against 1074 s, 48.2 s a conversion by ngspice's
 own accounting. Part of that drop is the machine's load, which was lighter during the
 second run, so we count the cut as the 5 % of evaluations.
