@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from stage_decks import TRACK_CYCLES, TRACK_POINTS, TRACK_SHARE
+from stage_measure import analysis_seconds, print_cost
 from stage_wave import COLUMNS, MeasureError, conversions, corner_param, read_wrdata, stage_digit
 
 
@@ -60,7 +61,8 @@ def main(argv=None):
         vfs = corner_param("vfs")
         frequency = corner_param("fsample") * TRACK_CYCLES / TRACK_POINTS
         time, waves = read_wrdata(os.path.join(args.folder, "track_0"), COLUMNS)
-        readings = conversions(time, waves, vdd)[args.skip:]
+        every = conversions(time, waves, vdd)
+        readings = every[args.skip:]
         if len(readings) != TRACK_POINTS:
             raise MeasureError(f"track_0: {len(readings)} conversions after warm-up, expected {TRACK_POINTS}")
         instants = [reading["sample"] for reading in readings]
@@ -68,13 +70,14 @@ def main(argv=None):
         samples = [(reading["res"] + digit * vdac) / 2 for reading, digit in zip(readings, digits)]
         amplitude, delay, offset, dac_error, residuals = fit(instants, samples, digits, frequency, vdac)
         plain = sine_residuals(instants, samples, frequency)
+        seconds = analysis_seconds(os.path.join(args.folder, "run.log"), runs=1)
     except MeasureError as error:
         print(f"track_measure: {error}", file=sys.stderr)
         return 1
     for reading, digit, sample, residual in zip(readings, digits, samples, residuals):
         print(f"# at {1e9 * reading['sample']:9.3f} ns D {digit:+d} res {reading['res']:+.5f} "
               f"sample {sample:+.5f} residual {1e6 * residual:+8.1f} uV")
-    print(f"conversions = {len(readings)}")
+    print_cost(len(every), seconds)
     print(f"input_mhz = {frequency / 1e6:.4f}")
     print(f"delay_ns = {1e9 * delay:.4f}")
     print(f"droop_pct = {100 * (1 - 2 * amplitude / (TRACK_SHARE * vfs)):.4f}")

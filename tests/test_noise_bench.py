@@ -43,12 +43,14 @@ def expected():
     text = open(NEXT).read()
     sampler = devices(text, "next_sampler")
     boost = devices(text, "next_sampler_boost")
+    bottom = devices(text, "next_sampler_bottom")
     want = {}
     for kind in KINDS:
         if ota[kind]:
             want[("amp", kind)] = sorted("xota." + name for name in ota[kind])
         names = [f"{inst}.{name}" for inst in ("xnext1", "xnext3") for name in sampler[kind]]
         names += [f"{inst}.xboost.{name}" for inst in ("xnext1", "xnext3") for name in boost[kind]]
+        names += [f"{inst}.xbottom.{name}" for inst in ("xnext1", "xnext3") for name in bottom[kind]]
         if names:
             want[("next", kind)] = sorted(names)
     return want

@@ -77,8 +77,10 @@ def test_too_few_or_garbled_samples_fail():
         track.fit(instants[:-1], vin, digits, FREQUENCY, VDAC)
 
 
-def write_run(path, count, garble=False):
-    """Whole-stage waveforms in the deck's wrdata form, one conversion a period."""
+def write_run(path, count, garble=False, seconds=28.0):
+    """Whole-stage waveforms in the deck's wrdata form, one conversion a period, and the log."""
+    with open(path.parent / "run.log", "w") as handle:
+        handle.write(f"Total analysis time (seconds) = {seconds}\n")
     instants, vin, digits, res = stage(count=count)
     time = np.arange(0, PERIOD * count, 0.2e-9)
     phase = (time % PERIOD) / PERIOD
@@ -110,9 +112,16 @@ def test_main_prints_the_figures(tmp_path, corner, capsys):
     write_run(tmp_path / "track_0", track.TRACK_POINTS + 1)
     assert track.main(["--folder", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert int(figures["conversions"]) == track.TRACK_POINTS
+    assert int(figures["conversions"]) == track.TRACK_POINTS + 1
+    assert float(figures["s_per_conversion"]) == pytest.approx(2.0)
     assert float(figures["delay_ns"]) == pytest.approx(1.5, abs=0.01)
     assert float(figures["residual_pct_fs"]) < 0.001
+
+
+def test_main_fails_without_the_simulator_time(tmp_path, corner):
+    write_run(tmp_path / "track_0", track.TRACK_POINTS + 1)
+    (tmp_path / "run.log").write_text("no time here\n")
+    assert track.main(["--folder", str(tmp_path)]) == 1
 
 
 def test_main_fails_on_a_short_or_garbled_run(tmp_path, corner):

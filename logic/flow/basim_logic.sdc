@@ -4,11 +4,11 @@ current_design basim_logic
 
 # Phase schedule
 # An 80 MHz count splits the conversion into eight 12.5 ns slots. p1 holds counts 0
-# to 2, pd count 3 and p2 counts 4 to 7. If the slots move (for example pd in counts
-# 2 and 3), only the first counts below change, and every edge follows from them.
+# and 1, pd counts 2 and 3 and p2 counts 4 to 7. If the slots move, only the first
+# counts below change, and every edge follows from them.
 set slot 12.5
 set p1_first 0
-set pd_first 3
+set pd_first 2
 set p2_first 4
 
 # ORFS reads the period for ABC from this line, so it stays a plain number (8 slots).

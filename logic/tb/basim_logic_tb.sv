@@ -9,8 +9,8 @@ module basim_logic_tb;
     // conversion timing, ps from the start of p1's gap
     localparam realtime PERIOD = 100000;
     localparam realtime P1_RISE = 1600;
-    localparam realtime P1_FALL = 37700;
-    localparam realtime PD_RISE = 39100;
+    localparam realtime P1_FALL = 25200;
+    localparam realtime PD_RISE = 26600;
     localparam realtime PD_FALL = 50200;
     localparam realtime P2_RISE = 52400;
     localparam realtime SETTLE = 1;
@@ -236,7 +236,7 @@ module basim_logic_tb;
             RESET_IN_PDD_TAIL:  begin reset_at = PD_FALL + pdd_delay / 2;    release_at = PD_FALL + 1500; end
             RESET_OVER_P2_RISE: begin reset_at = PD_FALL + pdd_delay / 2;    release_at = 60000; end
             RESET_IN_P2:        begin reset_at = 70000;                      release_at = 80000; end
-            RESET_OVER_PD:      begin reset_at = 30000;                      release_at = 60000; end
+            RESET_OVER_PD:      begin reset_at = P1_FALL - 7700;             release_at = 60000; end
             default:            begin reset_at = -1;                         release_at = -1; end
         endcase
 

@@ -80,16 +80,31 @@ code (0.117 % at tt), the trim range (0.83 %) and the DAC-level error not linear
 (0.003 % FS). Four faults are planted and each fails its row in that run: the small Miller
 capacitors (pm_differential), the output loads 12 um wide (model_agreement_code0), the
 upper comparator's priority lost (logic_bench) and, in the drawn core, C1' taken to outp
-(LVS).
+(LVS). The output-load fault is now aimed at the project row loop_gain_dm of the stability
+testbench, which it misses by 2 dB at slow and 85 C (design notes, output-load fault on the
+stability testbench).
 
-The trim testbench writes the production readings of every code to `trim_readings.csv` in its
-run folder, one conversion a line (`code,vin,digit,residue`, the 9 ramp inputs and then the 3
-probe inputs). The procedure runs from such a file as it would on a tester, and
-`scripts/trim_cases.py` copies a run's files into `tests/cases/`. The cases committed there
-are the recorded readings of the clean-clone sign-off run of commit 16d6a64, an earlier core
-(trim testbench, extracted core, 27 C and 1.2 V on each corner's process). From them the
-procedure picks code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on
-the ramp.
+The trim testbench (`scripts/trim_bench.py`) now runs production trim on the whole stage:
+basim_mdac with its own phases, sub-ADC and logic, the digit taken from its own comparators.
+The trim pins are bench sources, so one run steps the code between conversions. The
+procedure reads the probe inputs at codes 3 and 4 in one run at 27 C and 1.2 V on the
+corner's process, and the codes that it then asks for in a second run. The whole stage
+converts the 9-point ramp at the chosen code at the corner's supply and temperature, and
+residue_error comes from that ramp. The best of the eight codes for trim_choice comes from
+the core testbench, in one run that steps the code over the ramp, and the core testbench
+also converts the corner's ramp at the chosen code with the stage's own digits replayed.
+Their difference is held by the project row core_stage_agreement (design notes, production
+trim on the whole stage). The figures in the table above are from the earlier testbench,
+which ran everything on the core testbench.
+
+The trim testbench writes the whole stage's production readings to `trim_readings.csv` in
+its run folder, one conversion a line (`code,vin,digit,residue`, the 3 probe inputs of every
+code that the procedure read). The procedure runs from such a file as it would on a tester.
+`scripts/trim_cases.py` copies the files of runs that read every code into `tests/cases/`,
+so it refuses the whole stage's files. The cases committed there are the recorded readings of
+the clean-clone sign-off run of commit 16d6a64, an earlier core (trim testbench, extracted
+core, 27 C and 1.2 V on each corner's process, core testbench). From them the procedure picks
+code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on the ramp.
 
 The noise testbench gives 154 uVrms at the input in parts: amplifier, stage switches, the
 next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
@@ -125,11 +140,13 @@ fast) and `doc/records/crossings.md` (skew, stab, cmp and phases at ss with 1.32
 ran on. At three crossings the input-path gain leaves its 0.1 % row, which is listed in
 `signoff/pending`.
 
-CI time is held to 150 core-minutes, with no run over 30 minutes, because a later machine may
-have 2 cores. The clean-clone run of `.ci/run` that made these figures took 19.4 minutes of
-wall time on 8 cores and 109.1 core-minutes, as it printed. Each bench's share, from
-`scripts/run_shares.py` on that run's build folder (core-minutes summed over its runs; the
-trim and model testbenches run two simulations at a time, so their shares are lower bounds):
+CI time is held to 75 core-minutes as `.ci/run` prints them on the developers' machine, with
+no ngspice run over 10 minutes of one core, because a later machine may have 2 cores, run 3.3
+times slower and give CI 120 minutes. The clean-clone run of `.ci/run` that made these
+figures took 19.4 minutes of wall time on 8 cores and 109.1 core-minutes, as it printed.
+Each bench's share, from `scripts/run_shares.py` on that run's build folder (core-minutes
+summed over its runs; the trim and model testbenches then ran two simulations at a time
+and were counted once, so their shares are lower bounds):
 
 | configuration | group | bench | runs | core-minutes |
 |---|---|---|---|---|
@@ -153,6 +170,34 @@ trim and model testbenches run two simulations at a time, so their shares are lo
 | basim | spec | logic | 1 | 0.0 |
 | basim_core | spec | imbalance | 3 | 0.0 |
 | all | | | 123 | 110.4 |
+
+Every testbench that converts now prints `conversions` and `s_per_conversion` (ngspice's own
+analysis time, from `rusage time` after each transient), and the trim testbench writes the
+CPU time of its side-by-side runs to `cpu_seconds`, which `scripts/run_shares.py` counts in
+place of its wall time. The changed testbenches were run with `signoff sim` at the points
+in the table, on a machine shared with other simulations. There the ramp's run at tt took
+2.97 times its share in the CI run above, so these minutes are not comparable with that
+table:
+
+| bench | runs | core-minutes (shared machine) | whole-stage conversions |
+|---|---|---|---|
+| trim (every corner) | 3 | 95.1 | 24 a corner |
+| startup (every corner) | 3 | 35.7 | 14 a corner |
+| ramp (tt) | 1 | 14.5 | 18 |
+| power (tt) | 1 | 9.6 | 11 |
+| model (tt, two runs at a time, counted once) | 1 | 6.9 | |
+| settle (tt, 85 C, 10 and 20 MS/s) | 2 | 6.1 | |
+| skew (tt, -40 C) | 1 | 2.9 | |
+| stab (both temperatures of every corner) | 6 | 1.2 | |
+| gain (tt, no mismatch) | 1 | 0.6 | |
+
+The whole-stage ramp at tt cost about 60 s a conversion before the counter flops lost their
+keepers (1074 s of CPU for 18 conversions) and 48.2 s after (ngspice's analysis time), on
+the same shared machine under a lighter load (design notes, whole-stage conversion cost). Scaled back to the CI run, this work's CI comes to roughly 104 core-minutes without
+the tracking testbench, still above 75: the trim testbench takes about 32 (its core
+testbench sweep about 12 of them), startup 12, ramp 15, power 3, the output-load fault 0.5,
+and the unchanged core, small-signal, logic and layout runs 41. A whole-stage conversion
+costs about 16 to 19 s in CI against the plan's 10 s.
 
 ## Decision logic
 
