@@ -73,7 +73,15 @@ schematics (`signoff sim signoff/basim.toml ramp --corner CORNER`):
 What is left at slow and fast is the core's own. On the nine-point deck the stage reads
 +0.078 % at slow and -0.075 % at fast, and the core testbench with the same inputs and the
 new phases reads +0.060 % and -0.063 % (both run by hand on the extracted core). At fast
-the 17-point figure is lower than the nine-point one because of the points at +-0.5 V.
+the 17-point figure is lower because its first judged point (-0.5 V) is still 0.8 mV off
+the level that the same input gives later in the run. The stage starts from every node at
+zero, and one warm-up conversion is not quite enough there. A deck by hand at fast with
+the inputs 0.1 (warm-up), -0.5, 0, -0.5 and -0.45 V read residue errors of +2.01, -0.40,
++1.13 and +1.01 mV, so the first judged conversion is off and a later one after the same
+digit change is not. Without its first point the 17-point run reads -0.054 % at fast,
+against -0.055 % on the core testbench with the same 17 inputs. A second warm-up
+conversion in the ramp deck would remove it, but it also changes the conversion count that
+the datasheet plots and the CI budget take, and it is not made yet.
 Note that the longer pd also moves the core testbench at slow: with one slot its input gain
 there read -0.019 % (design notes, C2 left unsettled at D = 0 at slow and cold), because
 C2 had not quite settled at D = 0.
