@@ -516,7 +516,7 @@ vinp inp_s 0 sin({{vc}} {{amp/4}} {{fin}})
 vinn inn_s 0 sin({{vc}} {{-amp/4}} {{fin}})
 
 {STAGE_CONTROL_HEAD}
-tran 20p $&tstop 0 200p uic
+tran 20p $&tstop 0 {STAGE_STEP} uic
 rusage time
 {STAGE_RECORD}
 wrdata track_0 vin res p1 p2 code0 code1
