@@ -313,8 +313,16 @@ change that followed (P rows).
        at slow the DAC level did not settle on C2 and C4 in what the real selects left of
        pd.
      - serious
-     - FIX_S1
-     - TEST_S1
+     - The strobe driver takes p1d's early edge, and pd has two slots (counts 2 and 3,
+       p1 counts 0 and 1), so the DAC level settles on C2 and C4 at slow. The testbench's
+       next stage now lets go after the residue is read. residue_error and trim_choice run
+       on the whole stage: the production readings and the corner ramp come from
+       basim_mdac with its own digits; the best-of-eight sweep stays on the core
+       testbench, whose phases follow the stage's and are no longer than its own (design
+       notes, whole-stage input-path gain and trim on the whole stage).
+     - ``ramp`` prints the whole stage's input-path gain with one intercept per digit
+       (``input_gain_stage``) and its shortest pd and p2 (``pd_width``, ``p2_width``);
+       ``trim`` (``residue_error``, ``trim_choice``, ``core_stage_agreement``).
    * - S2
      - The model's agreement is fitted to the ramps that judge it: with Ct/C, Cb/C, eps
        set to zero and an infinite loop gain the agreement does not move.
@@ -334,8 +342,11 @@ change that followed (P rows).
      - The specification's dummy switch on the top plates had been removed without a word
        in the pending list or the datasheet.
      - serious
-     - FIX_S4
-     - TEST_S4
+     - Three attempts to build the dummy back (half size with its own boost network
+       referenced to the plate, half size referenced to the pin, quarter size referenced to
+       the pin) each moved the whole stage's input-path gain away from 2 (design notes,
+       top-plate dummy). The part stays unbuilt and is listed in ``signoff/pending``.
+     - ``sampler_top_plate_dummy`` in ``signoff/pending``; ``input_gain_stage``.
    * - S5
      - No bench moved the input during p1, and the p1d gate on x1 was 1.8 kohm mid-rail at
        slow, so the sampling delay depended on the signal.
@@ -368,7 +379,11 @@ change that followed (P rows).
      - CI's cost depends on the machine: 109 core-minutes on one 8-core machine were 362
        on another, about 180 minutes on 2 cores of that speed against 120.
      - serious
-     - FIX_S10
+     - The counter flops lost their keepers (146 devices in the generator instead of
+       178), startup stops after 14 conversions, the whole-stage power, startup, trim and
+       tracking runs bound their step at 400 ps, the output-load fault is aimed at a
+       stability row, and every bench prints its conversions and seconds per conversion
+       (design notes, whole-stage conversion cost). See P1 for the budget.
      - ``.ci/run`` prints its wall and CPU time; the README gives each bench's share.
 
 Review of the plan change for the whole-stage rows
@@ -410,8 +425,11 @@ Review of the plan change for the whole-stage rows
      - Two ramp points lie 5 mV from the thresholds, so a nominal-threshold digit can
        differ from the stage's own.
      - serious
-     - FIX_P4
-     - TEST_P4
+     - The trim testbench replays the stage's own digit at each point into the core
+       testbench's forced digits where the two are compared. The model's part is not built
+       in this release (with S2).
+     - ``trim`` (``core_stage_agreement``); the model's part is listed in
+       ``signoff/pending``.
    * - P5
      - C2's charge is frozen as pd falls, 0.81 to 1.38 ns before the selects fall, so a
        decision landing between the two moves x1 while gn floats.
