@@ -468,12 +468,9 @@ wrdata settle_1 vin res p1 p2 code0 code1
 TRIM_STEP = "500p"
 
 
-def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None, digits=None):
-    """One core-testbench run of the trim testbench, including the kit and cells through
-    sign-off's files. trim_code is one code or a code a conversion, and digits, where given,
-    are forced in place of the nominal thresholds' (the whole stage's own, replayed)."""
-    title = trim_code if isinstance(trim_code, int) else " ".join(str(code) for code in trim_code)
-    lines = [f"* BASIM trim run, code {title}"]
+def run_head(title, header, netlist, temp, vdd):
+    """Title, sign-off's header and netlist, and the run's own temperature and supply."""
+    lines = [title]
     if header:
         lines.append(f".include {header}")
     if netlist:
@@ -482,6 +479,15 @@ def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist
         lines.append(f".temp {temp}")
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
+    return lines
+
+
+def trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, netlist=None, digits=None):
+    """One core-testbench run of the trim testbench, including the kit and cells through
+    sign-off's files. trim_code is one code or a code a conversion, and digits, where given,
+    are forced in place of the nominal thresholds' (the whole stage's own, replayed)."""
+    title = trim_code if isinstance(trim_code, int) else " ".join(str(code) for code in trim_code)
+    lines = run_head(f"* BASIM trim run, code {title}", header, netlist, temp, vdd)
     fixture = os.path.join(ROOT, "benches", "core_fixture.sp")
     return "\n".join(lines) + f"""
 {body(values, trim_code=trim_code, fixture=fixture, digits=digits)}
@@ -533,15 +539,8 @@ def stage_trim_deck(values, trim_code, name, temp=None, vdd=None, header=None, n
     """One whole-stage run of the trim testbench: basim_mdac with its own phases, sub-ADC and
     logic, one input and one trim code a conversion, through sign-off's files."""
     codes = code_list(trim_code, len(values))
-    lines = [f"* BASIM trim on the whole stage, codes {' '.join(str(code) for code in codes)}"]
-    if header:
-        lines.append(f".include {header}")
-    if netlist:
-        lines.append(f".include {netlist}")
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    if vdd is not None:
-        lines.append(f".param vdd={vdd}")
+    lines = run_head(f"* BASIM trim on the whole stage, codes {' '.join(str(code) for code in codes)}",
+                     header, netlist, temp, vdd)
     lines.append(f".include {os.path.join(ROOT, 'circuits', 'basim_mdac.sp')}")
     lines.append(f".include {os.path.join(ROOT, 'build', 'logic', 'basim_logic.sp')}")
     fixture = fixture_text(os.path.join(ROOT, "benches", "stage_fixture.sp"), codes,
