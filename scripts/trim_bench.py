@@ -140,10 +140,7 @@ def ramp_terms(readings, vdac):
 
 def input_gain(readings):
     """Input-path gain over a ramp, with an intercept of its own for each digit."""
-    digits = sorted({digit for _, digit, _ in readings})
-    rows = [[vin] + [1.0 if digit == level else 0.0 for level in digits] for vin, digit, _ in readings]
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array([res for _, _, res in readings]), rcond=None)
-    return float(solution[0])
+    return digit_fit(readings)[0]
 
 
 def difference(stage, core, vdac):
@@ -178,14 +175,13 @@ def dac_levels(readings, vdac):
 
 
 def sweep(folder):
-    """Every code over the ramp on the core testbench at production conditions, in one run
-    that steps the code between conversions."""
-    ramp = list(trim.RAMP)
-    codes = list(trim.CODES)
-    inputs = list(WARM_UP) + ramp * len(codes)
-    steps = [codes[0]] * len(WARM_UP) + [code for code in codes for _ in ramp]
-    readings = simulate(folder, steps, inputs, PRODUCTION["temp"], PRODUCTION["vdd"], "sweep")
-    return split(readings, codes, len(ramp))
+    """Every code over the ramp on the core testbench at production conditions, a run each.
+
+    One run of all 73 conversions took 30 minutes of one core on a loaded machine, three times
+    what CI allows a single run."""
+    inputs = list(WARM_UP) + list(trim.RAMP)
+    return {code: simulate(folder, code, inputs, PRODUCTION["temp"], PRODUCTION["vdd"], "sweep")
+            for code in trim.CODES}
 
 
 def main():
