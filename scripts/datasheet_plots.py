@@ -15,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from stage_wave import COLUMNS, MeasureError, conversions, read_wrdata  # noqa: E402
+from stage_wave import COLUMNS, RAMP_WARM_UP, MeasureError, conversions, read_wrdata  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
@@ -85,7 +85,7 @@ def ramp_readings(build):
         folder = os.path.join(build, "spec", "ramp", corner)
         params = run_params(folder)
         time, waves = read_wrdata(os.path.join(folder, "ramp_0"), COLUMNS)
-        readings = conversions(time, waves, params["vdd"])[WARM_UP:]
+        readings = conversions(time, waves, params["vdd"])[RAMP_WARM_UP:]
         rows = []
         for reading in readings:
             if reading["code"] not in (0, 1, 2):

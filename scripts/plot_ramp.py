@@ -9,10 +9,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from stage_wave import MeasureError, conversions, read_wrdata  # noqa: E402
+from stage_wave import RAMP_WARM_UP, MeasureError, conversions, read_wrdata  # noqa: E402
 
 VDAC = 0.5
-WARM_UP = 1
 
 
 def main(argv=None):
@@ -24,7 +23,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         time, waves = read_wrdata(args.waveform, ["vin", "res", "p1", "p2", "code0", "code1"])
-        readings = conversions(time, waves, args.vdd)[WARM_UP:]
+        readings = conversions(time, waves, args.vdd)[RAMP_WARM_UP:]
     except MeasureError as error:
         print(f"plot_ramp: {error}", file=sys.stderr)
         return 1

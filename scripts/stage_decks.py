@@ -13,7 +13,7 @@ import os
 import re
 import sys
 
-from stage_wave import ideal_digit
+from stage_wave import RAMP_WARM_UP, ideal_digit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EDGE = "100p"
@@ -272,8 +272,8 @@ def stage_params(extra=""):
 
 
 def ramp_deck():
-    values = [0.1] + [round(-0.5 + index / 16, 6) for index in range(17)]
-    return f"""* BASIM ramp: 17 points over the full scale after one warm-up conversion
+    values = [0.1] * RAMP_WARM_UP + [round(-0.5 + index / 16, 6) for index in range(17)]
+    return f"""* BASIM ramp: 17 points over the full scale after {RAMP_WARM_UP} warm-up conversions
 {GENERATED}
 {STAGE_INCLUDES}
 

@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from stage_wave import (COLUMNS, MeasureError, conversions, corner_param, crossings, digit_fit, ideal_digit,
-                        read_wrdata, stage_digit, value_at)
+from stage_wave import (COLUMNS, RAMP_WARM_UP, MeasureError, conversions, corner_param, crossings, digit_fit,
+                        ideal_digit, read_wrdata, stage_digit, value_at)
 
 THRESHOLD = 0.25  # of VDAC: the sub-ADC decides at +-VDAC/4
 CODE_MARGIN = 0.040  # a wrong code counts only this far from a threshold
@@ -252,10 +252,10 @@ def main(argv=None):
     log = os.path.join(args.folder, "run.log")
     simulated = []
 
-    def run(name, count=None):
+    def run(name, count=None, skip=None):
         every = load(args.folder, name, vdd)
         simulated.append(len(every))
-        readings = every[args.skip:]
+        readings = every[args.skip if skip is None else skip:]
         if count is not None and len(readings) != count:
             raise MeasureError(f"{name}: {len(readings)} conversions after warm-up, expected {count}")
         return readings
@@ -266,7 +266,7 @@ def main(argv=None):
             print(f"s_per_conversion = {analysis_seconds(log, runs=1) / count:.2f}")
             return 0
         if args.bench == "ramp":
-            readings = run("ramp_0", 17)
+            readings = run("ramp_0", 17, skip=RAMP_WARM_UP)
             for reading in readings:
                 print(f"# vin {reading['vin']:+.4f} code {reading['code']} res {reading['res']:+.5f}")
             print(f"bad_points = {bad_points(readings, vdac, vfs)}")

@@ -8,6 +8,10 @@ import numpy as np
 
 COLUMNS = ["vin", "res", "p1", "p2", "code0", "code1"]
 
+# The whole-stage ramp drops two conversions after reset. After one, the first judged point
+# still carried 0.9 mV of the start at fast.
+RAMP_WARM_UP = 2
+
 
 class MeasureError(RuntimeError):
     pass

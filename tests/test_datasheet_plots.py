@@ -82,9 +82,9 @@ def make_ramp(build):
     for corner, vdd in (("tt", 1.2), ("slow", 1.08), ("fast", 1.32)):
         folder = os.path.join(build, "spec", "ramp", corner)
         write_deck(folder, vdd=vdd)
-        # warm-up, then D = +1 with 1 mV too much and D = -1 with 2 mV too little
+        # two warm-ups, then D = +1 with 1 mV too much and D = -1 with 2 mV too little
         write_wave(os.path.join(folder, "ramp_0"),
-                   [(0.0, 1, 0.0), (0.3, 2, 0.101), (-0.3, 0, -0.102)], vdd)
+                   [(0.0, 1, 0.0), (0.0, 1, 0.0), (0.3, 2, 0.101), (-0.3, 0, -0.102)], vdd)
 
 
 def test_ramp_errors(tmp_path):
