@@ -177,8 +177,8 @@ def dac_levels(readings, vdac):
 def sweep(folder):
     """Every code over the ramp on the core testbench at production conditions, a run each.
 
-    One run of all 73 conversions took 30 minutes of one core on a loaded machine, three times
-    what CI allows a single run."""
+    One run of all 73 conversions took 24 minutes of one core in a CI run on an 8-core
+    machine, more than twice what CI allows a single run."""
     inputs = list(WARM_UP) + list(trim.RAMP)
     return {code: simulate(folder, code, inputs, PRODUCTION["temp"], PRODUCTION["vdd"], "sweep")
             for code in trim.CODES}
