@@ -301,8 +301,10 @@ under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pip, and
 `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure is on the pending list in `signoff/pending`.
 
-The main job simulates the typical ramp on transistors and plots input, code and residue to
-`build/ramp_tt.png`:
+The main job draws the capacitor core, maps the logic, simulates the typical ramp on
+transistors and plots input, code and residue to `build/ramp_tt.png`. It builds everything
+that it simulates, so it runs on a fresh clone, and `tests/test_make_targets.py` checks that
+in a dry run (`make -n`) of it, `make crossings` and `make mismatch` in a fresh clone:
 
     make ramp
 
@@ -336,7 +338,7 @@ ranges) and `make mismatch` (the 30-seed gain and comparator benches at slow and
 | `logic/` | `basim_logic.sv`, the Yosys script that maps it onto kit cells, its testbench and reset test (`tb/`) and its OpenROAD configuration and constraints (`flow/`) |
 | `benches/` | ngspice testbenches run by sign-off; whole-stage decks include `stage_fixture.sp` |
 | `model/` | the real-number model of the stage and sub-ADC (`basim_stage.sv`) and its testbench |
-| `scripts/` | measurements of the decks, the trim procedure and testbench, the model testbench, the logic netlister, the logic bench and flow, the core's coupling read-out, the layout picture, the sweep records, the run-time shares and the datasheet generator with its plots |
+| `scripts/` | measurements of the decks (`stage_measure.py`, and `track_measure.py` for the tracking testbench), the trim procedure and testbench, the model testbench, the logic netlister, the logic bench and flow, the core's coupling read-out, the layout picture, the sweep records, the run-time shares and the datasheet generator with its plots |
 | `signoff/` | `basim.toml` (the stage), `basim_core.toml` (the drawn core), the locked limits, and `pending`, the rows not met yet |
 | `sweeps/` | the crossing corners of `make crossings` |
 | `doc/` | the datasheet with its template and plots, the design review table, the noise derivation, the sweep records and the design notes |
