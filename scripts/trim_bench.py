@@ -13,9 +13,11 @@ import numpy as np
 import stage_decks
 import trim_procedure as trim
 from stage_measure import analysis_seconds
-from stage_wave import COLUMNS, MeasureError, conversions, corner_param, digit_fit, read_wrdata, stage_digit
+from stage_wave import (COLUMNS, RAMP_WARM_UP, MeasureError, conversions, corner_param, digit_fit, read_wrdata,
+                        stage_digit)
 
 WARM_UP = (0.1,)
+STAGE_WARM_UP = (0.1,) * RAMP_WARM_UP  # the whole stage drops as many after reset as its ramp
 PRODUCTION = {"temp": 27.0, "vdd": 1.2}
 READINGS_FILE = "trim_readings.csv"
 SAME_INPUT = trim.SAME_INPUT
@@ -64,17 +66,18 @@ def stage_simulate(folder, codes, inputs, temp, vdd, tag):
         inputs, codes, tag + ".dat", temp=temp, vdd=vdd, header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"]))
     ACCOUNTS.add("stage", len(inputs), seconds)
-    readings = wave_readings(os.path.join(folder, tag + ".dat"), vdd, len(inputs) - len(WARM_UP))
-    for (vin, _, _), wanted in zip(readings, inputs[len(WARM_UP):]):
+    readings = wave_readings(os.path.join(folder, tag + ".dat"), vdd, len(inputs) - len(STAGE_WARM_UP),
+                             skip=len(STAGE_WARM_UP))
+    for (vin, _, _), wanted in zip(readings, inputs[len(STAGE_WARM_UP):]):
         if abs(vin - wanted) > SAME_INPUT:
             raise MeasureError(f"{tag}: sampled input {vin:+.4f} V, wanted {wanted:+.4f} V")
     return readings
 
 
-def wave_readings(path, vdd, count):
+def wave_readings(path, vdd, count, skip=len(WARM_UP)):
     """(vin, digit, residue) of every conversion after the warm-up in one run's wrdata file."""
     time, waves = read_wrdata(path, COLUMNS)
-    readings = conversions(time, waves, vdd)[len(WARM_UP):]
+    readings = conversions(time, waves, vdd)[skip:]
     if len(readings) != count:
         raise MeasureError(f"{os.path.basename(path)}: {len(readings)} conversions, expected {count}")
     return [(r["vin"], stage_digit(r["code"]), r["res"]) for r in readings]
@@ -94,8 +97,8 @@ def write_readings(folder, runs, corner, process):
 def probe_run(codes):
     """Inputs and trim codes of a whole-stage run that reads the probes at each code."""
     probes = list(trim.PROBE_INPUTS)
-    inputs = list(WARM_UP) + probes * len(codes)
-    steps = [codes[0]] * len(WARM_UP) + [code for code in codes for _ in probes]
+    inputs = list(STAGE_WARM_UP) + probes * len(codes)
+    steps = [codes[0]] * len(STAGE_WARM_UP) + [code for code in codes for _ in probes]
     return inputs, steps
 
 
@@ -198,7 +201,7 @@ def main():
         sweep_job = pool.submit(sweep, folder)
         chosen, table = production_trim(folder, vdac)
         write_readings(folder, table, corner, os.environ.get("SIGNOFF_PROCESS", "unknown"))
-        stage_ramp = stage_simulate(folder, [chosen] * (len(WARM_UP) + len(ramp)), list(WARM_UP) + ramp,
+        stage_ramp = stage_simulate(folder, [chosen] * (len(STAGE_WARM_UP) + len(ramp)), list(STAGE_WARM_UP) + ramp,
                                     temp, vdd, "corner")
         digits = [stage_decks.ideal_digit(value, vdac) for value in WARM_UP] + [d for _, d, _ in stage_ramp]
         core_ramp = simulate(folder, chosen, list(WARM_UP) + ramp, temp, vdd, "core_corner", digits=digits)

@@ -55,8 +55,8 @@ def test_difference_needs_equal_ramps():
 
 def test_probe_run_steps_codes():
     inputs, steps = trim_bench.probe_run([3, 4])
-    assert inputs == list(trim_bench.WARM_UP) + list(trim.PROBE_INPUTS) * 2
-    assert steps == [3, 3, 3, 3, 4, 4, 4]
+    assert inputs == list(trim_bench.STAGE_WARM_UP) + list(trim.PROBE_INPUTS) * 2
+    assert steps == [3] * len(trim_bench.STAGE_WARM_UP) + [3, 3, 3, 4, 4, 4]
 
 
 def fake_stage(step=0.00107, dac_gain_code0=0.9962):
@@ -66,7 +66,7 @@ def fake_stage(step=0.00107, dac_gain_code0=0.9962):
     def simulate(folder, codes, inputs, temp, vdd, tag):
         runs.append((tag, list(codes), temp, vdd))
         readings = []
-        for code, vin in list(zip(codes, inputs))[len(trim_bench.WARM_UP):]:
+        for code, vin in list(zip(codes, inputs))[len(trim_bench.STAGE_WARM_UP):]:
             digit = 1 if vin > VDAC / 4 else -1 if vin < -VDAC / 4 else 0
             readings.append((vin, digit, 0.002 + 1.999 * vin - (dac_gain_code0 + step * code) * digit * VDAC))
         return readings
@@ -82,18 +82,19 @@ def test_production_trim_takes_two_runs(monkeypatch, dac_gain_code0):
 
     # the same choice as the procedure reading the stage directly
     def read(code, inputs):
-        return simulate("unused", [code] * (len(inputs) + 1), [0.1] + list(inputs), 27, 1.2, "direct")[:]
+        warm_up = list(trim_bench.STAGE_WARM_UP)
+        return simulate("unused", [code] * (len(inputs) + len(warm_up)), warm_up + list(inputs), 27, 1.2, "direct")
 
     expected, _ = trim.choose(read, VDAC)
     assert chosen == expected
     production = [run for run in runs if run[0].startswith("production")]
     assert len(production) <= 2
     assert all(run[2:] == (27.0, 1.2) for run in production)
-    assert production[0][1] == [3, 3, 3, 3, 4, 4, 4]
+    assert production[0][1] == [3] * len(trim_bench.STAGE_WARM_UP) + [3, 3, 3, 4, 4, 4]
     read_codes = sorted(table)
     assert chosen in read_codes and {3, 4} <= set(read_codes)
     # every code is read once, and only the codes the procedure asks for
-    stepped = [code for run in production for code in run[1][len(trim_bench.WARM_UP):]]
+    stepped = [code for run in production for code in run[1][len(trim_bench.STAGE_WARM_UP):]]
     assert sorted(set(stepped)) == read_codes
     assert len(stepped) == 3 * len(read_codes)
 
