@@ -28,74 +28,91 @@ Yosys onto the kit's standard cells and simulated as transistors in every whole-
 The capacitor core is drawn and extracted: every bench of `signoff/basim.toml` simulates the
 extracted netlist of basim_core (Magic, capacitance only) with the other blocks as hand-written
 schematics, which carry junction areas and estimated wire loads (`basim_core_wires` for the
-wires between the core and the undrawn blocks). Rows marked "extracted" below are such runs,
-"schematic" rows involve no part of the core, "model" rows compare the real-number model with
-the extracted-core runs, and the logic rows run the RTL and the routed logic. The figures come
-from the `signoff run` that `make test` made in `.ci/run` on a clean clone of commit 5177ad5
-with an empty HOME (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V,
-85 C). Sign-off reports the stage as SIGNOFF PASS. The drawn core's configuration is open
-on one row, which stands in `signoff/pending` (below). Mismatch rows use 30 fixed seeds at
-typical, and their means are given beside the sigma.
+wires between the core and the undrawn blocks). "extracted" below marks such runs,
+"schematic" a run with no part of the core, "model" the real-number model against
+extracted-core runs, and the logic rows run the RTL and the routed logic.
 
-| row | limit | netlist | tt | slow | fast |
+The figures come from the `signoff run` that `make test` made in `.ci/run` on a clean clone
+of commit cca37fe with an empty HOME (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
+fast: ff, 1.32 V, 85 C). VERDICT_TEXT Three changes came after that run: the whole-stage
+ramp and the trim testbench's whole-stage runs drop two conversions after reset instead of
+one (at fast the first judged point still carried 1.2 to 1.8 mV of the start), and the trim
+testbench's sweep runs each code on its own. The ramp at fast was run again with two warm-ups (`signoff sim signoff/basim.toml ramp --corner fast` on commit f4867b8) and is given beside the first. Mismatch rows use 30 fixed seeds at
+typical, with the mean beside the sigma.
+
+Each row names the testbench that makes it. "Whole stage" is basim_mdac with its own phase
+generator, sub-ADC and logic, the digit from its own comparators (ramp, trim's production
+readings and corner ramp, track, startup, power). "Core testbench" drives the sampler, core
+and amplifier with bench-made phases whose pd and p2 are no longer than the stage's shortest,
+and forces the digit (skew, gain, settle, trim's best-of-eight sweep, the model's runs).
+"p2 network" is the amplifier and stack frozen in p2 (stab, noise).
+
+| row | limit | testbench | tt | slow | fast |
 |---|---|---|---|---|---|
-| function: bad points of the 17-point ramp | 0 | extracted | 0 | 0 | 0 |
-| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | extracted | 0.00013 % | 0.00075 % | 0.00034 % |
-| residue_error after production trim | at most 0.1 % FS | extracted | 0.0097 % FS | 0.062 % FS | 0.063 % FS |
-| trim_choice | at most 1 step | extracted | 0 (code 3) | 1 (code 2, best 1) | 0 (code 5) |
-| settling at -40 C / 85 C | at most 0.05 % FS | extracted | 0.007 / 0.016 | 0.012 / 0.031 | 0.009 / 0.033 |
-| gain_error_mismatch | sigma at most 0.05 % | extracted | sigma 0.0052 %, mean 0.013 % | | |
-| pm_differential at -40 C / 85 C | at least 55 deg | extracted | 77 / 67 | 75 / 70 | 73 / 63 |
-| pm_common_mode at -40 C / 85 C | at least 55 deg | extracted | 86 / 87 | 83 / 81 | 91 / 90 |
-| comparator_offset_hi | sigma at most 10 mV | schematic | sigma 6.7 mV, mean -3.1 mV | | |
-| comparator_offset_lo | sigma at most 10 mV | schematic | sigma 5.9 mV, mean +4.1 mV | | |
-| input_noise | at most 200 uVrms | extracted | 154 uVrms | | |
-| power | at most 3.6 mW | extracted | 1.32 mW | | |
-| startup | at most 20 conversions | extracted | 10 | 11 | 10 |
-| model_agreement | at most 0.05 % FS | model | 0.021 % FS | | |
+| function: bad points of the 17-point ramp | 0 | whole stage, extracted | 0 | 0 | 0 |
+| residue_error after production trim | at most 0.1 % FS | whole stage, extracted | 0.030 % FS | 0.068 % FS | 0.151 % FS, not met in this run |
+| trim_choice | at most 1 step | whole stage (code), core testbench (best) | 0 (code 3) | 1 (code 2, best 1) | 2 (code 3, best 5), not met in this run |
+| skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | core testbench, extracted | 0.00007 % | 0.00098 % | 0.00007 % |
+| settling at -40 C / 85 C | at most 0.05 % FS | core testbench, extracted | 0.005 / 0.020 | 0.008 / 0.006 | 0.012 / 0.036 |
+| gain_error_mismatch | sigma at most 0.05 % | core testbench, extracted | sigma 0.0044 %, mean 0.0028 % | | |
+| pm_differential at -40 C / 85 C | at least 55 deg | p2 network, extracted | 77 / 67 | 73 / 69 | 73 / 63 |
+| pm_common_mode at -40 C / 85 C | at least 55 deg | p2 network, extracted | 86 / 87 | 82 / 81 | 91 / 90 |
+| comparator_offset_hi | sigma at most 10 mV | comparator deck, schematic | sigma 6.7 mV, mean -3.1 mV | | |
+| comparator_offset_lo | sigma at most 10 mV | comparator deck, schematic | sigma 5.9 mV, mean +4.1 mV | | |
+| input_noise | at most 200 uVrms | p2 network and sampling networks, extracted | 154.8 uVrms | | |
+| power | at most 3.6 mW | whole stage, extracted | 1.32 mW | | |
+| startup | at most 20 conversions | whole stage, extracted | 9 | 10 | 10 |
+| model_agreement | at most 0.05 % FS | model against the core testbench | 0.0097 % FS | | |
 | logic_bench | 0 failed checks | RTL and kit cells | 0 | | |
 | logic_routing | 0 violations | routed logic | 0 | | |
-| logic_setup_slack / logic_hold_slack | at least 0 ns | routed logic | 0.132 / 0.161 ns | | |
-| model_sndr (stretch) | at least 58 dB | model | 60.3 dB | 59.6 dB | 59.9 dB |
-| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | extracted | 0.013 / 0.071, not met | 0.268 / 0.234, not met | 0.036 / 0.010 |
+| logic_setup_slack / logic_hold_slack | at least 0 ns | routed logic | 0 (latch borrowing) / 0.153 ns | | |
+| model_sndr (stretch) | at least 58 dB | model | 60.3 dB | 60.6 dB | 59.9 dB |
+| settling_20msps (stretch) at -40 C / 85 C | at most 0.05 % FS | core testbench, extracted | 0.023 / 0.018 | 0.088 / 0.146, not met | 0.020 / 0.025 |
 
 The project's own rows of the same run:
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | +0.043 / -0.012 % | +0.021 / +0.009 % | +0.004 / -0.050 % |
-| p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | 0.09 / 0.04 mV | 0.29 / 0.14 mV | 0.04 / 0.19 mV |
-| p2_start_settle: the same in the settle testbench | at most 5 mV | 0.12 / 0.12 mV | 1.91 / 0.18 mV | 0.14 / 0.29 mV |
-| output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | 268 uVrms | | |
-| model_agreement_code0 / code7 | at most 0.05 % FS | 0.017 / 0.015 | 0.018 / 0.014 | 0.014 / 0.013 |
-| model_agreement_all_corners (production code) | at most 0.05 % FS | 0.021 (code 3) | 0.013 (code 2) | 0.013 (code 5) |
-| phase_gaps | at least 0.8 ns | 1.49 ns | 1.75 ns | 1.27 ns |
-| reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | 1.02 / 1.15 ns | 1.39 / 1.19 ns | 0.81 / 1.07 ns |
-| p1d and pdd delays | 0.3 to 1 ns | 0.67 / 0.57 ns | 0.90 / 0.76 ns | 0.55 / 0.46 ns |
+| row | limit | testbench | tt | slow | fast |
+|---|---|---|---|---|---|
+| input_gain_stage: the whole stage's input-path gain against 2, one intercept a digit | within 0.1 % | whole stage, extracted | -0.005 % | +0.071 % | -0.141 % with one warm-up, -0.079 % with two |
+| track_residual: largest residual of a 4.6 MHz full-scale sine against a fitted sine | at most 0.05 % FS | whole stage, extracted | | TRACK_SLOW | TRACK_FAST |
+| core_stage_agreement: core testbench against the whole stage at the production code | at most 0.02 % FS | trim | 0.036 % FS | 0.082 % FS | 0.208 % FS, all pending |
+| pd_width / p2_width: the stage's shortest pd and p2 | at least 22.9 / 47.2 ns | whole stage, extracted | 23.51 / 47.83 ns | 23.05 / 47.33 ns | 23.75 / 48.10 ns |
+| input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | core testbench, extracted | +0.019 / -0.016 % | +0.056 / +0.016 % | -0.013 / -0.057 % |
+| loop_gain_dm: differential loop gain at -40 C / 85 C | at least 66 dB | p2 network, extracted | 74.3 / 70.9 dB | 72.7 / 69.2 dB | 75.1 / 69.3 dB |
+| p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | core testbench, extracted | 0.09 / 0.03 mV | 0.12 / 0.14 mV | 0.04 / 0.11 mV |
+| p2_start_settle: the same in the settle testbench | at most 5 mV | core testbench, extracted | 0.11 / 0.10 mV | 1.74 / 0.19 mV | 0.09 / 0.20 mV |
+| output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | p2 network, extracted | 265 uVrms | | |
+| model_agreement_code0 / code7 | at most 0.05 % FS | model against the core testbench | 0.007 / 0.009 | 0.020 / 0.019 | 0.012 / 0.011 |
+| model_agreement_all_corners (production code) | at most 0.05 % FS | model against the core testbench | 0.010 (code 3) | 0.019 (code 1) | 0.012 (code 5) |
+| phase_gaps | at least 0.8 ns | whole stage, extracted | 1.50 ns | 1.75 ns | 1.28 ns |
+| reset_before_selects / selects_before_p2 | at least 0.3 / 0.8 ns | whole stage, extracted | 1.01 / 1.15 ns | 1.38 / 1.19 ns | 0.80 / 1.07 ns |
+| p1d and pdd delays | 0.3 to 1 ns | whole stage, extracted | 0.56 / 0.56 ns | 0.75 / 0.76 ns | 0.45 / 0.46 ns |
 
 The residue figures are taken with the code that production trim picks at 27 C and 1.2 V on
-that process corner, so they include the drift of the gains with supply and temperature (design
-notes, residue error at the fast corner). The trim testbench also prints the DAC-gain step per
-code (0.117 % at tt), the trim range (0.83 %) and the DAC-level error not linear in D
-(0.003 % FS). Four faults are planted and each fails its row in that run: the small Miller
-capacitors (pm_differential), the output loads 12 um wide (model_agreement_code0), the
-upper comparator's priority lost (logic_bench) and, in the drawn core, C1' taken to outp
-(LVS). The output-load fault is now aimed at the project row loop_gain_dm of the stability
-testbench, which it misses by 2 dB at slow and 85 C (design notes, output-load fault on the
-stability testbench).
+that process corner, so they include the drift of the gains with supply and temperature
+(design notes, residue error at the fast corner). At fast the production readings of that
+run began with a reading that still carried the start, which set the estimate three codes
+low; the trim testbench now drops two conversions after reset (design notes, trim on the
+whole stage). The trim testbench also prints the DAC-gain step per code (0.117 % at tt), the
+trim range (0.82 %) and the DAC-level error not linear in D (0.0014 % FS).
 
-The trim testbench (`scripts/trim_bench.py`) now runs production trim on the whole stage:
+Four faults are planted, and each must fail its row: the small Miller capacitors
+(pm_differential), the output loads 12 um wide (loop_gain_dm of the stability testbench,
+which the slip takes to 64 dB at slow and 85 C; design notes, output-load fault on the
+stability testbench), the upper comparator's priority lost (logic_bench) and, in the drawn
+core, C1' taken to outp (LVS). FAULTS_TEXT
+
+The trim testbench (`scripts/trim_bench.py`) runs production trim on the whole stage:
 basim_mdac with its own phases, sub-ADC and logic, the digit taken from its own comparators.
 The trim pins are bench sources, so one run steps the code between conversions. The
 procedure reads the probe inputs at codes 3 and 4 in one run at 27 C and 1.2 V on the
 corner's process, and the codes that it then asks for in a second run. The whole stage
 converts the 9-point ramp at the chosen code at the corner's supply and temperature, and
 residue_error comes from that ramp. The best of the eight codes for trim_choice comes from
-the core testbench, in one run that steps the code over the ramp, and the core testbench
-also converts the corner's ramp at the chosen code with the stage's own digits replayed.
-Their difference is held by the project row core_stage_agreement (design notes, production
-trim on the whole stage). The figures in the table above are from the earlier testbench,
-which ran everything on the core testbench.
+the core testbench, one run a code over the ramp, and the core testbench also converts the
+corner's ramp at the chosen code with the stage's own digits replayed. Their difference is
+held by the project row core_stage_agreement (design notes, production trim on the whole
+stage), which is not met and stands in `signoff/pending`.
 
 The trim testbench writes the whole stage's production readings to `trim_readings.csv` in
 its run folder, one conversion a line (`code,vin,digit,residue`, the 3 probe inputs of every
@@ -105,6 +122,15 @@ so it refuses the whole stage's files. The cases committed there are the recorde
 the clean-clone sign-off run of commit 16d6a64, an earlier core (trim testbench, extracted
 core, 27 C and 1.2 V on each corner's process, core testbench). From them the procedure picks
 code 6 at tt, 5 at slow and 7 at fast, each the best of the eight codes on the ramp.
+
+The tracking testbench (`track`, at slow and fast) drives a coherent sine of 98 % of full
+scale, 6 cycles in 13 conversions (4.6 MHz), through the whole stage. Each sample is rebuilt
+as (res + D VDAC)/2 with the stage's own digit and a sine at the known frequency is fitted
+with its offset and the DAC gain, which production trim sets and this run does not
+(`scripts/track_measure.py`). It prints the fitted delay and droop, and the residual of a
+plain sine fit beside the row's. With transmission gates on x1 and x3 the residual was
+0.87 % FS at slow, because their resistance followed the signal; the bottom-plate switches
+are now boosted (design notes, signal-dependent sampling delay of the x1 switch).
 
 The noise testbench gives 154 uVrms at the input in parts: amplifier, stage switches, the
 next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
