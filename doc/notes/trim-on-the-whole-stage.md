@@ -53,5 +53,29 @@ are up to five steps apart. The design review of the signed-off stage found the 
 the input pins while the boosted switches are still closing. We have not rerun that trace
 here.
 
-**Fix.** Not in this change. The strobe and the sampler are being reworked apart from the
-testbenches, and the rows stay missed until that lands.
+**Fix.** The strobe now follows p1d, pd has two slots, and the bottom-plate switches are
+boosted (design notes, whole-stage input-path gain and signal-dependent sampling delay of
+the x1 switch). The clean-clone sign-off run of commit cca37fe then read:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| chosen code (whole stage) / best code (core testbench) | 3 / 3 | 2 / 1 | 3 / 5 |
+| residue_err_pct_fs | 0.030 | 0.068 | 0.151 |
+| core_stage_err_pct_fs | 0.036 | 0.082 | 0.208 |
+| input-path gain, whole stage / core testbench | 1.99988 / 1.99998 | 2.00139 / 2.00137 | 1.99713 / 1.99865 |
+
+At fast the first reading of each whole-stage run was off by 1.2 to 1.8 mV more than the
+readings after it, because one conversion after reset is not enough for the stage to
+settle (the ramp showed the same, design notes, whole-stage input-path gain). In the first
+production run that reading is the code-3 probe at -0.31 V, so the fitted DAC gain of code 3
+was 0.35 % low and the estimate three codes low, and in the corner ramp it is the -0.48 V
+point, which alone added about 0.05 % FS to the residue error. The whole-stage runs of the
+trim testbench now drop two conversions after reset, as the ramp does. With two, the ramp
+at fast reads -0.079 % of input-path gain against -0.141 % with one (`signoff sim`, commit
+f4867b8). The trim testbench has not been run again with two.
+
+What is left is the core testbench against the whole stage. Their DAC levels differ by
+about 0.2 mV at tt and 1.3 mV at fast, in opposite directions for D = +1 and D = -1, while
+their input-path gains agree within 0.08 %. The core testbench's selects rise 0.2 ns into
+pd and the stage's 1.1 to 3.3 ns, so the DAC switches' charge and the reset's kick do not
+match. core_stage_agreement stays in `signoff/pending`.
