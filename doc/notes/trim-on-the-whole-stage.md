@@ -76,6 +76,7 @@ f4867b8). The trim testbench has not been run again with two.
 
 What is left is the core testbench against the whole stage. Their DAC levels differ by
 about 0.2 mV at tt and 1.3 mV at fast, in opposite directions for D = +1 and D = -1, while
-their input-path gains agree within 0.08 %. The core testbench's selects rise 0.2 ns into
-pd and the stage's 1.1 to 3.3 ns, so the DAC switches' charge and the reset's kick do not
-match. core_stage_agreement stays in `signoff/pending`.
+their input-path gains agree within 0.08 %. The core testbench's selects rise 1.7 ns into
+pd at every corner and the stage's 1.1 to 3.3 ns, with edges of their own, so the DAC
+switches' charge need not match. We have not traced it yet, and core_stage_agreement stays
+in `signoff/pending`.
