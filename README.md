@@ -34,7 +34,7 @@ extracted-core runs, and the logic rows run the RTL and the routed logic.
 
 The figures come from the `signoff run` that `make test` made in `.ci/run` on a clean clone
 of commit cca37fe with an empty HOME (tt: typical, 1.2 V, 27 C; slow: ss, 1.08 V, -40 C;
-fast: ff, 1.32 V, 85 C). VERDICT_TEXT Three changes came after that run: the whole-stage
+fast: ff, 1.32 V, 85 C). Sign-off reported the stage as SIGNOFF FAIL on four rows, each at fast: residue_error, trim_choice, input_gain_stage and core_stage_agreement (below), and `make test` stopped before the drawn core's configuration. Three changes came after that run: the whole-stage
 ramp and the trim testbench's whole-stage runs drop two conversions after reset instead of
 one (at fast the first judged point still carried 1.2 to 1.8 mV of the start), and the trim
 testbench's sweep runs each code on its own. The ramp at fast was run again with two warm-ups (`signoff sim signoff/basim.toml ramp --corner fast` on commit f4867b8) and is given beside the first. Mismatch rows use 30 fixed seeds at
@@ -74,7 +74,7 @@ The project's own rows of the same run:
 | row | limit | testbench | tt | slow | fast |
 |---|---|---|---|---|---|
 | input_gain_stage: the whole stage's input-path gain against 2, one intercept a digit | within 0.1 % | whole stage, extracted | -0.005 % | +0.071 % | -0.141 % with one warm-up, -0.079 % with two |
-| track_residual: largest residual of a 4.6 MHz full-scale sine against a fitted sine | at most 0.05 % FS | whole stage, extracted | | TRACK_SLOW | TRACK_FAST |
+| track_residual: largest residual of a 4.6 MHz full-scale sine against a fitted sine | at most 0.05 % FS | whole stage, extracted | | 0.013 % FS (delay 0.42 ns, droop -0.03 %) | 0.043 % FS (delay 0.24 ns, droop 0.14 %) |
 | core_stage_agreement: core testbench against the whole stage at the production code | at most 0.02 % FS | trim | 0.036 % FS | 0.082 % FS | 0.208 % FS, all pending |
 | pd_width / p2_width: the stage's shortest pd and p2 | at least 22.9 / 47.2 ns | whole stage, extracted | 23.51 / 47.83 ns | 23.05 / 47.33 ns | 23.75 / 48.10 ns |
 | input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | core testbench, extracted | +0.019 / -0.016 % | +0.056 / +0.016 % | -0.013 / -0.057 % |
@@ -100,7 +100,7 @@ Four faults are planted, and each must fail its row: the small Miller capacitors
 (pm_differential), the output loads 12 um wide (loop_gain_dm of the stability testbench,
 which the slip takes to 64 dB at slow and 85 C; design notes, output-load fault on the
 stability testbench), the upper comparator's priority lost (logic_bench) and, in the drawn
-core, C1' taken to outp (LVS). FAULTS_TEXT
+core, C1' taken to outp (LVS). The three faults of the stage each failed their row in that run; the layout fault was not run there, because the drawn core's configuration was not reached.
 
 The trim testbench (`scripts/trim_bench.py`) runs production trim on the whole stage:
 basim_mdac with its own phases, sub-ADC and logic, the digit taken from its own comparators.
@@ -135,25 +135,24 @@ are now boosted (design notes, signal-dependent sampling delay of the x1 switch)
 The noise testbench gives 154 uVrms at the input in parts: amplifier, stage switches, the
 next stage's own switches and the sampled noise, derived in `doc/noise.rst`.
 
-The drawn core (`signoff/basim_core.toml`) has no DRC error in the kit's deck and matches its
-schematic in LVS. Its couplings that move the gain, read from the extracted netlist, are
-0.354 fF between x1 and the outputs besides C1' (0.348 fF for x3, limit 0.5 fF), under 0.001 fF
-between gn or gp and the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3
-(limit 1 fF). Its own skew row reads 0.00013 % at tt, 0.00075 % at slow and 0.00034 % at fast
-on the extracted core, but sign-off counts it on the schematic only while the sampler and
-amplifier in that testbench are not drawn, so it stands in `signoff/pending`.
+The drawn core (`signoff/basim_core.toml`) was not judged in the run above, because `make
+test` stops at the first configuration that fails. In the clean-clone run of commit 5177ad5
+(the same layout) it had no DRC error in the kit's deck and matched its schematic in LVS. Its
+couplings that move the gain, read from the extracted netlist, were 0.354 fF between x1 and
+the outputs besides C1' (0.348 fF for x3, limit 0.5 fF), under 0.001 fF between gn or gp and
+the outputs (limit 0.25 fF) and 0.005 fF between the loads of o1 and o3 (limit 1 fF). Its own
+skew row is counted on the schematic while the sampler and amplifier in that testbench are
+not drawn, so it stands in `signoff/pending`. `signoff run --release` was not run on this
+work.
 
-`signoff run --release` on the same clone afterwards gave SIGNOFF PASS for the stage
-(`signoff/basim.toml`, every row run again) and SIGNOFF FAIL for the drawn core, whose one
-open row, skew_insensitivity_drawn, waits for the sampler and amplifier to be drawn.
-
-The datasheet, `doc/datasheet.rst`, gives every row at each corner and temperature with its
-plots, made from the same run by `make datasheet`.
+The datasheet, `doc/datasheet.rst`, and its plots are still those of the run of 5177ad5:
+`make datasheet` needs the drawn core's results, which the run above does not have. The
+item stands in `signoff/pending` (datasheet_one_run).
 
 ![Ramp at typical](doc/ramp_tt.png)
 
-The plot is made by `scripts/plot_ramp.py` from the typical ramp of that run, as `make ramp`
-does.
+The plot is made by `scripts/plot_ramp.py` from the typical ramp of the run of 5177ad5, as
+`make ramp` does.
 
 ![basim_core as drawn](doc/basim_core_layout.png)
 
@@ -166,64 +165,43 @@ fast) and `doc/records/crossings.md` (skew, stab, cmp and phases at ss with 1.32
 ran on. At three crossings the input-path gain leaves its 0.1 % row, which is listed in
 `signoff/pending`.
 
-CI time is held to 75 core-minutes as `.ci/run` prints them on the developers' machine, with
-no ngspice run over 10 minutes of one core, because a later machine may have 2 cores, run 3.3
-times slower and give CI 120 minutes. The clean-clone run of `.ci/run` that made these
-figures took 19.4 minutes of wall time on 8 cores and 109.1 core-minutes, as it printed.
-Each bench's share, from `scripts/run_shares.py` on that run's build folder (core-minutes
-summed over its runs; the trim and model testbenches then ran two simulations at a time
-and were counted once, so their shares are lower bounds):
+CI time must stay within 75 core-minutes as `.ci/run` prints them on the developers' machine,
+with no ngspice run over 10 minutes of one core, because a later machine may have 2 cores,
+run 3.3 times slower and give CI 120 minutes. It does not yet. The clean-clone run of
+commit cca37fe took 63.4 minutes of wall time on 8 cores and printed 389.9 core-minutes,
+without the drawn core's configuration, which it did not reach. On that run's machine a
+whole-stage conversion cost 55 to 95 s of one core and a core-testbench conversion 13 to
+29 s, so the whole-stage ramp at each corner ran for about 28 minutes. The miss stands in
+`signoff/pending` (ci_cost) with what was tried (design notes, whole-stage conversion cost).
+Every testbench that converts prints `conversions` and `s_per_conversion` (ngspice's own
+analysis time, from `rusage time` after each transient), and the trim testbench writes the
+CPU time of its side-by-side runs to `cpu_seconds`. Each bench's share, from
+`scripts/run_shares.py` on that run's build folder (core-minutes summed over its runs, the
+trim and model testbenches from their CPU time):
 
 | configuration | group | bench | runs | core-minutes |
 |---|---|---|---|---|
-| basim | spec | startup | 3 | 24.6 |
-| basim | spec | ramp | 3 | 18.1 |
-| basim | spec | settle | 12 | 12.2 |
-| basim | spec | trim | 3 | 12.1 |
-| basim | faults | output_load_width | 4 | 9.6 |
-| basim | spec | skew | 9 | 8.5 |
-| basim | spec | model | 3 | 8.0 |
-| basim | spec | gain | 30 | 6.1 |
-| basim | spec | power | 1 | 4.1 |
-| basim | spec | cmp | 30 | 2.3 |
-| basim_core | spec | skew | 3 | 2.3 |
-| basim | spec | flow | 1 | 1.0 |
-| basim | faults | small_miller_cap | 7 | 0.7 |
-| basim | spec | stab | 6 | 0.5 |
-| basim | spec | noise | 1 | 0.1 |
-| basim | faults | logic_priority_lost | 2 | 0.0 |
-| basim_core | faults | c1_comp_on_outp | 1 | 0.0 |
+| basim | spec | trim | 3 | 120.5 |
+| basim | spec | ramp | 3 | 84.7 |
+| basim | spec | settle | 12 | 57.3 |
+| basim | spec | startup | 3 | 49.8 |
+| basim | spec | skew | 9 | 33.6 |
+| basim | spec | model | 3 | 30.5 |
+| basim | spec | track | 2 | 26.3 |
+| basim | spec | gain | 30 | 22.7 |
+| basim | spec | power | 1 | 13.3 |
+| basim | spec | cmp | 30 | 6.0 |
+| basim | spec | flow | 1 | 2.7 |
+| basim | faults | small_miller_cap | 7 | 1.8 |
+| basim | faults | output_load_width | 7 | 1.8 |
+| basim | spec | stab | 6 | 1.1 |
+| basim | spec | noise | 1 | 0.5 |
+| basim | faults | logic_priority_lost | 2 | 0.1 |
 | basim | spec | logic | 1 | 0.0 |
-| basim_core | spec | imbalance | 3 | 0.0 |
-| all | | | 123 | 110.4 |
+| all | | | 121 | 452.5 |
 
-Every testbench that converts now prints `conversions` and `s_per_conversion` (ngspice's own
-analysis time, from `rusage time` after each transient), and the trim testbench writes the
-CPU time of its side-by-side runs to `cpu_seconds`, which `scripts/run_shares.py` counts in
-place of its wall time. The changed testbenches were run with `signoff sim` at the points
-in the table, on a machine shared with other simulations. There the ramp's run at tt took
-2.97 times its share in the CI run above, so these minutes are not comparable with that
-table:
-
-| bench | runs | core-minutes (shared machine) | whole-stage conversions |
-|---|---|---|---|
-| trim (every corner) | 3 | 95.1 | 24 a corner |
-| startup (every corner) | 3 | 35.7 | 14 a corner |
-| ramp (tt) | 1 | 14.5 | 18 |
-| power (tt) | 1 | 9.6 | 11 |
-| model (tt, two runs at a time, counted once) | 1 | 6.9 | |
-| settle (tt, 85 C, 10 and 20 MS/s) | 2 | 6.1 | |
-| skew (tt, -40 C) | 1 | 2.9 | |
-| stab (both temperatures of every corner) | 6 | 1.2 | |
-| gain (tt, no mismatch) | 1 | 0.6 | |
-
-The whole-stage ramp at tt cost about 60 s a conversion before the counter flops lost their
-keepers (1074 s of CPU for 18 conversions) and 48.2 s after (ngspice's analysis time), on
-the same shared machine under a lighter load (design notes, whole-stage conversion cost). Scaled back to the CI run, this work's CI comes to roughly 104 core-minutes without
-the tracking testbench, still above 75: the trim testbench takes about 32 (its core
-testbench sweep about 12 of them), startup 12, ramp 15, power 3, the output-load fault 0.5,
-and the unchanged core, small-signal, logic and layout runs 41. A whole-stage conversion
-costs about 16 to 19 s in CI against the plan's 10 s.
+The shares add up to more than the printed total because run_shares counts each run's wall
+time from its first to its last file, which on a loaded machine includes waiting.
 
 ## Decision logic
 
