@@ -289,13 +289,17 @@ ramp of the core testbench at the corner with the chosen code and with codes 0 a
 the same ramps through the model with no noise. It prints the largest difference of residue
 error (`agree_pct_fs`, and `agree_code0_pct_fs`, `agree_code7_pct_fs`), each after its own
 offset removal, as the residue_error row takes it. The core testbench forces the digit at the
-nominal thresholds, so the agreement ramps use those too. For `sndr_db` the model converts a
+nominal thresholds, so the agreement ramps use those too. The model is still compared with
+the core testbench, not with the whole stage, and its rest terms are still fitted from the
+probe conversions of the runs at codes 0 and 7, whose ramps then judge it (design review S2
+and P3); both stand in `signoff/pending` (model_from_block_runs). For `sndr_db` the model converts a
 tone of 127 cycles in 4096 conversions at -0.5 dBFS with the comparators' own thresholds,
 the production code and seeded samples of the input-referred noise, and an ideal 9-bit
 backend over +-VDAC completes the converter. The spectrum goes to `model_spectrum.csv` in the
 run folder. The planted fault `tests/faults/output_load_width.patch` (output loads 12 um
-instead of 128 um in basim_ota) moves the agreement at code 0 to 1.87 % FS at tt, 30.7 % FS
-at slow and 0.80 % FS at fast.
+instead of 128 um in basim_ota) moved the agreement at code 0 to 1.87 % FS at tt, 30.7 % FS
+at slow and 0.80 % FS at fast in an earlier run (`signoff sim` with the patch applied); sign-off
+now aims it at the stability testbench's loop_gain_dm row, which is far cheaper to rerun.
 
 ## Getting started
 
