@@ -51,7 +51,7 @@ and forces the digit (skew, gain, settle, trim's best-of-eight sweep, the model'
 |---|---|---|---|---|---|
 | function: bad points of the 17-point ramp | 0 | whole stage, extracted | 0 | 0 | 0 |
 | residue_error after production trim | at most 0.1 % FS | whole stage, extracted | 0.030 % FS | 0.068 % FS | 0.151 % FS, not met in this run |
-| trim_choice | at most 1 step | whole stage (code), core testbench (best) | 0 (code 3) | 1 (code 2, best 1) | 2 (code 3, best 5), not met in this run |
+| trim_choice | at most 1 step | whole stage (code), core testbench (best) | 0 (code 3) | 1 (code 2, best 1) | 2 (code 3, best 5), not met; the same with two warm-ups, pending |
 | skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | core testbench, extracted | 0.00007 % | 0.00098 % | 0.00007 % |
 | settling at -40 C / 85 C | at most 0.05 % FS | core testbench, extracted | 0.005 / 0.020 | 0.008 / 0.006 | 0.012 / 0.036 |
 | gain_error_mismatch | sigma at most 0.05 % | core testbench, extracted | sigma 0.0044 %, mean 0.0028 % | | |
@@ -90,10 +90,12 @@ The project's own rows of the same run:
 
 The residue figures are taken with the code that production trim picks at 27 C and 1.2 V on
 that process corner, so they include the drift of the gains with supply and temperature
-(design notes, residue error at the fast corner). At fast the production readings of that
-run began with a reading that still carried the start, which set the estimate three codes
-low; the trim testbench now drops two conversions after reset (design notes, trim on the
-whole stage). The trim testbench also prints the DAC-gain step per code (0.117 % at tt), the
+(design notes, residue error at the fast corner). At fast the whole stage's first conversion after one warm-up still carried the start, so
+every whole-stage run of the trim testbench now drops two (design notes, trim on the whole
+stage). The production readings at 27 C and 1.2 V were the same with two, and the
+procedure still picks code 3 where the core testbench's best is code 5: the stage's own DAC
+levels are not the core testbench's (core_stage_agreement), and trim_choice at fast stands
+in `signoff/pending`. The trim testbench also prints the DAC-gain step per code (0.117 % at tt), the
 trim range (0.82 %) and the DAC-level error not linear in D (0.0014 % FS).
 
 Four faults are planted, and each must fail its row: the small Miller capacitors
