@@ -64,15 +64,16 @@ the x1 switch). The clean-clone sign-off run of commit cca37fe then read:
 | core_stage_err_pct_fs | 0.036 | 0.082 | 0.208 |
 | input-path gain, whole stage / core testbench | 1.99988 / 1.99998 | 2.00139 / 2.00137 | 1.99713 / 1.99865 |
 
-At fast the first reading of each whole-stage run was off by 1.2 to 1.8 mV more than the
-readings after it, because one conversion after reset is not enough for the stage to
-settle (the ramp showed the same, design notes, whole-stage input-path gain). In the first
-production run that reading is the code-3 probe at -0.31 V, so the fitted DAC gain of code 3
-was 0.35 % low and the estimate three codes low, and in the corner ramp it is the -0.48 V
-point, which alone added about 0.05 % FS to the residue error. The whole-stage runs of the
-trim testbench now drop two conversions after reset, as the ramp does. With two, the ramp
-at fast reads -0.079 % of input-path gain against -0.141 % with one (`signoff sim`, commit
-f4867b8). The trim testbench has not been run again with two.
+At fast the first judged conversion of a whole-stage run at the corner's own supply and
+temperature was off by 1.2 to 1.8 mV more than those after it, because one conversion after
+reset is not enough for the stage to settle (the ramp showed the same, design notes,
+whole-stage input-path gain). In the corner ramp that is the -0.48 V point, which alone
+added about 0.05 % FS to the residue error. The whole-stage runs of the trim testbench now
+drop two conversions after reset, as the ramp does. With two, the ramp at fast reads
+-0.079 % of input-path gain against -0.141 % with one (`signoff sim`, commit f4867b8). The
+production readings at 27 C and 1.2 V did not move with the second warm-up (within 7 uV,
+`signoff sim signoff/basim.toml trim --corner fast`, commit 63a0fcf), and the procedure
+still asks for code 2 and picks code 3 where the core testbench's best is code 5.
 
 What is left is the core testbench against the whole stage. Their DAC levels differ by
 about 0.2 mV at tt and 1.3 mV at fast, in opposite directions for D = +1 and D = -1, while
