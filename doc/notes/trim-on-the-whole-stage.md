@@ -71,7 +71,7 @@ whole-stage input-path gain). In the corner ramp that is the -0.48 V point, whic
 added about 0.05 % FS to the residue error. The whole-stage runs of the trim testbench now
 drop two conversions after reset, as the ramp does. With two, the ramp at fast reads
 -0.079 % of input-path gain against -0.141 % with one (`signoff sim`, commit f4867b8). The
-production readings at 27 C and 1.2 V did not move with the second warm-up (within 7 uV,
+production readings at 27 C and 1.2 V did not move with the second warm-up (within 18 uV,
 `signoff sim signoff/basim.toml trim --corner fast`, commit 63a0fcf), and the procedure
 still asks for code 2 and picks code 3 where the core testbench's best is code 5.
 
