@@ -50,7 +50,7 @@ and forces the digit (skew, gain, settle, trim's best-of-eight sweep, the model'
 | row | limit | testbench | tt | slow | fast |
 |---|---|---|---|---|---|
 | function: bad points of the 17-point ramp | 0 | whole stage, extracted | 0 | 0 | 0 |
-| residue_error after production trim | at most 0.1 % FS | whole stage, extracted | 0.030 % FS | 0.068 % FS | 0.151 % FS, not met in this run |
+| residue_error after production trim | at most 0.1 % FS | whole stage, extracted | 0.030 % FS | 0.068 % FS | 0.151 % FS; 0.110 % FS with two warm-ups, not met, pending |
 | trim_choice | at most 1 step | whole stage (code), core testbench (best) | 0 (code 3) | 1 (code 2, best 1) | 2 (code 3, best 5), not met; the same with two warm-ups, pending |
 | skew_insensitivity: gain shift with C2 + 5 fF | at most 0.05 % | core testbench, extracted | 0.00007 % | 0.00098 % | 0.00007 % |
 | settling at -40 C / 85 C | at most 0.05 % FS | core testbench, extracted | 0.005 / 0.020 | 0.008 / 0.006 | 0.012 / 0.036 |
