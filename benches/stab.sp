@@ -9,9 +9,11 @@ vprobe_n outn_a outn dc 0 ac {-vinj}
 iprobe_p 0 outp dc 0 ac {iinj}
 iprobe_n 0 outn dc 0 ac {-iinj}
 
-* The CM loop closes inside the amplifier, from its CMFB sense node cmfb through a kit
-* resistor to the load gates cmfb_gate. A series voltage V in that resistor equals a
-* current V/R into cmfb and out of cmfb_gate, so the probe there is two current sources.
+* The switched-capacitor CM loop closes inside the amplifier, from its CMFB sense node cmfb
+* through a kit resistor to the load gates cmfb_gate. A series voltage V in that resistor
+* equals a current V/R into cmfb and out of cmfb_gate, so the probe there is two current
+* sources. The first-stage common-mode loop (cmsense, cmctl and the first-stage sinks) is
+* not opened here, and the differential loop gain is read with the outputs at vcm only.
 iprobe_cm_a 0 xota.cmfb dc 0 ac {ja}
 iprobe_cm_b xota.cmfb_gate 0 dc 0 ac {jb}
 xrref rref 0 0 rppd w=1u l=1.5u

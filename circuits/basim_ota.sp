@@ -100,7 +100,7 @@ xc_comp_n comp_n outn cap_cmim w=30u l=30u  ; 1.37 pF, as xc_comp_p
 
 * switched-capacitor CMFB
 * The sense node drives the load gates through a kit resistor. It filters the refresh
-* kick and is the break point where testbenches open the CM loop.
+* kick and is the break point where testbenches open the switched-capacitor CM loop.
 xr_cmfb cmfb cmfb_gate vss rppd w=1u l=1.5u  ; 455 ohm, pole with the 1.5 pF of load gates near 230 MHz
 * The refresh capacitors take vcm - cmsense outside p2 and sit across the sense
 * capacitors in p2, so they are off the outputs when the core shorts them.

@@ -385,6 +385,12 @@ change that followed (P rows).
        stability row, and every bench prints its conversions and seconds per conversion
        (design notes, whole-stage conversion cost). See P1 for the budget.
      - ``.ci/run`` prints its wall and CPU time; the README gives each bench's share.
+   * - S11
+     - The documents gave the common-mode margin and loop gain as met, and left unsaid
+       that reset needs ck running and the next stage must let go before p2 falls.
+     - serious
+     - The datasheet, README and pending say so.
+     - none
 
 Review of the plan change for the whole-stage rows
 --------------------------------------------------

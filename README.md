@@ -23,6 +23,11 @@ Every block is a hand-written SPICE subcircuit of sg13_lv devices and the kit's 
 and rppd resistors (`circuits/`). The decision logic is SystemVerilog (`logic/`), mapped by
 Yosys onto the kit's standard cells and simulated as transistors in every whole-stage testbench.
 
+The outputs drive the next stage's sampling network, 250 fF a side (`benches/next_stage.sp`),
+plus 20 fF of wiring. The next stage must open its sampling switches before p2 falls, at least
+0.5 ns before its 50 % point, where the residue and settling figures are read, because the
+outputs begin to be shorted as p2 falls.
+
 ## Results
 
 The capacitor core is drawn and extracted: every bench of `signoff/basim.toml` simulates the
@@ -56,7 +61,7 @@ and forces the digit (skew, gain, settle, trim's best-of-eight sweep, the model'
 | settling at -40 C / 85 C | at most 0.05 % FS | core testbench, extracted | 0.005 / 0.020 | 0.008 / 0.006 | 0.012 / 0.036 |
 | gain_error_mismatch | sigma at most 0.05 % | core testbench, extracted | sigma 0.0044 %, mean 0.0028 % | | |
 | pm_differential at -40 C / 85 C | at least 55 deg | p2 network, extracted | 77 / 67 | 73 / 69 | 73 / 63 |
-| pm_common_mode at -40 C / 85 C | at least 55 deg | p2 network, extracted | 86 / 87 | 82 / 81 | 91 / 90 |
+| pm_common_mode at -40 C / 85 C: the switched-capacitor CMFB loop; the first-stage common-mode loop misses 55 deg at slow and 85 C (pending) | at least 55 deg | p2 network, extracted | 86 / 87 | 82 / 81 | 91 / 90 |
 | comparator_offset_hi | sigma at most 10 mV | comparator deck, schematic | sigma 6.7 mV, mean -3.1 mV | | |
 | comparator_offset_lo | sigma at most 10 mV | comparator deck, schematic | sigma 5.9 mV, mean +4.1 mV | | |
 | input_noise | at most 200 uVrms | p2 network and sampling networks, extracted | 154.8 uVrms | | |
@@ -78,7 +83,7 @@ The project's own rows of the same run:
 | core_stage_agreement: core testbench against the whole stage at the production code | at most 0.02 % FS | trim | 0.036 % FS | 0.082 % FS | 0.208 % FS, all pending |
 | pd_width / p2_width: the stage's shortest pd and p2 | at least 22.9 / 47.2 ns | whole stage, extracted | 23.51 / 47.83 ns | 23.05 / 47.33 ns | 23.75 / 48.10 ns |
 | input_gain: input-path gain against 2, at -40 C / 85 C | within 0.1 % | core testbench, extracted | +0.019 / -0.016 % | +0.056 / +0.016 % | -0.013 / -0.057 % |
-| loop_gain_dm: differential loop gain at -40 C / 85 C | at least 66 dB | p2 network, extracted | 74.3 / 70.9 dB | 72.7 / 69.2 dB | 75.1 / 69.3 dB |
+| loop_gain_dm: differential loop gain at -40 C / 85 C, outputs at vcm; under 66 dB with the outputs at 0.35 and 0.85 V at slow and 85 C (pending) | at least 66 dB | p2 network, extracted | 74.3 / 70.9 dB | 72.7 / 69.2 dB | 75.1 / 69.3 dB |
 | p2_start: output where p2 begins (skew), -40 C / 85 C | at most 5 mV | core testbench, extracted | 0.09 / 0.03 mV | 0.12 / 0.14 mV | 0.04 / 0.11 mV |
 | p2_start_settle: the same in the settle testbench | at most 5 mV | core testbench, extracted | 0.11 / 0.10 mV | 1.74 / 0.19 mV | 0.09 / 0.20 mV |
 | output_noise_1ghz: at outp-outn to 1 GHz | at most 340 uVrms | p2 network, extracted | 265 uVrms | | |
