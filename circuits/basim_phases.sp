@@ -34,11 +34,11 @@ xpb out b mid vdd sg13_lv_pmos w=wp l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd=
 * Dynamic master-slave flop on the rising edge of ck, with the clock and reset
 * buffers shared by the whole counter. rst_n low forces q low through the NAND
 * in the master and the NOR in the slave, but the storage nodes are written only
-* through the clock's transmission gates: with ck stopped, q returns at release to
-* what the flops last held, so reset needs ck running.
-* Each latch holds its level on the gate of the next stage for half a clock period
-* (6.25 ns), so the counter needs a running clock. The keepers are left out because
-* every time step of a whole-stage run evaluates their 32 devices.
+* through the clock's transmission gates, so with ck stopped q returns at release to
+* what the flops last held. Each latch holds its level on the gate of the next stage
+* for half a clock period (6.25 ns), so the counter, and its reset, need a running
+* clock. The keepers are left out because every time step of a whole-stage run
+* evaluates their 32 devices.
 .subckt basim_phases_dff d ckp ckn rst rst_n q qb vdd vss
 
 * master, open while ck is low

@@ -389,8 +389,8 @@ change that followed (P rows).
      - The documents gave the common-mode margin and loop gain as met, and left unsaid
        that reset needs ck running and the next stage must let go before p2 falls.
      - serious
-     - The datasheet, README and pending say so.
-     - none
+     - Datasheet, README, pending say so.
+     - pending: ``cm_inner_loop_stability``, ``phases_reset_stopped_clock``
 
 Review of the plan change for the whole-stage rows
 --------------------------------------------------
